@@ -1,0 +1,31 @@
+* Bench ports of the channel
+
+* RF port: 50 ohm source, bondpad, shunt inductor of Q 15 at 6 GHz
+.param lsh=1.5n
+.subckt rf_port EMF RF VSS
+Rsrc EMF RF 50
+Xpad RF bondpad
+Cpad RF VSS 50f                 ; 80 um pad on the top metal, the kit's bondpad model holds none
+Lsh RF lq {lsh}
+Rsh lq VSS {2*3.14159265*6e9*lsh/15}
+.ends rf_port
+
+* baseband load: 1 pF per output, 10 kohm across the pair
+.subckt bb_load P N VSS
+Cp P VSS 1p
+Cn N VSS 1p
+Rd P N 10k
+.ends bb_load
+
+* LO port: 0 to VDD square waves with 25 ps edges through 50 ohm, Q a quarter period after I
+.param flo=6e9 tedge=25p
+.subckt lo_port LOI_P LOI_N LOQ_P LOQ_N VSS
+Vlip lip VSS pulse(0 {vdd} 0 {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+Vlin lin VSS pulse(0 {vdd} {0.5/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+Vlqp lqp VSS pulse(0 {vdd} {0.25/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+Vlqn lqn VSS pulse(0 {vdd} {0.75/flo} {tedge} {tedge} {0.5/flo-tedge} {1/flo})
+Rlip lip LOI_P 50
+Rlin lin LOI_N 50
+Rlqp lqp LOQ_P 50
+Rlqn lqn LOQ_N 50
+.ends lo_port

@@ -1,0 +1,32 @@
+* TIA input-referred noise at 10 MHz
+.include ../spice/tia.sp
+
+.param rs=700
+
+Vdd vdd 0 {vdd}
+Vocm vocm 0 0.55
+Iib ib 0 50u
+Vicm vicm 0 0.25
+
+* differential source, its resistance noiseless
+Vin vd 0 dc 0 ac 1
+Ep sp vicm vd 0 0.5
+En sn vicm vd 0 -0.5
+Rsp sp inp {rs} noisy=0
+Rsn sn inn {rs} noisy=0
+
+Xtia inp inn outp outn vocm ib vdd 0 tia
+Cw_p outp 0 40f             ; output wire, as in midband_rx
+Cw_n outn 0 40f
+Cl_p outp 0 1p
+Cl_n outn 0 1p
+Rl outp outn 10k
+
+.control
+set num_threads=1
+noise v(outp,outn) vin lin 1 10meg 10meg
+setplot noise1
+let vn = inoise_spectrum*1e9
+echo "vn_10m_nv = $&vn"
+.endc
+.end

@@ -1,0 +1,313 @@
+# TIA poles, predicted and fitted
+
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
+namespace eval tia_poles {
+    variable usage "tclsh scripts/tia_poles.tcl ?-dir DIR? ?-net FILE? ?-res typ|bcs|wcs? ?-cap typ|bcs|wcs?"
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pi [expr {acos(-1.0)}]
+
+    # rppd: sheet per corner, width gain of 6 nm a side, 35 ohm um head at each end
+    variable sheet {typ 260.0 bcs 234.0 wcs 286.0}
+    variable rppd_dw 0.012
+    variable rppd_head 35.0
+
+    # cap_cmim: area per corner in fF/um^2, edge in fF/um
+    variable area {typ 1.5 bcs 1.35 wcs 1.65}
+    variable edge 0.04
+
+    # levels accepted in op_STATE.txt: TIA inputs and outputs
+    variable input_range {0.15 0.35}
+    variable output_range {0.45 0.65}
+}
+
+proc tia_poles::corner_key {option table what} {
+    if {![dict exists $table $option]} {
+        wrdata::usage_error "$what corner '$option' is not one of [join [dict keys $table] {, }]"
+    }
+    return [dict get $table $option]
+}
+
+# Geometry of one instance line: name, kind, w and l in um
+proc tia_poles::size {text unit} {
+    if {![regexp {^([0-9.]+(?:[eE][-+]?[0-9]+)?)(u?)$} $text -> value suffix]} {
+        return ""
+    }
+    if {$suffix eq "u"} {
+        return $value
+    }
+    # plain metres
+    return [expr {$value*1e6}]
+}
+
+proc tia_poles::instance {lines name kind path} {
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+        if {[string toupper [lindex $fields 0]] ne [string toupper $name]} {
+            continue
+        }
+        set ports [expr {$kind eq "rppd" ? 3 : 2}]
+        if {[lindex $fields [expr {$ports + 1}]] ne $kind} {
+            wrdata::fail "[file tail $path]: $name is not a $kind instance"
+        }
+        set w ""
+        set l ""
+        foreach field [lrange $fields [expr {$ports + 2}] end] {
+            if {[regexp -nocase {^w=(.*)$} $field -> value]} {
+                set w [size $value w]
+            } elseif {[regexp -nocase {^l=(.*)$} $field -> value]} {
+                set l [size $value l]
+            } elseif {[regexp -nocase {^b=(.*)$} $field -> value] && $value ne "0"} {
+                wrdata::fail "[file tail $path]: $name has bends, which the resistance formula leaves out"
+            }
+        }
+        if {$w eq "" || $l eq "" || !($w > 0.0) || !($l > 0.0)} {
+            wrdata::fail "[file tail $path]: $name: no readable w and l in '[string trim $line]'"
+        }
+        return [list $w $l]
+    }
+    wrdata::fail "[file tail $path]: no instance $name"
+}
+
+proc tia_poles::resistance {w l sheet} {
+    variable rppd_dw
+    variable rppd_head
+    expr {$sheet*$l/($w + $rppd_dw) + 2.0*$rppd_head/$w}
+}
+
+proc tia_poles::capacitance {w l area} {
+    variable edge
+    expr {($area*$w*$l + $edge*2.0*($w + $l))*1e-15}
+}
+
+# R_F, C1, C2, C3 from tia_net.sp; both sides must agree
+proc tia_poles::network {path sheet area} {
+    if {![file exists $path]} {
+        wrdata::fail "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines
+    set lines [list]
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set result [dict create]
+    foreach {key name kind} {rf XRF rppd c1 XC1 cap_cmim c2 XC2 cap_cmim c3 XC3 cap_cmim} {
+        set values [list]
+        foreach side {P N} {
+            lassign [instance $lines ${name}_$side $kind $path] w l
+            if {$kind eq "rppd"} {
+                lappend values [resistance $w $l $sheet]
+            } else {
+                lappend values [capacitance $w $l $area]
+            }
+        }
+        lassign $values p n
+        if {abs($p - $n) > 1e-6*abs($p)} {
+            wrdata::fail "[file tail $path]: ${name}_P and ${name}_N differ"
+        }
+        dict set result $key $p
+    }
+    wrdata::note [format "tia_net: R_F %.1f ohm, C1 %.3f pF, C2 %.3f pF, C3 %.3f pF" \
+        [dict get $result rf] [expr {[dict get $result c1]*1e12}] \
+        [expr {[dict get $result c2]*1e12}] [expr {[dict get $result c3]*1e12}]]
+    return $result
+}
+
+# Reject a state whose operating point has collapsed
+proc tia_poles::check_levels {dir} {
+    variable input_range
+    variable output_range
+    foreach state {mixer test parked} {
+        set path [file join $dir op_$state.txt]
+        if {![file exists $path]} {
+            wrdata::fail "missing file $path"
+        }
+        set channel [open $path r]
+        set values [regexp -all -inline {\S+} [read $channel]]
+        close $channel
+        if {[llength $values] != 8} {
+            wrdata::fail "op_$state.txt: [llength $values] values, 8 expected"
+        }
+        foreach value $values index {0 1 2 3 4 5 6 7} {
+            if {![wrdata::is_number $value]} {
+                wrdata::fail "op_$state.txt: '$value' is not a number"
+            }
+            lassign [expr {$index % 4 < 2 ? $input_range : $output_range}] low high
+            if {$value < $low || $value > $high} {
+                set node [lindex {"I input P" "I input N" "I output P" "I output N"
+                    "Q input P" "Q input N" "Q output P" "Q output N"} $index]
+                wrdata::fail [format "state %s: %s at %.3f V lies outside %.2f to %.2f V" \
+                    $state $node $value $low $high]
+            }
+        }
+    }
+    wrdata::note "operating points of every state within range"
+}
+
+# Normalised two-pole response at f
+proc tia_poles::two_pole {f f0 q} {
+    set x [expr {double($f)/$f0}]
+    list [expr {1.0 - $x*$x}] [expr {$x/$q}]
+}
+
+proc tia_poles::two_pole_db {f f0 q} {
+    expr {-[wrdata::db [wrdata::cabs [two_pole $f $f0 $q]]]}
+}
+
+# Fit f0 and Q: f0 where the phase has turned 90 degrees from its DC value,
+# Q from the gain there against the DC gain. The first point stands for DC,
+# so both are corrected for the response there in a few passes.
+proc tia_poles::fit {freqs response label} {
+    set first [lindex $freqs 0]
+    set reference [lindex $response 0]
+    set normalised [lmap value $response {wrdata::cdiv $value $reference}]
+    set phases [wrdata::unwrap [lmap value $normalised {wrdata::carg $value}]]
+    set f0 ""
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set p0 [lindex $phases [expr {$index - 1}]]
+        set p1 [lindex $phases $index]
+        if {$p0 > -90.0 && $p1 <= -90.0} {
+            set fraction [expr {(-90.0 - $p0)/($p1 - $p0)}]
+            set fa [lindex $freqs [expr {$index - 1}]]
+            set fb [lindex $freqs $index]
+            set f0 [expr {$fa*pow($fb/$fa, $fraction)}]
+            break
+        }
+    }
+    if {$f0 eq ""} {
+        wrdata::fail "$label: the phase never turns by 90 degrees, no second-order response"
+    }
+    if {$first > 0.1*$f0} {
+        wrdata::fail "$label: the sweep starts at [format %g $first] Hz, too close to f0 [format %g $f0] Hz"
+    }
+    set q [wrdata::cabs [wrdata::interp $freqs $normalised $f0 $label]]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set first_point [two_pole $first $f0 $q]
+        set f0 [refine $freqs $phases [expr {-90.0 + [wrdata::carg $first_point]}] $label]
+        set q [expr {[wrdata::cabs [wrdata::interp $freqs $normalised $f0 $label]]/[wrdata::cabs $first_point]}]
+    }
+    list $f0 $q
+}
+
+proc tia_poles::refine {freqs phases target label} {
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set p0 [lindex $phases [expr {$index - 1}]]
+        set p1 [lindex $phases $index]
+        if {$p0 > $target && $p1 <= $target} {
+            set fraction [expr {($target - $p0)/($p1 - $p0)}]
+            set fa [lindex $freqs [expr {$index - 1}]]
+            set fb [lindex $freqs $index]
+            return [expr {$fa*pow($fb/$fa, $fraction)}]
+        }
+    }
+    wrdata::fail "$label: the phase never reaches [format %.1f $target] degrees"
+}
+
+# One path: R_S, omega_u, second pole and the fitted response
+proc tia_poles::path {dir name} {
+    variable pi
+    set data [wrdata::load [file join $dir zt_$name.dat]]
+    set label [dict get $data label]
+    lassign [wrdata::require $data frequency real] freqs
+    wrdata::ascending $data frequency $freqs
+    lassign [wrdata::require $data {vod vid isrc} complex] vod vid isrc
+    foreach needed {1e6 2e8 1e9} {
+        wrdata::interp $freqs $freqs $needed "$label: frequency"
+    }
+
+    # Source resistance per side: vid over the differential current into the source at 10 MHz
+    set zsource [wrdata::cdiv [wrdata::interp $freqs $vid 1e7 $label] [wrdata::interp $freqs $isrc 1e7 $label]]
+    set rs [lindex $zsource 0]
+    if {!($rs > 0.0)} {
+        wrdata::fail "$label: source resistance [format %g $rs] ohm is not positive"
+    }
+
+    # Open-loop gain A = -vod/vid; second pole where its phase reaches -135 degrees
+    set gain [lmap o $vod i $vid {wrdata::cscale [wrdata::cdiv $o $i] -1.0}]
+    set phases [wrdata::unwrap [lmap value $gain {wrdata::carg $value}]]
+    set p2 [refine $freqs $phases -135.0 "$label: open-loop gain"]
+
+    # omega_u of the integrator, taken at 50 MHz with the second pole removed
+    set a50 [wrdata::cabs [wrdata::interp $freqs $gain 5e7 $label]]
+    set wu [expr {2.0*$pi*5e7*$a50*sqrt(1.0 + pow(5e7/$p2, 2))}]
+
+    # Closed loop: fit, and droop and rejection read from the simulated response
+    lassign [fit $freqs $vod $label] f0 q
+    set g20 [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod 2e7 $label]]]
+    set g40 [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod 4e7 $label]]]
+    set g200 [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod 2e8 $label]]]
+    wrdata::note [format "%s: R_S %.0f ohm, omega_u 2pi*%.1f MHz, p2 %.1f MHz, f0 %.2f MHz, Q %.3f" \
+        $label $rs [expr {$wu/2.0/$pi/1e6}] [expr {$p2/1e6}] [expr {$f0/1e6}] $q]
+    dict create rs $rs wu $wu p2 $p2 f0 $f0 q $q droop [expr {$g20 - $g40}] rej [expr {$g20 - $g200}]
+}
+
+proc tia_poles::predict {net rs wu} {
+    variable pi
+    set rf [dict get $net rf]
+    set cin [expr {[dict get $net c1] + [dict get $net c2] + [dict get $net c3]}]
+    set dc [expr {[dict get $net c1] - [dict get $net c2]}]
+    set w0 [expr {sqrt($wu/($rf*$cin))}]
+    set damping [expr {$rf*$dc + (1.0 + $rf/$rs)/$wu}]
+    set q [expr {1.0/($damping*$w0)}]
+    set f0 [expr {$w0/2.0/$pi}]
+    set droop [expr {[two_pole_db 2e7 $f0 $q] - [two_pole_db 4e7 $f0 $q]}]
+    set rej [expr {[two_pole_db 2e7 $f0 $q] - [two_pole_db 2e8 $f0 $q]}]
+    dict create f0 $f0 q $q droop $droop rej $rej
+}
+
+proc tia_poles::mean {paths key} {
+    expr {([dict get [lindex $paths 0] $key] + [dict get [lindex $paths 1] $key])/2.0}
+}
+
+proc tia_poles::measure {dir netPath res cap} {
+    variable sheet
+    variable area
+    set net [network $netPath [corner_key $res $sheet res] [corner_key $cap $area cap]]
+    check_levels $dir
+    set paths [list [path $dir i] [path $dir q]]
+
+    # Mean of both paths for the model inputs and the fit, worst for the rest
+    set rs [mean $paths rs]
+    set wu [mean $paths wu]
+    set p2 [tcl::mathfunc::min {*}[lmap item $paths {dict get $item p2}]]
+    set model [predict $net $rs $wu]
+    list rs_ohm $rs \
+        wu_mhz [expr {$wu/2.0/acos(-1.0)/1e6}] \
+        p2_mhz [expr {$p2/1e6}] \
+        f0_pred_mhz [expr {[dict get $model f0]/1e6}] \
+        q_pred [dict get $model q] \
+        droop_pred_db [dict get $model droop] \
+        rej_pred_db [dict get $model rej] \
+        f0_fit_mhz [expr {[mean $paths f0]/1e6}] \
+        q_fit [mean $paths q] \
+        droop_fit_db [tcl::mathfunc::max [dict get [lindex $paths 0] droop] [dict get [lindex $paths 1] droop]] \
+        rej_fit_db [tcl::mathfunc::min [dict get [lindex $paths 0] rej] [dict get [lindex $paths 1] rej]]
+}
+
+proc tia_poles::main {arguments} {
+    variable usage
+    variable root
+    wrdata::main tia_poles $usage {
+        set res [expr {[info exists ::env(SIGNOFF_RES)] && $::env(SIGNOFF_RES) ne "" ? $::env(SIGNOFF_RES) : "typ"}]
+        set cap [expr {[info exists ::env(SIGNOFF_CAP)] && $::env(SIGNOFF_CAP) ne "" ? $::env(SIGNOFF_CAP) : "typ"}]
+        lassign [wrdata::options $arguments [list \
+            -net [list [file join $root spice tia_net.sp] text] \
+            -res [list $res text] -cap [list $cap text]]] options positional
+        if {[llength $positional]} {
+            wrdata::usage_error "unexpected argument [lindex $positional 0]"
+        }
+        measure [dict get $options -dir] [dict get $options -net] [dict get $options -res] [dict get $options -cap]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    tia_poles::main $::argv
+}

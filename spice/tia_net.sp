@@ -1,0 +1,15 @@
+* TIA feedback network
+.subckt tia_net INP INN OUTP OUTN VSS
+
+* P side
+XRF_P OUTP INP VSS rppd w=1u l=5.5u                        ; R_F 1.5 kohm, same unit as the VOCM-VICM replica
+XC1_P OUTP INP cap_cmim w=41.4u l=41.4u                    ; C1 2.58 pF
+XC2_P OUTN INP cap_cmim w=23.1u l=23.1u                    ; C2 0.8 pF, C1 - C2 sets Q
+XC3_P INP VSS cap_cmim w=90.5u l=90.5u                     ; C3 12.3 pF, C_in sets f0
+
+* N side
+XRF_N OUTN INN VSS rppd w=1u l=5.5u
+XC1_N OUTN INN cap_cmim w=41.4u l=41.4u
+XC2_N OUTP INN cap_cmim w=23.1u l=23.1u
+XC3_N INN VSS cap_cmim w=90.5u l=90.5u
+.ends tia_net

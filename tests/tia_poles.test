@@ -1,0 +1,229 @@
+# tia_poles.tcl: network parsing, two-pole fit, predicted and fitted figures
+
+source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+namespace import tcltest::*
+tcltest::configure {*}$argv
+support::use tia_poles
+
+set pi [expr {acos(-1.0)}]
+
+# Sweep 1 MHz to 1 GHz, 50 points a decade
+set freqs [lmap k [support::range 0 1 151] {expr {1e6*pow(10.0, $k/50.0)}}]
+
+set net_text {* network under test
+.subckt tia_net INP INN OUTP OUTN VSS
+XRF_P OUTP INP VSS rppd w=1u l=5.5u      ; R_F
+XC1_P OUTP INP cap_cmim w=40u l=40u      ; C1
+XC2_P OUTN INP cap_cmim w=20u l=20u
+XC3_P INP VSS cap_cmim w=90u
++ l=90u
+XRF_N OUTN INN VSS rppd w=1e-6 l=5.5e-6
+XC1_N OUTN INN cap_cmim w=40u l=40u
+XC2_N OUTP INN cap_cmim w=20u l=20u
+XC3_N INN VSS cap_cmim w=90u l=90u
+.ends tia_net
+}
+
+# Expected network at the typical corner
+set rf_typ [expr {260.0*5.5/1.012 + 70.0}]
+proc cmim {side} {
+    expr {(1.5*$side*$side + 0.04*4.0*$side)*1e-15}
+}
+set c1 [cmim 40.0]
+set c2 [cmim 20.0]
+set c3 [cmim 90.0]
+
+proc write_net {dir {text ""}} {
+    if {$text eq ""} {
+        set text $::net_text
+    }
+    support::write_text [file join $dir tia_net.sp] $text
+}
+
+# Response samples: -R_F/(1 + s/(Q w0) + (s/w0)^2)
+proc closed_loop {f f0 q rf} {
+    wrdata::cdiv [list [expr {-$rf}] 0.0] [tia_poles::two_pole $f $f0 $q]
+}
+
+# zt file: vod from a two-pole response, vid from A = wu/(s (1 + s/(2 pi p2))),
+# isrc through a resistive source rs, all differential
+proc write_zt {path f0 q wu p2 rs} {
+    set vod [list]
+    set vid [list]
+    set isrc [list]
+    foreach f $::freqs {
+        set s [list 0.0 [expr {2.0*$::pi*$f}]]
+        set gain [wrdata::cdiv [list $wu 0.0] [wrdata::cmul $s [wrdata::cadd {1.0 0.0} [wrdata::cscale $s [expr {1.0/(2.0*$::pi*$p2)}]]]]]
+        set out [closed_loop $f $f0 $q 1483.0]
+        set in [wrdata::cscale [wrdata::cdiv $out $gain] -1.0]
+        lappend vod $out
+        lappend vid $in
+        lappend isrc [wrdata::cscale $in [expr {1.0/$rs}]]
+    }
+    support::write $path [list frequency $::freqs vod $vod vid $vid isrc $isrc]
+}
+
+proc write_levels {dir {values {0.25 0.25 0.55 0.55 0.25 0.25 0.55 0.55}}} {
+    foreach state {mixer test parked} {
+        support::write_text [file join $dir op_$state.txt] "$values\n"
+    }
+}
+
+proc case_dir {{fq 50e6} {qq 0.8}} {
+    set dir [support::scratch]
+    write_net $dir
+    write_levels $dir
+    write_zt [file join $dir zt_i.dat] 50e6 0.8 [expr {2.0*$::pi*380e6}] 600e6 700.0
+    write_zt [file join $dir zt_q.dat] $fq $qq [expr {2.0*$::pi*380e6}] 600e6 700.0
+    return $dir
+}
+
+# Network
+
+test tia_poles-1.1 {R_F of a known rppd line at each resistor corner} -body {
+    list [support::near [tia_poles::resistance 1.0 5.5 260.0] $rf_typ 1e-9] \
+        [support::near [tia_poles::resistance 1.0 5.5 234.0] [expr {234.0*5.5/1.012 + 70.0}] 1e-9] \
+        [support::near [tia_poles::resistance 0.5 76.0 286.0] [expr {286.0*76.0/0.512 + 140.0}] 1e-9]
+} -result {ok ok ok}
+
+test tia_poles-1.2 {network read from tia_net.sp, continuation line and metres included} -body {
+    set dir [support::scratch]
+    set net [tia_poles::network [write_net $dir] 260.0 1.5]
+    list [support::near [dict get $net rf] $rf_typ 1e-9] [support::near [dict get $net c1] $c1 1e-9] \
+        [support::near [dict get $net c2] $c2 1e-9] [support::near [dict get $net c3] $c3 1e-9]
+} -result {ok ok ok ok}
+
+test tia_poles-1.3 {the cap corner scales the area term only} -body {
+    set dir [support::scratch]
+    set net [tia_poles::network [write_net $dir] 260.0 1.65]
+    support::near [dict get $net c3] [expr {(1.65*8100.0 + 0.04*360.0)*1e-15}] 1e-9
+} -result ok
+
+test tia_poles-1.4 {a missing tia_net.sp fails} -body {
+    tia_poles::network /tmp/no_such_dir/tia_net.sp 260.0 1.5
+} -returnCodes error -match glob -result {missing file*}
+
+test tia_poles-1.5 {a missing instance fails} -body {
+    set dir [support::scratch]
+    tia_poles::network [write_net $dir [string map {XC2_N XC9_N} $net_text]] 260.0 1.5
+} -returnCodes error -match glob -result {*no instance XC2_N*}
+
+test tia_poles-1.6 {a garbled width fails} -body {
+    set dir [support::scratch]
+    tia_poles::network [write_net $dir [string map {{XC1_P OUTP INP cap_cmim w=40u} {XC1_P OUTP INP cap_cmim w=4O}} $net_text]] 260.0 1.5
+} -returnCodes error -match glob -result {*XC1_P: no readable w and l*}
+
+test tia_poles-1.7 {sides that differ fail} -body {
+    set dir [support::scratch]
+    tia_poles::network [write_net $dir [string map {{XRF_N OUTN INN VSS rppd w=1e-6 l=5.5e-6} {XRF_N OUTN INN VSS rppd w=1e-6 l=6e-6}} $net_text]] 260.0 1.5
+} -returnCodes error -match glob -result {*XRF_P and XRF_N differ*}
+
+test tia_poles-1.8 {an instance of the wrong device fails} -body {
+    set dir [support::scratch]
+    tia_poles::network [write_net $dir [string map {{VSS rppd w=1u} {VSS rhigh w=1u}} $net_text]] 260.0 1.5
+} -returnCodes error -match glob -result {*XRF_P is not a rppd instance*}
+
+# Two-pole fit
+
+foreach {index f0 q} {1 50e6 0.8 2 70e6 0.6 3 40e6 1.2} {
+    test tia_poles-2.$index "a two-pole response of f0 [expr {$f0/1e6}] MHz and Q $q fits back" -body {
+        set response [lmap f $freqs {closed_loop $f $f0 $q 1500.0}]
+        lassign [tia_poles::fit $freqs $response test] fitf0 fitq
+        list [support::near $fitf0 $f0 [expr {0.002*$f0}]] [support::near $fitq $q 0.002]
+    } -result {ok ok}
+}
+
+test tia_poles-2.4 {a first-order response has no f0 and fails} -body {
+    set response [lmap f $freqs {wrdata::cdiv {1.0 0.0} [list 1.0 [expr {$f/50e6}]]}]
+    tia_poles::fit $freqs $response test
+} -returnCodes error -match glob -result {*never turns by 90 degrees*}
+
+test tia_poles-2.5 {the model formula at the planned values} -body {
+    set net [dict create rf 1500.0 c1 2.85e-12 c2 1.15e-12 c3 11e-12]
+    set model [tia_poles::predict $net 700.0 [expr {2.0*$pi*380e6}]]
+    set w0 [expr {sqrt(2.0*$pi*380e6/(1500.0*15e-12))}]
+    set q [expr {1.0/($w0*(1500.0*1.7e-12 + (1.0 + 1500.0/700.0)/(2.0*$pi*380e6)))}]
+    list [support::near [dict get $model f0] [expr {$w0/2.0/$pi}] 1e-9] [support::near [dict get $model q] $q 1e-9] \
+        [support::near [dict get $model f0] 51.85e6 0.01e6] [support::near [dict get $model q] 0.794 0.002]
+} -result {ok ok ok ok}
+
+# Command line
+
+test tia_poles-3.1 {figures from known paths} -body {
+    set dir [case_dir]
+    lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp] -res typ -cap typ] code output errors
+    set model [tia_poles::predict [dict create rf $rf_typ c1 $c1 c2 $c2 c3 $c3] 700.0 [expr {2.0*$pi*380e6}]]
+    set droop [expr {[tia_poles::two_pole_db 2e7 50e6 0.8] - [tia_poles::two_pole_db 4e7 50e6 0.8]}]
+    set rej [expr {[tia_poles::two_pole_db 2e7 50e6 0.8] - [tia_poles::two_pole_db 2e8 50e6 0.8]}]
+    list $code [support::check [support::figures $output] [list rs_ohm 700.0 wu_mhz 380.0 p2_mhz 600.0 \
+        f0_pred_mhz [expr {[dict get $model f0]/1e6}] q_pred [dict get $model q] \
+        droop_pred_db [dict get $model droop] rej_pred_db [dict get $model rej] \
+        f0_fit_mhz 50.0 q_fit 0.8 droop_fit_db $droop rej_fit_db $rej] 0.05] [llength [split $output \n]]
+} -result {0 ok 11}
+
+test tia_poles-3.2 {the worse path sets droop and rejection, in both orders} -body {
+    set result [list]
+    foreach {fi qi fq qq} {50e6 0.8 42e6 0.7 42e6 0.7 50e6 0.8} {
+        set dir [support::scratch]
+        write_net $dir
+        write_levels $dir
+        write_zt [file join $dir zt_i.dat] $fi $qi [expr {2.0*$pi*380e6}] 600e6 700.0
+        write_zt [file join $dir zt_q.dat] $fq $qq [expr {2.0*$pi*380e6}] 600e6 700.0
+        lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp]] code output errors
+        set figures [support::figures $output]
+        set droop [expr {[tia_poles::two_pole_db 2e7 42e6 0.7] - [tia_poles::two_pole_db 4e7 42e6 0.7]}]
+        set rej [expr {[tia_poles::two_pole_db 2e7 50e6 0.8] - [tia_poles::two_pole_db 2e8 50e6 0.8]}]
+        lappend result $code [support::check $figures [list droop_fit_db $droop rej_fit_db $rej f0_fit_mhz 46.0] 0.005]
+    }
+    set result
+} -result {0 ok 0 ok}
+
+test tia_poles-3.3 {a missing zt file fails with no figure} -body {
+    set dir [case_dir]
+    file delete [file join $dir zt_q.dat]
+    lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp]] code output errors
+    list $code $output [string match "*missing file*zt_q.dat*" $errors]
+} -result {1 {} 1}
+
+test tia_poles-3.4 {a garbled data line fails} -body {
+    set dir [case_dir]
+    support::edit_line [file join $dir zt_i.dat] 5 " 1.2e6 0.1 x 0.2 0.3 0.4 0.5"
+    lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp]] code output errors
+    list $code $output
+} -result {1 {}}
+
+test tia_poles-3.5 {a sweep that stops short of 1 GHz fails} -body {
+    set dir [case_dir]
+    set short [lrange $freqs 0 120]
+    set keep $freqs
+    set freqs $short
+    write_zt [file join $dir zt_i.dat] 50e6 0.8 [expr {2.0*$pi*380e6}] 600e6 700.0
+    set freqs $keep
+    lindex [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp]] 0
+} -result 1
+
+test tia_poles-3.6 {a collapsed or missing operating point fails} -body {
+    set dir [case_dir]
+    write_levels $dir {0.25 0.25 0.55 0.55 0.011 0.011 0.05 0.05}
+    lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp]] code output errors
+    set other [case_dir]
+    file delete [file join $other op_parked.txt]
+    list $code $output [string match "*Q input P at 0.011 V*" $errors] \
+        [lindex [support::run tia_poles -dir $other -net [file join $other tia_net.sp]] 0]
+} -result {1 {} 1 1}
+
+test tia_poles-3.7 {a missing or garbled tia_net.sp fails} -body {
+    set dir [case_dir]
+    set garbled [support::write_text [file join $dir garbled.sp] "* net\nXRF_P OUTP INP VSS rppd w= l=5.5u\n"]
+    list [lindex [support::run tia_poles -dir $dir -net [file join $dir none.sp]] 0] \
+        [lindex [support::run tia_poles -dir $dir -net $garbled] 0]
+} -result {1 1}
+
+test tia_poles-3.8 {an unknown corner name is a usage error} -body {
+    set dir [case_dir]
+    list [lindex [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp] -res nokit] 0] \
+        [lindex [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp] -cap nokit] 0]
+} -result {2 2}
+
+support::cleanup
+cleanupTests
