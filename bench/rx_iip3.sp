@@ -1,5 +1,6 @@
 * rx_iip3: out-of-band two-tone intermodulation at +180 and +340 MHz
 .include ../spice/midband_rx.sp
+.include ../spice/tia.sp
 .include ports.inc
 
 * -50 dBm reference tone, -25 dBm blockers (available power)

@@ -1,5 +1,6 @@
 * rx_tran: three-tone conversion transient and test-mode response
 .include ../spice/midband_rx.sp
+.include ../spice/tia.sp
 .include ports.inc
 
 .param arf=2m
@@ -37,7 +38,7 @@ Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 
 .option method=gear reltol=1e-4
-.save v(rf) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) i(vdd) v(xdut.xfront.vicm)
+.save v(vdd) v(rf) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(tst_p) v(tst_n) i(vdd) v(xdut.xfront.vicm)
 
 .control
 set num_threads=1
@@ -51,7 +52,8 @@ echo "vicm_rf_v = $&vicm_rf"
 * settle 100 ns, then a 50 ns window (one period of 20 MHz)
 tran 2.5p 150n 100n
 meas tran idd_avg avg i(vdd) from=100n to=150n
-let power = -idd_avg*vdd*1e3
+meas tran vdd_avg avg v(vdd) from=100n to=150n
+let power = -idd_avg*vdd_avg*1e3
 echo "power_mw = $&power"
 linearize
 let rf = v(rf)

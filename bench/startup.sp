@@ -1,5 +1,6 @@
 * startup: supply ramp, then release from outputs forced to VDD
 .include ../spice/midband_rx.sp
+.include ../spice/tia.sp
 .include ports.inc
 
 .param forced=0

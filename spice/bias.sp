@@ -19,7 +19,7 @@ XMTQ2 IB_TIAQ IREF VSS VSS sg13_lv_nmos w=2u l=1u
 XMPS pref IREF VSS VSS sg13_lv_nmos w=2u l=1u     ; 25 uA
 XMPD pref pref VDD VDD sg13_lv_pmos w=4u l=1u     ; diode, low overdrive keeps headroom at 1.08 V
 
-* replica string: VOCM - VICM = 25 uA * 8 R_F = I_sink * R_F
+* replica string: VOCM - 0.25 V = 25 uA * 8 R_F = I_sink * R_F
 XMPO VOCM pref VDD VDD sg13_lv_pmos w=4u l=1u     ; 25 uA, one eighth of the TIA input sink
 XRO1 VOCM ro1 VSS rppd w=1u l=5.5u                ; eight copies of the R_F unit
 XRO2 ro1 ro2 VSS rppd w=1u l=5.5u
@@ -28,10 +28,16 @@ XRO4 ro3 ro4 VSS rppd w=1u l=5.5u
 XRO5 ro4 ro5 VSS rppd w=1u l=5.5u
 XRO6 ro5 ro6 VSS rppd w=1u l=5.5u
 XRO7 ro6 ro7 VSS rppd w=1u l=5.5u
-XRO8 ro7 VICM VSS rppd w=1u l=5.5u
+XRO8 ro7 ro8 VSS rppd w=1u l=5.5u
+XRO9 ro8 VSS VSS rppd w=0.5u l=19.4u              ; 10 kohm, equal to the VICM leg
+XCO VOCM VSS cap_cmim w=26u l=26u                 ; 1 pF against CMFB kickback
+
+* input common-mode reference
+* VICM has its own leg. Parked TIA inputs pull on it, and tied into the VOCM string
+* they closed a common-mode loop of gain near one that let the parked state collapse.
+XMPI VICM pref VDD VDD sg13_lv_pmos w=4u l=1u     ; 25 uA
 XRI VICM VSS VSS rppd w=0.5u l=19.4u              ; 10 kohm, 0.25 V at 25 uA
 XCI VICM VSS cap_cmim w=58u l=58u                 ; 5 pF, the parked TIA inputs return here
-XCO VOCM VSS cap_cmim w=26u l=26u                 ; 1 pF against CMFB kickback
 
 * gate bias, VICM plus a switch threshold
 XMPG gsrc pref VDD VDD sg13_lv_pmos w=4u l=1u     ; 25 uA

@@ -4,7 +4,7 @@
 * PMOS reference at IB
 XMPB IB IB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4          ; 50 uA unit, low overdrive for tail headroom
 
-* NMOS reference
+* NMOS references
 XMPN nref IB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4        ; one unit, 50 uA
 XMNB nref nref VSS VSS sg13_lv_nmos w=25u l=1u ng=5        ; 50 uA, long L for sink accuracy
 XMPC cref IB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4        ; one unit, 50 uA
@@ -30,7 +30,7 @@ XM7 OUTN cmc VDD VDD sg13_lv_pmos w=180u l=0.2u ng=36      ; 1.5 mA, carries the
 XM8 OUTP cmc VDD VDD sg13_lv_pmos w=180u l=0.2u ng=36
 
 * Miller compensation
-XRZN x1 zn VSS rppd w=1u l=1u                              ; nulling resistor
+XRZN x1 zn VSS rppd w=1u l=1u                              ; 330 ohm above 1/gm2, Miller zero in the LHP near 0.8 GHz
 XRZP x2 zp VSS rppd w=1u l=1u
 XCCN zn OUTN cap_cmim w=23.1u l=23.1u                      ; 0.8 pF, omega_u with gm1
 XCCP zp OUTP cap_cmim w=23.1u l=23.1u
@@ -49,9 +49,9 @@ XMD1 cmc cmc VDD VDD sg13_lv_pmos w=12u l=0.2u ng=3        ; 100 uA, 1:15 to the
 XMD2 cdum cdum VDD VDD sg13_lv_pmos w=12u l=0.2u ng=3
 
 * PMOS half of the CMFB; it keeps the loads on while VOCM sags below the NMOS pair's reach
-XMPT ptail IB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4       ; 50 uA, one unit
-XMP3 VSS VOCM ptail VDD sg13_lv_pmos w=20u l=0.2u ng=4
-XMP4 pmir vcs ptail VDD sg13_lv_pmos w=20u l=0.2u ng=4
-XMN9 pmir pmir VSS VSS sg13_lv_nmos w=4u l=0.2u            ; 1:1 mirror into the CMFB diode
-XMN10 cmc pmir VSS VSS sg13_lv_nmos w=4u l=0.2u
+XMPT ptail IB VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12      ; 150 uA, enough to turn the loads fully on
+XMP3 cmc VOCM ptail VDD sg13_lv_pmos w=40u l=0.2u ng=8       ; balances XMN10 when the output CM is at VOCM
+XMP4 pmir vcs ptail VDD sg13_lv_pmos w=40u l=0.2u ng=8
+XMN9 pmir pmir VSS VSS sg13_lv_nmos w=12u l=0.2u ng=2           ; 1:1 mirror into the CMFB diode
+XMN10 cmc pmir VSS VSS sg13_lv_nmos w=12u l=0.2u ng=2
 .ends tia_ota

@@ -1,0 +1,57 @@
+* rx_s11: input match with the LO held static
+.include ../spice/midband_rx.sp
+.include ../spice/tia.sp
+.include ports.inc
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Riref vdd iref 1Meg
+
+* RF port, unit source behind 50 ohm
+Vrf vs 0 dc 0 ac 1
+Xrf vs rf 0 rf_port
+
+* LO static, P phases high
+Rlip vdd loi_p 50
+Rlin 0 loi_n 50
+Rlqp vdd loq_p 50
+Rlqn 0 loq_n 50
+
+* mode pins, normal mode
+Vloen loen 0 {vdd}
+Vtsten tsten 0 0
+Rloen loen lo_en 1k
+Rtsten tsten tst_en 1k
+
+* tester at VICM through 50 ohm
+Vtp tp 0 0.25
+Rtp tp tst_p 50
+Rtn tp tst_n 50
+
+* device and loads
+Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en iref vdd 0 midband_rx
+Xli bbi_p bbi_n 0 bb_load
+Xlq bbq_p bbq_n 0 bb_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* report the inverter bias currents
+op
+let i_fb = 1e3 * @n.xdut.xfront.xcore.xfb.xmn.nsg13_lv_nmos[ids]
+let i_gmi = 1e3 * (@n.xdut.xfront.xcore.xgi.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn2.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn3.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn5.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn6.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn7.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn8.nsg13_lv_nmos[ids])
+let i_gmq = 1e3 * (@n.xdut.xfront.xcore.xgq.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn2.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn3.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn5.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn6.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn7.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn8.nsg13_lv_nmos[ids])
+echo "i_lnta_fb_ma = $&i_fb"
+echo "i_lnta_gm_i_ma = $&i_gmi"
+echo "i_lnta_gm_q_ma = $&i_gmq"
+
+* sweep 4 to 8 GHz in 50 MHz steps, so 5.2, 6.0 and 6.8 GHz are grid points
+ac lin 81 4e9 8e9
+let vs = v(vs)
+let vpin = v(rf)
+wrdata s11.dat vs vpin
+.endc
+.end
