@@ -1,11 +1,11 @@
 * Bench ports of the channel
 
 * RF port: 50 ohm source, bondpad, shunt inductor of Q 15 at 6 GHz
-.param lsh=1.5n
+.param lsh=0.91n
 .subckt rf_port EMF RF VSS
 Rsrc EMF RF 50
 Xpad RF bondpad
-Cpad RF VSS 50f                 ; 80 um pad on the top metal, the kit's bondpad model holds none
+Cpad RF VSS 50f                 ; 80 um pad on the top metal; the kit bondpad model holds no capacitance
 Lsh RF lq {lsh}
 Rsh lq VSS {2*3.14159265*6e9*lsh/15}
 .ends rf_port

@@ -3,33 +3,33 @@
 .include ../spice/tia.sp
 .include ports.inc
 
-* supply and reference
+* power the channel and its reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* RF port, unit source behind 50 ohm
+* drive the RF pin from a unit source behind 50 ohm
 Vrf vs 0 dc 0 ac 1
 Xrf vs rf 0 rf_port
 
-* LO static, P phases high
+* hold the LO static with the P phases high
 Rlip vdd loi_p 50
 Rlin 0 loi_n 50
 Rlqp vdd loq_p 50
 Rlqn 0 loq_n 50
 
-* mode pins, normal mode
+* set normal mode through 1 kohm
 Vloen loen 0 {vdd}
 Vtsten tsten 0 0
 Rloen loen lo_en 1k
 Rtsten tsten tst_en 1k
 
-* tester at VICM through 50 ohm
+* park the tester pins at VICM through 50 ohm
 Vtp tp 0 0.25
 Rtp tp tst_p 50
 Rtn tp tst_n 50
 
-* device and loads
+* load the channel
 Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en iref vdd 0 midband_rx
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
@@ -48,7 +48,7 @@ echo "i_lnta_fb_ma = $&i_fb"
 echo "i_lnta_gm_i_ma = $&i_gmi"
 echo "i_lnta_gm_q_ma = $&i_gmq"
 
-* sweep 4 to 8 GHz in 50 MHz steps, so 5.2, 6.0 and 6.8 GHz are grid points
+* sweep 4 to 8 GHz in 50 MHz steps so that 5.2, 6.0 and 6.8 GHz are grid points
 ac lin 81 4e9 8e9
 let vs = v(vs)
 let vpin = v(rf)

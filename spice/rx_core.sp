@@ -26,10 +26,10 @@ xdqp LOQ_P DQP VDD VSS lo_drv
 xdqn LOQ_N DQN VDD VSS lo_drv
 
 * gate coupling
-xcip DIP GIP cap_cmim w=8u l=8u                               ; 97 fF, about 5 times the gate and line
-xcin DIN GIN cap_cmim w=8u l=8u                               ; as above
-xcqp DQP GQP cap_cmim w=8u l=8u                               ; as above
-xcqn DQN GQN cap_cmim w=8u l=8u                               ; as above
+xcgip DIP GIP cap_cmim w=8u l=8u                              ; 97 fF, about six times the gate and its stub
+xcgin DIN GIN cap_cmim w=8u l=8u                              ; as above
+xcgqp DQP GQP cap_cmim w=8u l=8u                              ; as above
+xcgqn DQN GQN cap_cmim w=8u l=8u                              ; as above
 
 * gate bias
 xbip VGB GIP VSS rppd w=0.5u l=40u b=0                        ; 21 kohm, 2 ns against the gate node
