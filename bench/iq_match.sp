@@ -10,15 +10,12 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* RF port, small signal only in the normal-mode run
-Vrf e1 0 dc 0 ac {1-tmode}
+* RF port: a -50 dBm tone at 6.1 GHz for the transient, unit ac for the static run
+Vrf e1 0 dc 0 ac {1-tmode} sin(0 {2m*(1-tmode)} 6.1e9)
 Xrf e1 rf 0 rf_port
 
-* LO static, P phases on
-Rlip vdd loi_p 50
-Rlin 0 loi_n 50
-Rlqp vdd loq_p 50
-Rlqn 0 loq_n 50
+* LO at 6.0 GHz; static at its starting levels in the .ac runs
+Xlo loi_p loi_n loq_p loq_n 0 lo_port
 
 * mode pins, static through 1 kohm
 Vloen loen 0 {vdd*(1-tmode)}
@@ -37,23 +34,36 @@ Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 
+.option method=gear reltol=1e-4
+.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(xdut.xfront.xcore.di) v(xdut.xfront.xcore.rfi) v(xdut.xfront.xcore.dq) v(xdut.xfront.xcore.rfq)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* untrimmed output offset, normal mode with the LO static
+* untrimmed output offset, normal mode with the LO static, worse of I and Q
 op
 let offset_i = abs(v(bbi_p) - v(bbi_n))
 let offset_q = abs(v(bbq_p) - v(bbq_n))
-let offset = 1e3 * (offset_i > offset_q ? offset_i : offset_q)
+let offset = 1e3 * ((offset_i ge offset_q) * offset_i + (offset_i lt offset_q) * offset_q)
 echo "offset_mv = $&offset"
 
-* transconductor currents at 6.02 GHz, taken as the voltage across the equal coupling capacitors
-ac lin 3 6.01e9 6.03e9
+* Measure each transconductor current with the mixers switching, as the voltage across its
+* coupling capacitor (I and Q capacitors are drawn equal). With the LO static both switches
+* sit at VGB near threshold, a state the mixer never has, which magnifies switch mismatch.
+* 20 ns settle the gate coupling; the 10 ns window holds whole periods of 6.0 and 6.1 GHz.
+tran 2.5p 30n 20n
+linearize
 let ii = v(xdut.xfront.xcore.di) - v(xdut.xfront.xcore.rfi)
 let iq = v(xdut.xfront.xcore.dq) - v(xdut.xfront.xcore.rfq)
 wrdata gm.dat ii iq
+
+* same ratio from the .ac with the LO static, for reading
+ac lin 3 6.01e9 6.03e9
+let ii = v(xdut.xfront.xcore.di) - v(xdut.xfront.xcore.rfi)
+let iq = v(xdut.xfront.xcore.dq) - v(xdut.xfront.xcore.rfq)
+wrdata gm_static.dat ii iq
 
 * test-mode baseband at 20 MHz
 alterparam tmode=1

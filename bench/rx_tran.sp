@@ -38,7 +38,7 @@ Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(rf) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(tst_p) v(tst_n) i(vdd) v(xdut.xfront.vicm)
+.save v(vdd) v(rf) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(tst_p) v(tst_n) i(vdd) v(xdut.xfront.vicm) v(xdut.xfront.xcore.gip)
 
 .control
 set num_threads=1
@@ -55,6 +55,8 @@ meas tran idd_avg avg i(vdd) from=100n to=150n
 meas tran vdd_avg avg v(vdd) from=100n to=150n
 let power = -idd_avg*vdd_avg*1e3
 echo "power_mw = $&power"
+meas tran gate_high_v max v(xdut.xfront.xcore.gip) from=100n to=150n
+meas tran gate_low_v min v(xdut.xfront.xcore.gip) from=100n to=150n
 linearize
 let rf = v(rf)
 let bbi_p = v(bbi_p)

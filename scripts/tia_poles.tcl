@@ -40,15 +40,18 @@ proc tia_poles::size {text unit} {
     return [expr {$value*1e6}]
 }
 
-proc tia_poles::instance {lines name kind path} {
+# Sizes of every instance NAME or NAME<digits>, the parallel units of one element
+proc tia_poles::instances {lines name kind path} {
+    set result [list]
     foreach line $lines {
         set fields [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
-        if {[string toupper [lindex $fields 0]] ne [string toupper $name]} {
+        if {![regexp -nocase "^${name}\\d*\$" [lindex $fields 0]]} {
             continue
         }
+        set label [lindex $fields 0]
         set ports [expr {$kind eq "rppd" ? 3 : 2}]
         if {[lindex $fields [expr {$ports + 1}]] ne $kind} {
-            wrdata::fail "[file tail $path]: $name is not a $kind instance"
+            wrdata::fail "[file tail $path]: $label is not a $kind instance"
         }
         set w ""
         set l ""
@@ -58,15 +61,18 @@ proc tia_poles::instance {lines name kind path} {
             } elseif {[regexp -nocase {^l=(.*)$} $field -> value]} {
                 set l [size $value l]
             } elseif {[regexp -nocase {^b=(.*)$} $field -> value] && $value ne "0"} {
-                wrdata::fail "[file tail $path]: $name has bends, which the resistance formula leaves out"
+                wrdata::fail "[file tail $path]: $label has bends, which the resistance formula leaves out"
             }
         }
         if {$w eq "" || $l eq "" || !($w > 0.0) || !($l > 0.0)} {
-            wrdata::fail "[file tail $path]: $name: no readable w and l in '[string trim $line]'"
+            wrdata::fail "[file tail $path]: $label: no readable w and l in '[string trim $line]'"
         }
-        return [list $w $l]
+        lappend result [list $w $l]
     }
-    wrdata::fail "[file tail $path]: no instance $name"
+    if {[llength $result] == 0} {
+        wrdata::fail "[file tail $path]: no instance $name"
+    }
+    return $result
 }
 
 proc tia_poles::resistance {w l sheet} {
@@ -102,12 +108,17 @@ proc tia_poles::network {path sheet area} {
     foreach {key name kind} {rf XRF rppd c1 XC1 cap_cmim c2 XC2 cap_cmim c3 XC3 cap_cmim} {
         set values [list]
         foreach side {P N} {
-            lassign [instance $lines ${name}_$side $kind $path] w l
-            if {$kind eq "rppd"} {
-                lappend values [resistance $w $l $sheet]
-            } else {
-                lappend values [capacitance $w $l $area]
+            # Combine parallel units
+            set total 0.0
+            foreach size [instances $lines ${name}_$side $kind $path] {
+                lassign $size w l
+                if {$kind eq "rppd"} {
+                    set total [expr {$total + 1.0/[resistance $w $l $sheet]}]
+                } else {
+                    set total [expr {$total + [capacitance $w $l $area]}]
+                }
             }
+            lappend values [expr {$kind eq "rppd" ? 1.0/$total : $total}]
         }
         lassign $values p n
         if {abs($p - $n) > 1e-6*abs($p)} {

@@ -21,14 +21,8 @@ XMPD pref pref VDD VDD sg13_lv_pmos w=4u l=1u     ; diode, low overdrive keeps h
 
 * replica string: VOCM - 0.25 V = 25 uA * 8 R_F = I_sink * R_F
 XMPO VOCM pref VDD VDD sg13_lv_pmos w=4u l=1u     ; 25 uA, one eighth of the TIA input sink
-XRO1 VOCM ro1 VSS rppd w=1u l=5.5u                ; eight copies of the R_F unit
-XRO2 ro1 ro2 VSS rppd w=1u l=5.5u
-XRO3 ro2 ro3 VSS rppd w=1u l=5.5u
-XRO4 ro3 ro4 VSS rppd w=1u l=5.5u
-XRO5 ro4 ro5 VSS rppd w=1u l=5.5u
-XRO6 ro5 ro6 VSS rppd w=1u l=5.5u
-XRO7 ro6 ro7 VSS rppd w=1u l=5.5u
-XRO8 ro7 ro8 VSS rppd w=1u l=5.5u
+XRO1 VOCM ro1 VSS rppd w=2u l=45.6u                 ; R_F unit, four of which make R_F in parallel
+XRO2 ro1 ro8 VSS rppd w=2u l=45.6u                  ; two in series are 8 R_F
 XRO9 ro8 VSS VSS rppd w=0.5u l=19.4u              ; 10 kohm, equal to the VICM leg
 XCO VOCM VSS cap_cmim w=26u l=26u                 ; 1 pF against CMFB kickback
 

@@ -11,13 +11,19 @@ XMNN2 park TST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * P side
 XSAP BBP lo_en_b tap VSS sg13_lv_nmos w=100u l=0.13u ng=10 ; 10 ohm at 0.25 V, 1.6% of the path
-XRTP tap tup VSS rppd w=2u l=4.2u                          ; R_T, path totals the mixer's R_S
+XRTP1 tap tup VSS rppd w=2u l=19.3u                        ; R_T 632 ohm as four parallel units, so with switches and
+XRTP2 tap tup VSS rppd w=2u l=19.3u                        ; the tester 50 ohm the path is the mixer R_S of 0.70 kohm
+XRTP3 tap tup VSS rppd w=2u l=19.3u
+XRTP4 tap tup VSS rppd w=2u l=19.3u
 XSTP tup TST_EN TSTP VSS sg13_lv_nmos w=100u l=0.13u ng=10 ; tester switch, equal to the park switch
 XSKP tup park VICM VSS sg13_lv_nmos w=100u l=0.13u ng=10   ; park switch, same source resistance
 
 * N side
 XSAN BBN lo_en_b tan VSS sg13_lv_nmos w=100u l=0.13u ng=10
-XRTN tan tun VSS rppd w=2u l=4.2u
+XRTN1 tan tun VSS rppd w=2u l=19.3u
+XRTN2 tan tun VSS rppd w=2u l=19.3u
+XRTN3 tan tun VSS rppd w=2u l=19.3u
+XRTN4 tan tun VSS rppd w=2u l=19.3u
 XSTN tun TST_EN TSTN VSS sg13_lv_nmos w=100u l=0.13u ng=10
 XSKN tun park VICM VSS sg13_lv_nmos w=100u l=0.13u ng=10
 .ends test_path

@@ -2,13 +2,19 @@
 .subckt tia_net INP INN OUTP OUTN VSS
 
 * P side
-XRF_P OUTP INP VSS rppd w=1u l=5.5u                        ; R_F 1.5 kohm, same unit as the VOCM-VICM replica
+XRF_P1 OUTP INP VSS rppd w=2u l=45.6u                        ; R_F 1.48 kohm as four parallel units; rppd mismatch is per instance
+XRF_P2 OUTP INP VSS rppd w=2u l=45.6u                        ; unit shared with the VOCM replica string
+XRF_P3 OUTP INP VSS rppd w=2u l=45.6u
+XRF_P4 OUTP INP VSS rppd w=2u l=45.6u
 XC1_P OUTP INP cap_cmim w=41.4u l=41.4u                    ; C1 2.58 pF
 XC2_P OUTN INP cap_cmim w=23.1u l=23.1u                    ; C2 0.8 pF, C1 - C2 sets Q
 XC3_P INP VSS cap_cmim w=90.5u l=90.5u                     ; C3 12.3 pF, C_in sets f0
 
 * N side
-XRF_N OUTN INN VSS rppd w=1u l=5.5u
+XRF_N1 OUTN INN VSS rppd w=2u l=45.6u
+XRF_N2 OUTN INN VSS rppd w=2u l=45.6u
+XRF_N3 OUTN INN VSS rppd w=2u l=45.6u
+XRF_N4 OUTN INN VSS rppd w=2u l=45.6u
 XC1_N OUTN INN cap_cmim w=41.4u l=41.4u
 XC2_N OUTP INN cap_cmim w=23.1u l=23.1u
 XC3_N INN VSS cap_cmim w=90.5u l=90.5u

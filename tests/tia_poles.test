@@ -99,6 +99,21 @@ test tia_poles-1.3 {the cap corner scales the area term only} -body {
     support::near [dict get $net c3] [expr {(1.65*8100.0 + 0.04*360.0)*1e-15}] 1e-9
 } -result ok
 
+test tia_poles-1.9 {parallel units combine, four of 4R reading as R} -body {
+    set dir [support::scratch]
+    set units ""
+    foreach side {P N} {
+        set out [expr {$side eq "P" ? "OUTP INP" : "OUTN INN"}]
+        for {set k 1} {$k <= 4} {incr k} {
+            append units "XRF_$side$k $out VSS rppd w=2u l=45.6u\n"
+        }
+    }
+    set text [regsub -all -line {^XRF_[PN] .*$} $net_text ""]
+    set net [tia_poles::network [write_net $dir "$text\n$units"] 260.0 1.5]
+    set expected [expr {(260.0*45.6/2.012 + 2.0*35.0/2.0)/4.0}]
+    expr {abs([dict get $net rf] - $expected) < 1e-6*$expected}
+} -result 1
+
 test tia_poles-1.4 {a missing tia_net.sp fails} -body {
     tia_poles::network /tmp/no_such_dir/tia_net.sp 260.0 1.5
 } -returnCodes error -match glob -result {missing file*}
