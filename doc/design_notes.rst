@@ -78,3 +78,22 @@ The first tia_loop runs took the injected-current return as the current into the
 the break. That flips the sign of the current ratio and gave 83 to 90 degrees of margin. With both
 currents taken along the loop, as scripts/loop_pm.tcl defines them, the margins are 62 to 66
 degrees in the mixer state.
+
+I/Q gain mismatch read in a state the mixer never has
+-----------------------------------------------------
+
+The first iq_match took the transconductor currents from an .ac with the LO static. The switch
+gates are AC-coupled, so in that state every switch sits at VGB, close to threshold, with an on
+resistance in the kilohm range. The RF node then floats on the switches, and their mismatch
+dominated: 0.82 dB worst of 20 samples, against 0.17 dB for the same sample when the mixers
+switch. The transconductor part is now taken from a 30 ns transient with the LO running, as the
+voltage across the equal coupling capacitors at 6.1 GHz. The .ac ratio is still printed as
+gm_static_err_db, for reading only.
+
+Test-mode I/Q mismatch from single rppd instances
+-------------------------------------------------
+
+The kit draws rppd sheet mismatch once per instance (1.5%, whatever the size) and 10 nm of width
+and length. With R_F and R_T each one 1 um wide instance, the test-mode I/Q error reached 0.21 dB
+in the worst of 20 samples. R_F and R_T are now four parallel 2 um wide units each, which brought
+it to 0.03 dB. The VOCM replica string uses the same unit.

@@ -25,15 +25,16 @@ named bench. Rows are numbered as in the review.
        AC-coupled and biased through a large rppd and the NMOS gate self-biased through its
        feedback resistor.
      - rx_tran and rx_s11 at ss_cold and ss_hot, inverter currents printed by rx_s11
-     - See the corner table in README.md. Gain is 27.3 dB at ss_cold and 25.2 dB at ss_hot,
-       so conversion_gain is still open at ss_hot.
+     - Gain 32.4 dB at ss_cold and 30.4 dB at ss_hot (rx_tran). S11 at 6 GHz -27.4 and
+       -22.4 dB. lnta_fb carries 5.4 to 7.8 mA over the corners (rx_s11).
    * - 2
      - With DC-coupled LO the switch gate barely exceeds VICM plus threshold at ss_cold.
      - blocks conversion_gain at ss_cold
      - lo_drv is AC-coupled to each switch gate, which is biased at VGB (VICM plus a replica
        switch threshold, 0.84 to 0.89 V over corners). VGB is pulled to VSS while LO_EN is low.
      - rx_tran at ss_cold; the test-mode rows with the switches held off
-     - rx_tran ss_cold gain 27.3 dB; testmode_40m and testmode_200m met at every corner.
+     - rx_tran ss_cold: gain 32.4 dB, gate swing 0.34 to 1.48 V. testmode_40m and testmode_200m
+       met at every corner (at most 0.08 and 0.12 dB).
    * - 3
      - The TIA differential loop has too little phase margin with a 200 MHz second pole, and less
        still with no source connected.
@@ -42,8 +43,8 @@ named bench. Rows are numbered as in the review.
        series with Cc). Each TIA input is parked on VICM through the test resistor while LO_EN and
        TST_EN are both low.
      - tia_loop at every corner in the mixer, test-path and parked states
-     - tia_loop tt: pm_dm 64.1 deg; ss_cold: 62.6 deg. The second pole lies 8.8 to 9.7 times
-       above the crossover.
+     - tia_loop: pm_dm 61.8 deg at worst (ss_hot), over every source state. The second pole lies
+       8.8 to 9.7 times above the crossover.
    * - 4
      - With the CM sense inside tia_ota no break at its ports opens the CMFB loop, so pm_cm_deg
        would not describe it.
@@ -51,14 +52,14 @@ named bench. Rows are numbered as in the review.
      - tia_ota brings the CM-sense inputs out (CMSP, CMSN), tia joins them to the outputs, and
        tia_loop breaks the CM loop there.
      - tia_loop pm_cm_deg, which reports its crossing
-     - tia_loop tt: pm_cm 65.6 deg; ss_cold: 67.2 deg. The planted CMFB fault is not built yet.
+     - tia_loop: pm_cm 61.5 deg at worst (ff_cold). The planted CMFB fault is not built yet.
    * - 5
      - The TIA can hold an all-high state with the PMOS pair off if the CMFB acts on the tail or
        first-stage loads.
      - blocks startup
      - The CMFB acts on the second-stage PMOS loads, with an NMOS and a PMOS sensing half.
      - startup from the supply ramp and from outputs held at VDD
-     - startup tt: 1.06 us.
+     - startup: 1.11 us at worst (ss_hot).
    * - 6
      - The TIA sees R_S of 0.4 to 1.1 kohm through the 50% mixer, not 2 kohm, so a Q set for 2 kohm
        droops too much and the test resistors are mis-sized.
@@ -66,8 +67,8 @@ named bench. Rows are numbered as in the review.
      - R_S is taken from the channel and used for dC, for the test resistors and by
        scripts/tia_poles.tcl.
      - tia_loop printing rs_ohm; testmode_40m and testmode_200m
-     - rs_ohm 643 at tt; testmode_40m at most 0.40 dB and testmode_200m at most 0.49 dB over the
-       four corners.
+     - tia_loop rs_ohm 697 at tt (624 to 779 over corners); testmode_40m at most 0.08 dB and
+       testmode_200m at most 0.12 dB over the four corners.
    * - 7
      - A 0.55 V tester common mode drives DC through the test resistors and lifts VICM in test
        mode.
@@ -82,22 +83,23 @@ named bench. Rows are numbered as in the review.
      - f0 centred near 50 MHz with Q near 0.8. tia_poles.tcl prints f0, Q, droop, rejection and
        the second pole at every corner.
      - passband_40m at ss_hot, rejection_200m at ff_cold
-     - droop 1.60 dB at ss_hot, rejection 18.6 dB at ff_cold. omega_u moves by -24% and +34%,
-       more than the plan assumed.
+     - droop 1.85 dB at ss_hot, rejection 18.6 dB at ff_cold. omega_u moves by -24% and +34%,
+       more than the plan assumed, so rejection at ff_cold has 0.6 dB of margin.
    * - 9
      - With one instance per polarity the kit's per-instance L draw gives about 0.38 dB of I/Q
        gain error in the worst of 20 samples.
      - blocks iq_gain_mismatch
      - Each polarity of each lnta_gm is built from 8 separate instances.
      - iq_match, 20 samples at tt
-     - 0.84 dB worst of 20 (transconductor part 0.82 dB), still open.
+     - 0.18 dB worst of 20 (transconductor part read with the mixers switching, see the design
+       notes).
    * - 10
      - lnta_fb needs about 110 mS for 12 dB at 6 GHz, which is 6 to 8 mW, and the lnta_gm need
        less than planned.
      - costs 1.7 dB of gain at tt
      - Power lines moved to lnta_fb 8 mW and lnta_gm 3 mW.
      - rx_tran and rx_s11 at tt, power_mw
-     - gain 33.3 dB and power 28.0 mW at tt.
+     - gain 33.3 dB and power 29.3 mW at tt.
    * - 11
      - A matched shunt-feedback stage may never reach abs(T) = 1 in band, or cross only at low
        frequency, so a single-crossing measurement prints nothing or a wrong figure.
@@ -105,7 +107,8 @@ named bench. Rows are numbered as in the review.
      - scripts/loop_pm.tcl finds every unity crossing from 1 MHz to 50 GHz and prints the
        smallest margin, or 180 where abs(T) never reaches 1, with the peak abs(T).
      - lnta_loop at every corner; tests/loop_pm.test
-     - tests pass (known crossing, two crossings, no crossing).
+     - lnta_pm 90.5 deg at worst (ff_cold), one crossing near 70 to 110 MHz, peak abs(T) 20.9 to
+       23.1 dB. The tests pass (known crossing, two crossings, no crossing).
    * - 12
      - lnta_loop breaks the LNTA loop at a port inside rx_core. Once rx_core is extracted as one
        cell the two ends become one net and the loop can no longer be opened.
@@ -113,4 +116,5 @@ named bench. Rows are numbered as in the review.
      - Both ends of the LNTA feedback connection are rx_core pins (FBA, FBB) that midband_rx
        joins. lnta_loop uses midband_rx_front with the two apart.
      - lnta_loop
-     - Pins in place in spice/rx_core.sp and spice/midband_rx.sp.
+     - lnta_loop runs through the FBA and FBB pins at every corner. The extracted core is not
+       drawn yet.
