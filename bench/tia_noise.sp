@@ -3,10 +3,12 @@
 
 .param rs=700
 
+* supply and the bias block
 Vdd vdd 0 {vdd}
-Vocm vocm 0 0.55
-Iib ib 0 50u
-Vicm vicm 0 0.25
+Iref vdd iref 50u
+Riref vdd iref 1Meg
+Rloen vdd lo_en 1k
+Xbias iref lo_en ib_fb ib_gm ib ib_q vicm vocm vgb vdd 0 bias
 
 * differential source, its resistance noiseless
 Vin vd 0 dc 0 ac 1

@@ -1,5 +1,4 @@
 # Project check
-# Runs the unit tests, then signoff run on each configuration given, and ends with one plain count line.
 
 proc run_step {label command} {
     puts "== $label"
@@ -54,6 +53,17 @@ foreach config $argv {
     } else {
         incr failed
     }
+}
+
+# open items
+set pendingPath [file join signoff pending]
+if {[file exists $pendingPath]} {
+    puts "== $pendingPath"
+    set handle [open $pendingPath]
+    puts -nonewline [read $handle]
+    close $handle
+} else {
+    puts "== no $pendingPath"
 }
 
 puts "$passed passed, $failed failed"

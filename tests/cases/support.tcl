@@ -152,7 +152,7 @@ proc support::check {figures expected tolerance} {
     return [join $problems "; "]
 }
 
-# Complex helpers for building test signals
+# Complex arithmetic for test signals
 proc support::polar {magnitude degrees} {
     set radians [expr {$degrees*acos(-1.0)/180.0}]
     list [expr {$magnitude*cos($radians)}] [expr {$magnitude*sin($radians)}]
