@@ -76,7 +76,7 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make bench BENCH=tia_loop CORNER=ss_cold` | runs one bench at one corner |
 | `make iip3` | runs the out-of-band IIP3 transient at typical |
 | `make unit` | runs the Tcl unit tests of the measurement scripts |
-| `make test` | runs the unit tests, then `signoff run` whole on every configuration in signoff/, and ends with a plain `N passed, M failed` line |
+| `make test` | runs the unit tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and ends with a plain `N passed, M failed` line |
 
 CI runs `.ci/run`, which installs Tcl and make and calls `make test`.
 
