@@ -11,6 +11,11 @@ proc iq_sum::spread {a b whatA whatB} {
     expr {abs([wrdata::db $a $whatA] - [wrdata::db $b $whatB])}
 }
 
+# Magnitude of a complex sweep at one frequency
+proc iq_sum::magnitude {freqs values frequency what} {
+    wrdata::cabs [wrdata::interp $freqs $values $frequency $what]
+}
+
 proc iq_sum::measure {dir fgm flo fstatic ftm} {
     # Compare the I and Q transconductor currents with the mixers switching
     set gm [wrdata::load [file join $dir gm.dat]]
@@ -27,8 +32,8 @@ proc iq_sum::measure {dir fgm flo fstatic ftm} {
     lassign [wrdata::require $static {ii iq} complex] staticI staticQ
     wrdata::ascending $static frequency $freqs
     set staticError [spread \
-        [wrdata::cabs [wrdata::interp $freqs $staticI $fstatic "gm_static.dat frequency"]] \
-        [wrdata::cabs [wrdata::interp $freqs $staticQ $fstatic "gm_static.dat frequency"]] \
+        [magnitude $freqs $staticI $fstatic "gm_static.dat frequency"] \
+        [magnitude $freqs $staticQ $fstatic "gm_static.dat frequency"] \
         "static I current" "static Q current"]
 
     # Compare the differential test-mode outputs
@@ -36,8 +41,8 @@ proc iq_sum::measure {dir fgm flo fstatic ftm} {
     lassign [wrdata::require $tm frequency real] freqs
     lassign [wrdata::require $tm {bbi_p bbi_n bbq_p bbq_n} complex] bbiP bbiN bbqP bbqN
     wrdata::ascending $tm frequency $freqs
-    set outI [wrdata::cabs [wrdata::interp $freqs [wrdata::difference $bbiP $bbiN] $ftm "tm.dat frequency"]]
-    set outQ [wrdata::cabs [wrdata::interp $freqs [wrdata::difference $bbqP $bbqN] $ftm "tm.dat frequency"]]
+    set outI [magnitude $freqs [wrdata::difference $bbiP $bbiN] $ftm "tm.dat frequency"]
+    set outQ [magnitude $freqs [wrdata::difference $bbqP $bbqN] $ftm "tm.dat frequency"]
     set tmError [spread $outI $outQ "test-mode BBI" "test-mode BBQ"]
 
     wrdata::note [format "iq_sum: |ii| %.5g |iq| %.5g, |BBI| %.5g |BBQ| %.5g V" $currentI $currentQ $outI $outQ]

@@ -21,9 +21,9 @@ XMPD pref pref VDD VDD sg13_lv_pmos w=4u l=1u     ; diode, low overdrive keeps h
 
 * replica string: VOCM - 0.25 V = 25 uA * 8 R_F = I_sink * R_F
 XMPO VOCM pref VDD VDD sg13_lv_pmos w=4u l=1u     ; 25 uA, one eighth of the TIA input sink
-XRO1 VOCM ro1 VSS rppd w=2u l=45.6u                 ; R_F unit, four of which make R_F in parallel
-XRO2 ro1 ro8 VSS rppd w=2u l=45.6u                  ; two in series are 8 R_F
-XRO9 ro8 VSS VSS rppd w=0.5u l=19.4u              ; 10 kohm, equal to the VICM leg
+XRO1 VOCM ro1 VSS rppd w=2u l=45.6u               ; R_F unit, four of which make R_F in parallel
+XRO2 ro1 ro2 VSS rppd w=2u l=45.6u                ; two in series are 8 R_F
+XRO3 ro2 VSS VSS rppd w=0.5u l=19.4u              ; 10 kohm, equal to the VICM leg
 XCO VOCM VSS cap_cmim w=26u l=26u                 ; 1 pF against CMFB kickback
 
 * input common-mode reference
