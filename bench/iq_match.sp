@@ -10,12 +10,15 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* RF port: a -50 dBm tone at 6.1 GHz for the transient, unit ac for the static run
-Vrf e1 0 dc 0 ac {1-tmode} sin(0 {2m*(1-tmode)} 6.1e9)
+* RF port, unit ac in normal mode
+Vrf e1 0 dc 0 ac {1-tmode}
 Xrf e1 rf 0 rf_port
 
-* LO at 6.0 GHz; static at its starting levels in the .ac runs
-Xlo loi_p loi_n loq_p loq_n 0 lo_port
+* LO static with the P phases high
+Rlip vdd loi_p 50
+Rlin 0 loi_n 50
+Rlqp vdd loq_p 50
+Rlqn 0 loq_n 50
 
 * mode pins, static through 1 kohm
 Vloen loen 0 {vdd*(1-tmode)}
@@ -29,13 +32,21 @@ Vtn tn 0 dc 0.25 ac {0.5*tmode} 180
 Rtp tp tst_p 50
 Rtn tn tst_n 50
 
-* device and loads
-Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en iref vdd 0 midband_rx
+* channel with both TIAs; each mixer RF tap is held at AC ground at its own DC level
+Xfront rf loi_p loi_n loq_p loq_n tst_p tst_n lo_en tst_en iref
++ bbi_inp bbi_inn bbq_inp bbq_inn fb fb tap_i tap_q vocm ib_tiai ib_tiaq vdd 0 midband_rx_front
+Vsi tap_i gnd_i 0
+Vsq tap_q gnd_q 0
+Cgi gnd_i 0 10n
+Cgq gnd_q 0 10n
+Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai vdd 0 tia
+Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
+Cw_oip bbi_p 0 40f              ; output wire, as in midband_rx
+Cw_oin bbi_n 0 40f
+Cw_oqp bbq_p 0 40f
+Cw_oqn bbq_n 0 40f
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
-
-.option method=gear reltol=1e-4
-.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(xdut.xfront.xcore.di) v(xdut.xfront.xcore.rfi) v(xdut.xfront.xcore.dq) v(xdut.xfront.xcore.rfq)
 
 .control
 set num_threads=1
@@ -49,21 +60,11 @@ let offset_q = abs(v(bbq_p) - v(bbq_n))
 let offset = 1e3 * ((offset_i ge offset_q) * offset_i + (offset_i lt offset_q) * offset_q)
 echo "offset_mv = $&offset"
 
-* Measure each transconductor current with the mixers switching, as the voltage across its
-* coupling capacitor (I and Q capacitors are drawn equal). With the LO static both switches
-* sit at VGB near threshold, a state the mixer never has, which magnifies switch mismatch.
-* 20 ns settle the gate coupling; the 10 ns window holds whole periods of 6.0 and 6.1 GHz.
-tran 2.5p 30n 20n
-linearize
-let ii = v(xdut.xfront.xcore.di) - v(xdut.xfront.xcore.rfi)
-let iq = v(xdut.xfront.xcore.dq) - v(xdut.xfront.xcore.rfq)
-wrdata gm.dat ii iq
-
-* same ratio from the .ac with the LO static, for reading
+* transconductor currents into the taps at 6.02 GHz
 ac lin 3 6.01e9 6.03e9
-let ii = v(xdut.xfront.xcore.di) - v(xdut.xfront.xcore.rfi)
-let iq = v(xdut.xfront.xcore.dq) - v(xdut.xfront.xcore.rfq)
-wrdata gm_static.dat ii iq
+let ii = i(vsi)
+let iq = i(vsq)
+wrdata gm.dat ii iq
 
 * test-mode baseband at 20 MHz
 alterparam tmode=1

@@ -39,15 +39,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* report the inverter bias currents
-op
-let i_fb = 1e3 * @n.xdut.xfront.xcore.xfb.xmn.nsg13_lv_nmos[ids]
-let i_gmi = 1e3 * (@n.xdut.xfront.xcore.xgi.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn2.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn3.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn5.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn6.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn7.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgi.xmn8.nsg13_lv_nmos[ids])
-let i_gmq = 1e3 * (@n.xdut.xfront.xcore.xgq.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn2.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn3.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn4.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn5.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn6.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn7.nsg13_lv_nmos[ids] + @n.xdut.xfront.xcore.xgq.xmn8.nsg13_lv_nmos[ids])
-echo "i_lnta_fb_ma = $&i_fb"
-echo "i_lnta_gm_i_ma = $&i_gmi"
-echo "i_lnta_gm_q_ma = $&i_gmq"
-
 * sweep 4 to 8 GHz in 50 MHz steps so that 5.2, 6.0 and 6.8 GHz are grid points
 ac lin 81 4e9 8e9
 let vs = v(vs)

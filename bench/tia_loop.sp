@@ -7,8 +7,8 @@
 .param state=1
 .param loen={state==1 ? 1 : 0} tsten={state==2 ? 1 : 0}
 
-* injections, differential break (vdm, idm), CM-sense break (vcs, ics), TIA input (iin)
-.param vdm=0 idm=0 vcs=0 ics=0 iin=0
+* injections, differential break (vdm, idm), CM-sense break (vcs, ics)
+.param vdm=0 idm=0 vcs=0 ics=0
 
 Vdd vdd 0 {vdd}
 
@@ -28,7 +28,7 @@ Rloen_a loen_a lo_en_a 1k
 Vtsten_a tsten_a 0 {vdd*tsten}
 Rtsten_a tsten_a tst_en_a 1k
 Xfront_a rf_a loi_p_a loi_n_a loq_p_a loq_n_a tst_p_a tst_n_a lo_en_a tst_en_a iref_a
-+ fip_a fin_a bbq_inp_a bbq_inn_a fb_a fb_a vocm_a ib_i_a ib_q_a vdd 0 midband_rx_front
++ fip_a fin_a bbq_inp_a bbq_inn_a fb_a fb_a tap_i_a tap_q_a vocm_a ib_i_a ib_q_a vdd 0 midband_rx_front
 Xtia_q_a bbq_inp_a bbq_inn_a bbq_p_a bbq_n_a vocm_a ib_q_a vdd 0 tia
 Cw_qp_a bbq_p_a 0 40f              ; output wire, as in midband_rx
 Cw_qn_a bbq_n_a 0 40f
@@ -50,26 +50,22 @@ Rloen_b loen_b lo_en_b 1k
 Vtsten_b tsten_b 0 {vdd*tsten}
 Rtsten_b tsten_b tst_en_b 1k
 Xfront_b rf_b loi_p_b loi_n_b loq_p_b loq_n_b tst_p_b tst_n_b lo_en_b tst_en_b iref_b
-+ bbi_inp_b bbi_inn_b fip_b fin_b fb_b fb_b vocm_b ib_i_b ib_q_b vdd 0 midband_rx_front
++ bbi_inp_b bbi_inn_b fip_b fin_b fb_b fb_b tap_i_b tap_q_b vocm_b ib_i_b ib_q_b vdd 0 midband_rx_front
 Xtia_i_b bbi_inp_b bbi_inn_b bbi_p_b bbi_n_b vocm_b ib_i_b vdd 0 tia
 Cw_ip_b bbi_p_b 0 40f
 Cw_in_b bbi_n_b 0 40f
 Xli_b bbi_p_b bbi_n_b 0 bb_load
 
-* TIA under test in each copy: source current sense, input injection, broken loops
+* TIA under test in each copy, both loops broken
 .subckt tia_probe FIP FIN VOCM IB VDD VSS OUTP OUTN
-Vsp FIP inp 0
-Vsn FIN inn 0
-Iinp VSS inp dc 0 ac {iin}
-Iinn VSS inn dc 0 ac {-iin}
-Xota inp inn opd ond csp csn VOCM IB VDD VSS tia_ota
+Xota FIP FIN opd ond csp csn VOCM IB VDD VSS tia_ota
 Vyp opd opx 0
 Vyn ond onx 0
 Ibp VSS opx dc 0 ac {idm}
 Ibn VSS onx dc 0 ac {-idm}
 Vbp OUTP opx dc 0 ac {vdm}
 Vbn OUTN onx dc 0 ac {-vdm}
-Xnet inp inn OUTP OUTN VSS tia_net
+Xnet FIP FIN OUTP OUTN VSS tia_net
 Vcyp OUTP cpx 0
 Vcyn OUTN cnx 0
 Icp VSS cpx dc 0 ac {ics}
@@ -100,10 +96,6 @@ foreach st mixer test parked
   * differential loop, voltage then current injection
   alterparam vdm = 0.5
   reset
-  op
-
-  * record both TIAs' input and output levels, which the post checks
-  echo $&v(fip_a) $&v(fin_a) $&v(bbi_p_a) $&v(bbi_n_a) $&v(fip_b) $&v(fin_b) $&v(bbq_p_b) $&v(bbq_n_b) > op_{$st}.txt
   ac dec 50 1meg 20g
   let vx_i = v(bbi_p_a) - v(bbi_n_a)
   let vy_i = v(xdut_i.opd) - v(xdut_i.ond)
@@ -151,19 +143,5 @@ foreach st mixer test parked
   wrdata cm_q_{$st}.dat vx vy ix iy
 end
 
-* closed-loop transimpedance in the test state, whose path is sized to the mixer's R_S
-alterparam state = 2
-alterparam ics = 0
-alterparam iin = 0.5
-reset
-ac dec 50 1meg 1g
-let vod = v(bbi_p_a) - v(bbi_n_a)
-let vid = v(xdut_i.inp) - v(xdut_i.inn)
-let isrc = i(v.xdut_i.vsn) - i(v.xdut_i.vsp)
-wrdata zt_i.dat vod vid isrc
-let vod = v(bbq_p_b) - v(bbq_n_b)
-let vid = v(xdut_q.inp) - v(xdut_q.inn)
-let isrc = i(v.xdut_q.vsn) - i(v.xdut_q.vsp)
-wrdata zt_q.dat vod vid isrc
 .endc
 .end

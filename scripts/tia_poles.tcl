@@ -278,19 +278,43 @@ proc tia_poles::mean {paths key} {
     expr {([dict get [lindex $paths 0] $key] + [dict get [lindex $paths 1] $key])/2.0}
 }
 
+# Mixer R_S of each path, per side, from rs_mixer.txt (I then Q)
+proc tia_poles::mixer_rs {dir} {
+    set path [file join $dir rs_mixer.txt]
+    if {![file exists $path]} {
+        wrdata::fail "missing file $path"
+    }
+    set channel [open $path r]
+    set values [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {[llength $values] != 2} {
+        wrdata::fail "rs_mixer.txt: [llength $values] values, 2 expected"
+    }
+    foreach value $values path {I Q} {
+        if {![wrdata::is_number $value] || !($value > 0.0)} {
+            wrdata::fail "rs_mixer.txt: $path mixer R_S '$value' is not a positive number"
+        }
+    }
+    wrdata::note [format "mixer R_S: I %.1f ohm, Q %.1f ohm" {*}$values]
+    return $values
+}
+
 proc tia_poles::measure {dir netPath res cap} {
     variable sheet
     variable area
     set net [network $netPath [corner_key $res $sheet res] [corner_key $cap $area cap]]
     check_levels $dir
     set paths [list [path $dir i] [path $dir q]]
+    lassign [mixer_rs $dir] rsI rsQ
 
-    # Mean of both paths for the model inputs and the fit, worst for the rest
-    set rs [mean $paths rs]
+    # The prediction takes the mixer's R_S, which the TIA sees in use. The fit is of the test
+    # state, whose source is the test path, so its R_S is printed beside it.
+    set rsMixer [expr {($rsI + $rsQ)/2.0}]
     set wu [mean $paths wu]
     set p2 [tcl::mathfunc::min {*}[lmap item $paths {dict get $item p2}]]
-    set model [predict $net $rs $wu]
-    list rs_ohm $rs \
+    set model [predict $net $rsMixer $wu]
+    list rs_mixer_ohm $rsMixer \
+        rs_test_ohm [mean $paths rs] \
         wu_mhz [expr {$wu/2.0/acos(-1.0)/1e6}] \
         p2_mhz [expr {$p2/1e6}] \
         f0_pred_mhz [expr {[dict get $model f0]/1e6}] \

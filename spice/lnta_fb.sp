@@ -3,8 +3,8 @@
 .subckt lnta_fb RF V1 FBA FBB PREF VDD VSS
 
 * input coupling
-xcin RF FBB cap_cmim w=73u l=73u                       ; 8 pF, 3.3 ohm at 6 GHz, FBB within 1 dB of the pin
-xcp FBB GP cap_cmim w=73u l=73u                        ; 8 pF, ten times the PMOS gate with its Miller part
+xcin RF FBB cap_cmim w=24.3u l=24.3u m=9              ; 8 pF in 24.3 um units, 3.3 ohm at 6 GHz
+xcp FBB GP cap_cmim w=24.3u l=24.3u m=9               ; 8 pF, ten times the PMOS gate with its Miller part
 
 * inverter
 xmn V1 FBB VSS VSS sg13_lv_nmos w=150u l=0.13u ng=30   ; half of the 110 mS at 6.7 mA, 5 um fingers

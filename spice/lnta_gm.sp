@@ -18,14 +18,22 @@ xmn6 OUT GN VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1   ; as xmn1
 xmn7 OUT GN VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1   ; as xmn1
 xmn8 OUT GN VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1   ; as xmn1
 
-* PMOS half, eight separate instances
-xmp1 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; 1:27 of the 2.1 um reference, 1.25 mA
-xmp2 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; as xmp1
-xmp3 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; as xmp1
-xmp4 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; as xmp1
-xmp5 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; as xmp1
-xmp6 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; as xmp1
-xmp7 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; as xmp1
-xmp8 OUT GP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2     ; as xmp1
+* PMOS half, sixteen separate one-finger instances
+xmp1 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; 1:27 of the 2.1 um reference together, 1.25 mA
+xmp2 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp3 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp4 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp5 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp6 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp7 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp8 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp9 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp10 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp11 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp12 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp13 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp14 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp15 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
+xmp16 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
 
 .ends lnta_gm

@@ -1,11 +1,12 @@
 * midband-rx channel
 
-* channel without the TIAs, LNTA feedback ends brought out
+* channel without the TIAs, LNTA feedback ends and mixer RF taps brought out
 .subckt midband_rx_front RF LOI_P LOI_N LOQ_P LOQ_N TST_P TST_N LO_EN TST_EN IREF
-+ BBI_INP BBI_INN BBQ_INP BBQ_INN FBA FBB VOCM IB_TIAI IB_TIAQ VDD VSS
++ BBI_INP BBI_INN BBQ_INP BBQ_INN FBA FBB TAPI TAPQ VOCM IB_TIAI IB_TIAQ VDD VSS
 
 * core
-Xcore RF FBA FBB lo_ip lo_in lo_qp lo_qn BBI_INP BBI_INN BBQ_INP BBQ_INN ib_fb ib_gm vgb VDD VSS rx_core
+Xcore RF FBA FBB lo_ip lo_in lo_qp lo_qn BBI_INP BBI_INN BBQ_INP BBQ_INN TAPI TAPQ ib_fb ib_gm vgb
++ VDD VSS rx_core
 
 * LO pre-drivers
 Xpre_ip LOI_P lo_ip LO_EN VDD VSS lo_pre
@@ -35,7 +36,7 @@ Cw_tn TST_N VSS 60f
 * whole channel
 .subckt midband_rx RF LOI_P LOI_N LOQ_P LOQ_N BBI_P BBI_N BBQ_P BBQ_N TST_P TST_N LO_EN TST_EN IREF VDD VSS
 Xfront RF LOI_P LOI_N LOQ_P LOQ_N TST_P TST_N LO_EN TST_EN IREF
-+ bbi_inp bbi_inn bbq_inp bbq_inn lnta_fb lnta_fb vocm ib_tiai ib_tiaq VDD VSS midband_rx_front
++ bbi_inp bbi_inn bbq_inp bbq_inn lnta_fb lnta_fb tap_i tap_q vocm ib_tiai ib_tiaq VDD VSS midband_rx_front
 Xtia_i bbi_inp bbi_inn BBI_P BBI_N vocm ib_tiai VDD VSS tia
 Xtia_q bbq_inp bbq_inn BBQ_P BBQ_N vocm ib_tiaq VDD VSS tia
 

@@ -69,10 +69,15 @@ proc write_levels {dir {values {0.25 0.25 0.55 0.55 0.25 0.25 0.55 0.55}}} {
     }
 }
 
+proc write_rs {dir {text "640.0 660.0"}} {
+    support::write_text [file join $dir rs_mixer.txt] "$text\n"
+}
+
 proc case_dir {{fq 50e6} {qq 0.8}} {
     set dir [support::scratch]
     write_net $dir
     write_levels $dir
+    write_rs $dir
     write_zt [file join $dir zt_i.dat] 50e6 0.8 [expr {2.0*$::pi*380e6}] 600e6 700.0
     write_zt [file join $dir zt_q.dat] $fq $qq [expr {2.0*$::pi*380e6}] 600e6 700.0
     return $dir
@@ -167,14 +172,14 @@ test tia_poles-2.5 {the model formula at the planned values} -body {
 test tia_poles-3.1 {figures from known paths} -body {
     set dir [case_dir]
     lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp] -res typ -cap typ] code output errors
-    set model [tia_poles::predict [dict create rf $rf_typ c1 $c1 c2 $c2 c3 $c3] 700.0 [expr {2.0*$pi*380e6}]]
+    set model [tia_poles::predict [dict create rf $rf_typ c1 $c1 c2 $c2 c3 $c3] 650.0 [expr {2.0*$pi*380e6}]]
     set droop [expr {[tia_poles::two_pole_db 2e7 50e6 0.8] - [tia_poles::two_pole_db 4e7 50e6 0.8]}]
     set rej [expr {[tia_poles::two_pole_db 2e7 50e6 0.8] - [tia_poles::two_pole_db 2e8 50e6 0.8]}]
-    list $code [support::check [support::figures $output] [list rs_ohm 700.0 wu_mhz 380.0 p2_mhz 600.0 \
+    list $code [support::check [support::figures $output] [list rs_mixer_ohm 650.0 rs_test_ohm 700.0 wu_mhz 380.0 p2_mhz 600.0 \
         f0_pred_mhz [expr {[dict get $model f0]/1e6}] q_pred [dict get $model q] \
         droop_pred_db [dict get $model droop] rej_pred_db [dict get $model rej] \
         f0_fit_mhz 50.0 q_fit 0.8 droop_fit_db $droop rej_fit_db $rej] 0.05] [llength [split $output \n]]
-} -result {0 ok 11}
+} -result {0 ok 12}
 
 test tia_poles-3.2 {the worse path sets droop and rejection, in both orders} -body {
     set result [list]
@@ -182,6 +187,7 @@ test tia_poles-3.2 {the worse path sets droop and rejection, in both orders} -bo
         set dir [support::scratch]
         write_net $dir
         write_levels $dir
+        write_rs $dir
         write_zt [file join $dir zt_i.dat] $fi $qi [expr {2.0*$pi*380e6}] 600e6 700.0
         write_zt [file join $dir zt_q.dat] $fq $qq [expr {2.0*$pi*380e6}] 600e6 700.0
         lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp]] code output errors
@@ -226,6 +232,34 @@ test tia_poles-3.6 {a collapsed or missing operating point fails} -body {
     list $code $output [string match "*Q input P at 0.011 V*" $errors] \
         [lindex [support::run tia_poles -dir $other -net [file join $other tia_net.sp]] 0]
 } -result {1 {} 1 1}
+
+test tia_poles-3.9 {a missing, short or negative mixer R_S fails} -body {
+    set result [list]
+    foreach text {"" "640.0" "640.0 -5" "640.0 abc"} {
+        set dir [case_dir]
+        if {$text eq ""} {
+            file delete [file join $dir rs_mixer.txt]
+        } else {
+            write_rs $dir $text
+        }
+        lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp]] code output errors
+        lappend result $code $output
+    }
+    set result
+} -result {1 {} 1 {} 1 {} 1 {}}
+
+test tia_poles-3.10 {the prediction follows the mixer R_S, not the test path} -body {
+    set low [case_dir]
+    write_rs $low "400.0 400.0"
+    set high [case_dir]
+    write_rs $high "1000.0 1000.0"
+    set qLow [dict get [support::figures [lindex [support::run tia_poles -dir $low -net [file join $low tia_net.sp]] 1]] q_pred]
+    set qHigh [dict get [support::figures [lindex [support::run tia_poles -dir $high -net [file join $high tia_net.sp]] 1]] q_pred]
+    set net [dict create rf $rf_typ c1 $c1 c2 $c2 c3 $c3]
+    list [support::near $qLow [dict get [tia_poles::predict $net 400.0 [expr {2.0*$pi*380e6}]] q] 1e-3] \
+        [support::near $qHigh [dict get [tia_poles::predict $net 1000.0 [expr {2.0*$pi*380e6}]] q] 1e-3] \
+        [expr {$qHigh > $qLow}]
+} -result {ok ok 1}
 
 test tia_poles-3.7 {a missing or garbled tia_net.sp fails} -body {
     set dir [case_dir]
