@@ -3,28 +3,65 @@
 CONFIG := signoff/midband_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all tran bench unit test lock clean
+.PHONY: all tran bench iip3 poles iq-switch currents layout extract plots unit test lock clean
 
 all: tran
 
 # main job: the channel transient at one corner
-tran:
+tran: $(LAYOUT)
 	signoff sim $(CONFIG) rx_tran --corner $(CORNER)
 
 # any one bench, for example make bench BENCH=tia_loop CORNER=ss_cold
-bench:
+bench: $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # out-of-band IIP3 at typical
-iip3:
+iip3: $(LAYOUT)
 	signoff sim $(CONFIG) rx_iip3 --corner tt
+
+# readings outside the sign-off: TIA poles with the mixer R_S, switching I/Q currents
+poles: $(LAYOUT)
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) tia_poles --corner $$corner --out build/poles_$$corner || exit 1; \
+	done
+
+iq-switch: $(LAYOUT)
+	signoff sim $(CONFIG) iq_switch --corner tt --samples 20
+
+# inverter currents read by device name, which only the schematic has
+currents:
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) rx_bias --corner $$corner --schematic --out build/currents_$$corner || exit 1; \
+	done
+
+# drawn core, from its script
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/rx_core.tcl layout/lnta.tcl layout/mixer_lo.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/rx_core.tcl </dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout script wrote no $@" >&2; exit 1; }
+
+extract: $(LAYOUT)
+	signoff extract signoff/rx_core.toml rx_core
+
+# picture of the drawn core for the documentation
+plots: $(LAYOUT)
+	klayout -zz -r scripts/layout_view.rb -rd gds=$(LAYOUT) -rd png=doc/rx_core.png \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=900 -rd height=600
 
 unit:
 	tclsh tests/all.tcl
 
 # unit tests, then the whole sign-off on every configuration
-test:
+test: $(LAYOUT)
 	tclsh scripts/check_all.tcl $(CONFIGS)
 
 lock:

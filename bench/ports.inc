@@ -1,7 +1,8 @@
 * Bench ports of the channel
 
-* RF port: 50 ohm source, bondpad, shunt inductor of Q 15 at 6 GHz
-.param lsh=0.91n
+* RF port: 50 ohm source, bondpad, shunt inductor of Q 15 at 6 GHz. L_sh resonates the pad, the
+* wiring and the bottom plates of the drawn core at the input.
+.param lsh=0.8n
 .subckt rf_port EMF RF VSS
 Rsrc EMF RF 50
 Xpad RF bondpad

@@ -9,7 +9,7 @@
 
 * the transient drives the TIA inputs from sources, the other runs close the TIAs
 .param rdrive={run==1 ? 1m : 1T} rtia={run==1 ? 1T : 1m}
-.param vstep=20m iin=0
+.param vstep=20m iin_i=0 iin_q=0
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -33,7 +33,8 @@ Rtn tp tst_n 50
 Xfront rf loi_p loi_n loq_p loq_n tst_p tst_n lo_en tst_en iref
 + bbi_inp bbi_inn bbq_inp bbq_inn fb fb tap_i tap_q vocm ib_tiai ib_tiaq vdd 0 midband_rx_front
 
-* TIAs behind current sense, with a differential injection at their inputs
+* TIAs behind current sense, with a differential injection at their inputs. I and Q are
+* injected in turn, because both test paths share the tester's 50 ohm.
 Vsip bbi_inp sip 0
 Vsin bbi_inn sin 0
 Vsqp bbq_inp sqp 0
@@ -42,10 +43,10 @@ Rtip sip tip {rtia}
 Rtin sin tin {rtia}
 Rtqp sqp tqp {rtia}
 Rtqn sqn tqn {rtia}
-Iip 0 tip dc 0 ac {iin}
-Iin 0 tin dc 0 ac {-iin}
-Iqp 0 tqp dc 0 ac {iin}
-Iqn 0 tqn dc 0 ac {-iin}
+Iip 0 tip dc 0 ac {iin_i}
+Iin 0 tin dc 0 ac {-iin_i}
+Iqp 0 tqp dc 0 ac {iin_q}
+Iqn 0 tqn dc 0 ac {-iin_q}
 Xtia_i tip tin bbi_p bbi_n vocm ib_tiai vdd 0 tia
 Xtia_q tqp tqn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
 Cw_oip bbi_p 0 40f              ; output wire, as in midband_rx
@@ -86,13 +87,17 @@ end
 
 * closed-loop transimpedance in the test state
 alterparam run = 3
-alterparam iin = 0.5
+alterparam iin_i = 0.5
 reset
 ac dec 50 1meg 1g
 let vod = v(bbi_p) - v(bbi_n)
 let vid = v(tip) - v(tin)
 let isrc = i(vsin) - i(vsip)
 wrdata zt_i.dat vod vid isrc
+alterparam iin_i = 0
+alterparam iin_q = 0.5
+reset
+ac dec 50 1meg 1g
 let vod = v(bbq_p) - v(bbq_n)
 let vid = v(tqp) - v(tqn)
 let isrc = i(vsqn) - i(vsqp)
@@ -100,7 +105,7 @@ wrdata zt_q.dat vod vid isrc
 
 * mixer R_S per side from 4 ns windows of whole LO periods before and after each step
 alterparam run = 1
-alterparam iin = 0
+alterparam iin_q = 0
 reset
 save i(vsip) i(vsin) i(vsqp) i(vsqn)
 tran 2.5p 28n 7n

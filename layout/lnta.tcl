@@ -445,6 +445,11 @@ rect metal2 [expr {$xLineFb - 0.2}] 84.8 -68.81 85.2
 puts "rx_lnta: bias references drawn"
 
 select clear
-puts "rx_lnta: writing rx_lnta.mag and rx_lnta.gds"
 writeall force
-gds write rx_lnta
+
+# Write GDS only when run alone. A second GDS write in one Magic session loses most of the
+# pSD on every rppd, so the rx_core script writes its GDS once, at the end.
+if {![info exists ::core_build]} {
+    puts "rx_lnta: writing rx_lnta.gds"
+    gds write rx_lnta
+}

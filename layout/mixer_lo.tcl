@@ -281,5 +281,10 @@ proc mixer_lo::tap_ring {x1 y1 x2 y2} {
 
 mixer_lo::draw
 writeall force
-gds write rx_mixlo
-puts "rx_mixlo: written to rx_mixlo.gds"
+
+# Write GDS only when run alone, because a second GDS write in one Magic session loses most
+# of the pSD on every rppd.
+if {![info exists ::core_build]} {
+    gds write rx_mixlo
+    puts "rx_mixlo: written to rx_mixlo.gds"
+}
