@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a design failure met while the channel was designed, with its cause and the fix
-that was made. Figures are from the schematic.
+that was made. Figures from before rx_core was drawn are from the schematic. Later figures name
+their netlist: rx_core extracted (capacitance only) and every other block as its schematic.
 
 LNTA gain stuck near 10 dB
 --------------------------
@@ -85,10 +86,13 @@ I/Q gain mismatch read in a state the mixer never has
 The first iq_match took the transconductor currents from an .ac with the LO static. The switch
 gates are AC-coupled, so in that state every switch sits at VGB, close to threshold, with an on
 resistance in the kilohm range. The RF node then floats on the switches, and their mismatch
-dominated: 0.82 dB worst of 20 samples, against 0.17 dB for the same sample when the mixers
-switch. The transconductor part is now taken from a 30 ns transient with the LO running, as the
-voltage across the equal coupling capacitors at 6.1 GHz. The .ac ratio is still printed as
-gm_static_err_db, for reading only.
+dominated: 0.82 dB worst of 20 samples. A 30 ns transient with the LO running was tried next, but
+that is not the .ac measurement that the row defines, and it cost as much CPU time as the four
+rx_tran corners. Each mixer RF node is now an rx_core tap port (RFI, RFQ) that the channel leaves
+open. iq_match holds both taps at AC ground through 10 nF at their own DC level and reads each
+transconductor current from an .ac at 6.02 GHz. The worst of 20 samples is 0.114 dB on the
+schematic and 0.122 dB with rx_core extracted (iq_match, tt). The switching transient is kept as
+the iq_switch bench (``make iq-switch``), for reading.
 
 Test-mode I/Q mismatch from single rppd instances
 -------------------------------------------------
@@ -97,3 +101,101 @@ The kit draws rppd sheet mismatch once per instance (1.5%, whatever the size) an
 and length. With R_F and R_T each one 1 um wide instance, the test-mode I/Q error reached 0.21 dB
 in the worst of 20 samples. R_F and R_T are now four parallel 2 um wide units each, which brought
 it to 0.03 dB. The VOCM replica string uses the same unit.
+
+Mixer R_S measured through the test path
+----------------------------------------
+
+tia_loop read the TIA's source resistance in the test state, so the figure was the test resistor
+measuring itself. The mixer's own R_S is now measured with the LO running: tia_poles holds the
+TIA inputs at VICM plus or minus 10 mV and steps the differential voltage, first on I and then on
+Q, so that the pull of one path on the other through the shared LNTA cancels in each difference.
+Driving both steps at once had read I and Q 9% apart. A first version ran this transient inside
+tia_loop, whose three copies of the front end made it more than ten times slower, so it became
+its own bench. On the schematic the mixer R_S was 636 ohm at tt (601 to 730 ohm over the corners)
+against 697 ohm for the test path. The test path read 751 ohm at first, because the I and Q
+paths were injected together and share the tester's 50 ohm; they are now injected in turn.
+
+Mixer R_S 24% lower once rx_core was extracted
+----------------------------------------------
+
+The extracted core adds about 30 fF at each mixer RF node and 73 fF on each transconductor
+output (DI and DQ wiring and the coupling capacitor's bottom plate). At 6 GHz these discharge
+through the switches every half period, so the mixer R_S fell from 636 to 484 ohm at tt
+(tia_poles, rx_core extracted), against the 15% that was expected. The predicted Q fell from 0.77
+to 0.72 and droop at 40 MHz rose from 0.74 to 1.05 dB at tt (rx_tran). R_T was re-sized to 419
+ohm (four 2 um x 12.7 um units), so that the test path again equals the mixer R_S (483 against
+484 ohm at tt, 541 against 549 ohm at ss_hot). C2 was raised from 0.8 to 1.0 pF to recover Q,
+and C3 from 12.3 to 13.1 pF to move f0 about 3% down for rejection margin at ff_cold.
+
+TIA phase margin lost to the smaller dC
+---------------------------------------
+
+With C2 at 1.09 pF the differential loop's margin in the mixer state fell from 61.8 to 55.4 deg
+at ss_hot (tia_loop, rx_core extracted), because the zero of the feedback factor at
+1/(R_F dC) moves up and gives less phase lead at the crossing. C2 was set back to 1.0 pF and the
+Miller nulling resistor raised from 330 to 550 ohm, which moves the left-half-plane zero from
+about 0.8 to 0.4 GHz, below the second pole. The worst margin is then 59.9 deg (ss_hot, mixer
+state) and the common-mode loop keeps at least 64.6 deg.
+
+Shunt inductor detuned by the drawn input
+-----------------------------------------
+
+The extracted core adds 39 fF on the RF pin and 136 fF on FBB, most of it the Metal5 bottom
+plate of the 8 pF input capacitor. With L_sh at 0.91 nH the match moved to about 5.5 GHz: S11 was
+-20.0 dB at 6.0 GHz but only -12.4 dB at 6.8 GHz (rx_s11, tt). L_sh is now 0.8 nH, which gives
+-14.1, -27.0 and -15.6 dB at 5.2, 6.0 and 6.8 GHz at tt.
+
+Conversion gain 2 dB lower on the extracted core
+------------------------------------------------
+
+rx_tran at tt gave 33.3 dB on the schematic and 31.3 dB with rx_core extracted. Most of the loss
+is at V1, which carries 125 fF of wiring against about 0.3 pF of transconductor gates, so its
+pole moves from about 4 GHz to below 3 GHz. Drain and source Metal2 running side by side along
+every finger had first given V1 195 fF. The lnta cell now reaches each finger's bus through
+Metal2 on one half of the finger only, which brought V1 to 125 fF and DI and DQ from 68 to 45 fF.
+
+rppd without EXTBlock in Magic's GDS
+------------------------------------
+
+Magic writes rppd without the EXTBlock layer (111/0), so LVS saw no resistor. Each generated
+rppd cell gets a MASKHINTS_EXTBLOCK property over its body and heads (the poly grown by 0.18 um,
+short of its own guard-ring contacts, which Rppd.c would flag). The property does not survive a
+save and reload of the .mag, so the layout is always drawn and written in one Magic session.
+
+rppd implant lost on a second GDS write
+---------------------------------------
+
+The first rx_core script let each leaf script write its own GDS before the top cell was written
+in the same Magic session. The second write gave every rppd cell about a third of its pSD, so LVS
+found no rppd and the DRC deck flagged EXTB.c on every resistor. The leaf scripts now write GDS
+only when run alone, and rx_core.tcl writes one GDS at the end.
+
+MIM arrays and top-metal rules
+------------------------------
+
+A cap_cmim array drawn with the generator's nx and ny is joined only along its columns, so LVS
+counted 12 capacitors for 8 units. Each array gets a TopMetal1 bar above and a Metal5 bar below
+that join the columns. TopMetal1 must stay 0.6 um from a MIM edge (MIM.e) and 1.64 um from other
+TopMetal1 (TM1.b), so straps onto the plate tabs are exactly tab-wide and cross plate edges at
+right angles. Via4 must stay 0.81 um from the MIM (MIM.i), so each bottom plate is reached
+through a Metal5 tab with its via outside the plate.
+
+Generator details met in the leaf cells
+---------------------------------------
+
+A one-finger device drawn with its gate contact on one side only sits 0.095 um off its cell
+origin, so a flipped copy is placed 0.19 um lower to line up the channels. A guard-ringed device
+with one gate contact failed pSD.i and pSD.j, so guard-ringed devices keep both contacts. A
+hand-drawn ptap ring whose Metal1 only covered the contact strip failed M1.c1 at its corners.
+``load`` reads back an older .mag of the same name, so every script clears its cell first. The
+generators' via landing pads are below the Metal2 minimum area until a wire joins them.
+
+Same seed, different sample
+---------------------------
+
+The lnta_gm halves and the switches are one instance per finger in the schematic, as drawn, so
+both netlists hold the same matched devices. Sample k is still not the same draw in both: the
+extracted netlist lists its devices in Magic's order, and it holds lnta_fb as 90 finger devices,
+so the kit's per-instance draws fall on other devices. Over 20 samples the two agree (worst
+0.114 dB schematic, 0.122 dB extracted; sigma 0.026 and 0.033 dB, iq_match at tt). A failing seed
+must be diagnosed on the schematic, where the devices have names.

@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan of midband-rx was reviewed before design work started, by reading and hand calculation
-only. Each finding below was fixed in the plan and is covered by a bench or test. The result
-column gives the present figure and the run that made it. Every figure comes from the schematic
-(estimated wire loads, junction areas from the kit) and is taken from ``signoff sim`` runs of the
-named bench. Rows are numbered as in the review.
+The plan of midband-rx was reviewed twice by reading and hand calculation only: before design work
+started (rows 1 to 11, and row P1 from a second look at the plan), and again before rx_core was
+drawn (rows 12 to 16). Each finding was fixed and is covered by a bench or test. The result column
+gives the present figure and the ``signoff sim`` run that made it. Unless a row says otherwise,
+figures come from runs with rx_core extracted from its layout (capacitance only) and every other
+block as its schematic with junction areas and estimated wire loads. Rows are numbered as in the
+review.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,17 +29,19 @@ named bench. Rows are numbered as in the review.
      - Every inverter takes its PMOS current from IREF through a mirror, with the PMOS gate
        AC-coupled and biased through a large rppd and the NMOS gate self-biased through its
        feedback resistor.
-     - rx_tran and rx_s11 at ss_cold and ss_hot, inverter currents printed by rx_s11
-     - Gain 32.4 dB at ss_cold and 30.4 dB at ss_hot (rx_tran). S11 at 6 GHz -27.4 and
-       -22.4 dB. lnta_fb carries 5.4 to 7.8 mA over the corners (rx_s11).
+     - rx_tran and rx_s11 at ss_cold and ss_hot; inverter currents by rx_bias (``make currents``)
+     - Gain 30.7 dB at ss_cold and 28.3 dB at ss_hot (rx_tran). S11 at 6 GHz -34.3 and
+       -26.9 dB (rx_s11). lnta_fb carries 5.4 to 7.8 mA over the corners (rx_bias, schematic
+       only, because extraction renumbers the devices).
    * - 2
      - With DC-coupled LO the switch gate barely exceeds VICM plus threshold at ss_cold.
      - blocks conversion_gain at ss_cold
      - lo_drv is AC-coupled to each switch gate, which is biased at VGB (VICM plus a replica
        switch threshold, 0.84 to 0.89 V over corners). VGB is pulled to VSS while LO_EN is low.
      - rx_tran at ss_cold; the test-mode rows with the switches held off
-     - rx_tran ss_cold: gain 32.4 dB, gate swing 0.34 to 1.48 V. testmode_40m and testmode_200m
-       met at every corner (at most 0.08 and 0.12 dB).
+     - rx_tran ss_cold: gain 30.7 dB, gate swing 0.37 to 1.45 V. testmode_40m and testmode_200m
+       met at every corner (at most 0.21 and 0.31 dB). lo_chain: at least 0.29 V of overdrive
+       beyond the required 0.35 V at every corner and crossing.
    * - 3
      - The TIA differential loop has too little phase margin with a 200 MHz second pole, and less
        still with no source connected.
@@ -43,8 +50,8 @@ named bench. Rows are numbered as in the review.
        series with Cc). Each TIA input is parked on VICM through the test resistor while LO_EN and
        TST_EN are both low.
      - tia_loop at every corner in the mixer, test-path and parked states
-     - tia_loop: pm_dm 61.8 deg at worst (ss_hot), over every source state. The second pole lies
-       8.8 to 9.7 times above the crossover.
+     - tia_loop: pm_dm 59.9 deg at worst (ss_hot, mixer state), 56.5 deg at the ss_bcs_hot
+       crossing. The second pole lies 10 to 15 times above the crossover (tia_poles).
    * - 4
      - With the CM sense inside tia_ota no break at its ports opens the CMFB loop, so pm_cm_deg
        would not describe it.
@@ -52,30 +59,31 @@ named bench. Rows are numbered as in the review.
      - tia_ota brings the CM-sense inputs out (CMSP, CMSN), tia joins them to the outputs, and
        tia_loop breaks the CM loop there.
      - tia_loop pm_cm_deg, which reports its crossing
-     - tia_loop: pm_cm 61.5 deg at worst (ff_cold). The planted CMFB fault is not built yet.
+     - tia_loop: pm_cm 64.6 deg at worst (ff_cold). The planted fault fault-circuit-cmfb (CM-sense
+       capacitors drawn at 2 um) reads 30.4 deg at tt and 24.3 deg at ff_cold.
    * - 5
      - The TIA can hold an all-high state with the PMOS pair off if the CMFB acts on the tail or
        first-stage loads.
      - blocks startup
      - The CMFB acts on the second-stage PMOS loads, with an NMOS and a PMOS sensing half.
      - startup from the supply ramp and from outputs held at VDD
-     - startup: 1.11 us at worst (ss_hot).
+     - startup: 1.11 us at worst (ss_hot), 1.10 us at worst over the crossings (schematic core).
    * - 6
      - The TIA sees R_S of 0.4 to 1.1 kohm through the 50% mixer, not 2 kohm, so a Q set for 2 kohm
        droops too much and the test resistors are mis-sized.
      - costs passband_40m and testmode margin, blocks model_agreement
-     - R_S is taken from the channel and used for dC, for the test resistors and by
-       scripts/tia_poles.tcl.
-     - tia_loop printing rs_ohm; testmode_40m and testmode_200m
-     - tia_loop rs_ohm 697 at tt (624 to 779 over corners); testmode_40m at most 0.08 dB and
-       testmode_200m at most 0.12 dB over the four corners.
+     - R_S is measured in the channel with the LO running and used for dC, for the test
+       resistors and by scripts/tia_poles.tcl (see row 12).
+     - tia_poles printing rs_mixer_ohm and rs_test_ohm; testmode_40m and testmode_200m
+     - tia_poles at tt: mixer 484 ohm, test path 483 ohm. testmode_40m at most 0.21 dB and
+       testmode_200m at most 0.31 dB over the four corners (rx_tran).
    * - 7
      - A 0.55 V tester common mode drives DC through the test resistors and lifts VICM in test
        mode.
      - blocks the test-mode rows at the slow corners
      - The tester common mode is VICM (0.25 V). The TIA-end switches are wide NMOS.
      - testmode rows at ss_cold; rx_tran printing VICM in both modes
-     - VICM 0.255 V in both modes at ss_cold.
+     - VICM 0.255 V in both modes at ss_cold (rx_tran).
    * - 8
      - The passive corners move f0 by -14% and +18% and omega_u adds more, so droop at ss_hot and
        rejection at ff_cold are tight.
@@ -83,23 +91,24 @@ named bench. Rows are numbered as in the review.
      - f0 centred near 50 MHz with Q near 0.8. tia_poles.tcl prints f0, Q, droop, rejection and
        the second pole at every corner.
      - passband_40m at ss_hot, rejection_200m at ff_cold
-     - droop 1.85 dB at ss_hot, rejection 18.6 dB at ff_cold. omega_u moves by -24% and +34%,
-       more than the plan assumed, so rejection at ff_cold has 0.6 dB of margin.
+     - droop 2.18 dB at ss_hot, rejection 19.0 dB at ff_cold (rx_tran). omega_u moves by -24%
+       and +34%, more than the plan assumed, so the two rows share about 1.8 dB of margin. It is
+       split 0.8 dB on droop and 1.0 dB on rejection.
    * - 9
      - With one instance per polarity the kit's per-instance L draw gives about 0.38 dB of I/Q
        gain error in the worst of 20 samples.
      - blocks iq_gain_mismatch
      - Each polarity of each lnta_gm is built from 8 separate instances.
      - iq_match, 20 samples at tt
-     - 0.18 dB worst of 20 (transconductor part read with the mixers switching, see the design
-       notes).
+     - 0.122 dB worst of 20 with rx_core extracted, 0.114 dB on the schematic (iq_match, .ac
+       through the tap ports).
    * - 10
      - lnta_fb needs about 110 mS for 12 dB at 6 GHz, which is 6 to 8 mW, and the lnta_gm need
        less than planned.
      - costs 1.7 dB of gain at tt
      - Power lines moved to lnta_fb 8 mW and lnta_gm 3 mW.
      - rx_tran and rx_s11 at tt, power_mw
-     - gain 33.3 dB and power 29.3 mW at tt.
+     - gain 31.5 dB and power 29.4 mW at tt (rx_tran).
    * - 11
      - A matched shunt-feedback stage may never reach abs(T) = 1 in band, or cross only at low
        frequency, so a single-crossing measurement prints nothing or a wrong figure.
@@ -107,14 +116,130 @@ named bench. Rows are numbered as in the review.
      - scripts/loop_pm.tcl finds every unity crossing from 1 MHz to 50 GHz and prints the
        smallest margin, or 180 where abs(T) never reaches 1, with the peak abs(T).
      - lnta_loop at every corner; tests/loop_pm.test
-     - lnta_pm 90.5 deg at worst (ff_cold), one crossing near 70 to 110 MHz, peak abs(T) 20.9 to
-       23.1 dB. The tests pass (known crossing, two crossings, no crossing).
-   * - 12
+     - lnta_pm 90.5 deg at worst (ff_cold), peak abs(T) 20.9 to 23.1 dB, through the FBA and FBB
+       pins of the extracted core. The tests pass (known crossing, two crossings, no crossing).
+   * - P1
      - lnta_loop breaks the LNTA loop at a port inside rx_core. Once rx_core is extracted as one
        cell the two ends become one net and the loop can no longer be opened.
      - blocks lnta_pm on the extracted core
      - Both ends of the LNTA feedback connection are rx_core pins (FBA, FBB) that midband_rx
        joins. lnta_loop uses midband_rx_front with the two apart.
      - lnta_loop
-     - lnta_loop runs through the FBA and FBB pins at every corner. The extracted core is not
-       drawn yet.
+     - lnta_loop runs through the FBA and FBB pins of the extracted core at every corner. FBA
+       and FBB are separate labelled pins in the layout, and LVS matches them.
+
+Review of the drawn-core step
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - 12
+     - The R_S that sizes dC and the test resistors was read through the test path, so it was
+       the test resistor measuring itself, and extraction lowers the mixer's real R_S unseen.
+     - costs gain, droop and test-mode margin; hides R_S drift
+     - tia_poles measures the mixer R_S with the LO running (a differential step at the TIA
+       inputs, I and Q in turn) and prints it beside the test path's. R_T, dC and
+       scripts/tia_poles.tcl are centred on the extracted figure.
+     - tia_poles at every corner (``make poles``); testmode rows in rx_tran
+     - Mixer R_S 636 ohm on the schematic, 484 ohm extracted at tt (464 to 549 ohm over the
+       corners). R_T went from 632 to 419 ohm, so the test path reads 483 ohm at tt.
+       testmode_40m at most 0.21 dB (ss_hot).
+   * - 13
+     - iq_match ran 20 switching transients for a figure read only, and probed two inner nets
+       whose difference is no longer the mixer current once extracted.
+     - costs CI time; risks the binding row on a probe error
+     - The transconductor currents are read from an .ac into AC-grounded tap ports. The
+       switching transient became the iq_switch bench, a make target outside CI.
+     - iq_match in CI without transients; ``make iq-switch``
+     - iq_match runs one op and two short .ac sweeps per sample. Bench minutes are set from
+       extracted runs of rx_tran (about 20 to 30 minutes a corner on a loaded machine).
+   * - 14
+     - Magic's cap_cmim generator clamps each side to 30 um, so the 8 pF and 2.4 pF capacitors
+       would come out too small, and their bottom plates load the RF pin.
+     - blocks LVS; costs S11 margin
+     - The 8 pF capacitors are 3 x 3 arrays of 24.3 um units and the 2.4 pF capacitors 2 x 2
+       arrays of 20 um units, written as m=9 and m=4 in the schematic. No wire runs under a
+       plate. L_sh is 0.8 nH for the plates and wiring now at the input.
+     - LVS of rx_core; core_s11 and the s11 rows
+     - LVS matches 100 devices and 18 ports. core_s11 at 6 GHz -23.1 dB at worst (ss_hot),
+       s11_6g0 -19.6 dB at worst (ff_cold); at tt -14.1, -27.0 and -15.6 dB at 5.2, 6.0 and
+       6.8 GHz (rx_s11).
+   * - 15
+     - Break pairs at the mixer RF nodes would leave each mixer unconnected in the signed-off GDS
+       and add wire at both ends.
+     - the drawn circuit differs from the simulated one
+     - Each mixer RF node is one tap port (RFI, RFQ) labelled in place on its joined net, which
+       midband_rx leaves open. FBA and FBB stay the only break pair.
+     - LVS of rx_core; iq_match through the tap ports
+     - LVS matches with RFI and RFQ on the joined nets. iq_match holds them at AC ground.
+   * - 16
+     - Extraction writes one device per finger, so seed k is a different sample in each netlist
+       and multi-finger matched devices get extra draws.
+     - makes iq_gain_mismatch depend on the netlist
+     - The lnta_gm halves and the switches are one instance per finger in the schematic, as
+       drawn. Failing seeds are diagnosed on the schematic.
+     - iq_match at tt, 20 samples, on both netlists
+     - Worst 0.114 dB (schematic) and 0.122 dB (extracted), sigma 0.026 and 0.033 dB. Sample k is
+       still not the same draw in both, because Magic orders the devices differently and lists
+       lnta_fb as 90 finger devices, so the kit's per-instance draws land on other devices.
+
+Repairs made before drawing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - R1
+     - The transconductor part of the I/Q sum came from a switching transient, and its static
+       .ac ended the transconductors in switches held near threshold.
+     - iq_gain_mismatch measured otherwise than the row defines
+     - Tap ports RFI and RFQ, held at AC ground at their DC level through 10 nF, with each
+       current read from an .ac at 6.02 GHz and summed with the test-mode .ac at 20 MHz.
+     - iq_match, 20 samples
+     - 0.122 dB worst of 20 (extracted).
+   * - R2
+     - Matched devices drawn once per instance with ng or m would get different mismatch in
+       the two netlists.
+     - see row 16
+     - lnta_gm PMOS halves as 16 one-finger instances, each switch as four.
+     - iq_match on both netlists
+     - See row 16.
+   * - R3
+     - rx_core's mixer outputs carried the names of the channel's baseband outputs.
+     - wrong labels in the layout
+     - Renamed MXI_P, MXI_N, MXQ_P and MXQ_N.
+     - LVS of rx_core
+     - Ports match by name.
+   * - R4
+     - rx_s11 read inverter currents through device names, which extraction changes, and any
+       ngspice error voids the run.
+     - voids rx_s11 on the extracted core
+     - The reads moved to rx_bias, which runs with ``--schematic`` only (``make currents``).
+       Benches probe only ports and nets of rx_core's own level, which signoff names as in
+       the schematic.
+     - every bench on the extracted core
+     - Every bench of the channel ran on the extracted core at tt.
+   * - R5
+     - rejection_200m had 0.6 dB of margin at ff_cold, and extraction lowers R_S and Q.
+     - costs margin on droop, rejection and phase margin
+     - C_in raised by 6% (C3 13.1 pF), dC lowered to 1.58 pF for the extracted R_S, nulling
+       resistor 330 to 550 ohm to keep the phase margin.
+     - rx_tran, tia_loop and tia_poles at every corner
+     - Margins at the worst locked corner: rejection 1.0 dB (ff_cold), droop 0.8 dB, gain
+       2.3 dB and phase margin 4.9 deg (ss_hot), S11 12.6 dB (ff_cold). Droop, gain and phase
+       margin fall short of the 1 dB, 3 dB and 5 deg aimed at; see the design notes.

@@ -1,20 +1,5 @@
 # Project check
 
-proc run_step {label command} {
-    puts "== $label"
-    flush stdout
-    set status [catch {exec {*}$command >@ stdout 2>@ stderr} result options]
-    if {$status == 0} {
-        return 0
-    }
-    set code [lindex [dict get $options -errorcode] 0]
-    if {$code eq "CHILDSTATUS"} {
-        return [lindex [dict get $options -errorcode] 2]
-    }
-    puts stderr "$label could not run: $result"
-    return 127
-}
-
 set passed 0
 set failed 0
 
@@ -42,13 +27,37 @@ if {[regexp {^(\d+) passed, (\d+) failed$} $lastLine -> unitPassed unitFailed]} 
     incr failed
 }
 
-# whole sign-off, one count per configuration
+# whole sign-off, one count per configuration, all configurations at once
 if {[llength $argv] == 0} {
     puts stderr "no signoff configuration given"
     incr failed
 }
+set runs [list]
 foreach config $argv {
-    if {[run_step "signoff run $config" [list signoff run $config]] == 0} {
+    set log [file join build "signoff_[file rootname [file tail $config]].log"]
+    puts "== signoff run $config (log $log)"
+    flush stdout
+    if {[catch {open [list |signoff run $config >& $log] w} channel]} {
+        puts stderr "signoff run $config could not start: $channel"
+        incr failed
+        continue
+    }
+    lappend runs $config $log $channel
+}
+
+# wait for each run in turn, then print its log
+foreach {config log channel} $runs {
+    set status [catch {close $channel} result]
+    puts "== signoff run $config"
+    if {[file exists $log]} {
+        set handle [open $log r]
+        puts -nonewline [read $handle]
+        close $handle
+    } else {
+        puts stderr "signoff run $config left no log"
+        set status 1
+    }
+    if {$status == 0} {
         incr passed
     } else {
         incr failed

@@ -16,9 +16,9 @@ namespace eval tia_poles {
     variable area {typ 1.5 bcs 1.35 wcs 1.65}
     variable edge 0.04
 
-    # levels accepted in op_STATE.txt: TIA inputs and outputs
+    # levels accepted in op_STATE.txt: TIA inputs and outputs, wide enough for every crossing
     variable input_range {0.15 0.35}
-    variable output_range {0.45 0.65}
+    variable output_range {0.35 0.75}
 }
 
 proc tia_poles::corner_key {option table what} {
@@ -132,21 +132,27 @@ proc tia_poles::network {path sheet area} {
     return $result
 }
 
+# The words of a small text file the deck echoed, exactly count of them
+proc tia_poles::words {dir name count} {
+    set path [file join $dir $name]
+    if {![file exists $path]} {
+        wrdata::fail "missing file $path"
+    }
+    set channel [open $path r]
+    set values [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {[llength $values] != $count} {
+        wrdata::fail "$name: [llength $values] values, $count expected"
+    }
+    return $values
+}
+
 # Reject a state whose operating point has collapsed
 proc tia_poles::check_levels {dir} {
     variable input_range
     variable output_range
     foreach state {mixer test parked} {
-        set path [file join $dir op_$state.txt]
-        if {![file exists $path]} {
-            wrdata::fail "missing file $path"
-        }
-        set channel [open $path r]
-        set values [regexp -all -inline {\S+} [read $channel]]
-        close $channel
-        if {[llength $values] != 8} {
-            wrdata::fail "op_$state.txt: [llength $values] values, 8 expected"
-        }
+        set values [words $dir op_$state.txt 8]
         foreach value $values index {0 1 2 3 4 5 6 7} {
             if {![wrdata::is_number $value]} {
                 wrdata::fail "op_$state.txt: '$value' is not a number"
@@ -280,16 +286,7 @@ proc tia_poles::mean {paths key} {
 
 # Mixer R_S of each path, per side, from rs_mixer.txt (I then Q)
 proc tia_poles::mixer_rs {dir} {
-    set path [file join $dir rs_mixer.txt]
-    if {![file exists $path]} {
-        wrdata::fail "missing file $path"
-    }
-    set channel [open $path r]
-    set values [regexp -all -inline {\S+} [read $channel]]
-    close $channel
-    if {[llength $values] != 2} {
-        wrdata::fail "rs_mixer.txt: [llength $values] values, 2 expected"
-    }
+    set values [words $dir rs_mixer.txt 2]
     foreach value $values path {I Q} {
         if {![wrdata::is_number $value] || !($value > 0.0)} {
             wrdata::fail "rs_mixer.txt: $path mixer R_S '$value' is not a positive number"

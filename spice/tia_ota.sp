@@ -30,8 +30,8 @@ XM7 OUTN cmc VDD VDD sg13_lv_pmos w=180u l=0.2u ng=36      ; 1.5 mA, carries the
 XM8 OUTP cmc VDD VDD sg13_lv_pmos w=180u l=0.2u ng=36
 
 * Miller compensation
-XRZN x1 zn VSS rppd w=1u l=1u                              ; 330 ohm above 1/gm2, Miller zero in the LHP near 0.8 GHz
-XRZP x2 zp VSS rppd w=1u l=1u
+XRZN x1 zn VSS rppd w=1u l=1.87u                           ; 550 ohm, Miller zero in the LHP near 0.4 GHz, below p2
+XRZP x2 zp VSS rppd w=1u l=1.87u
 XCCN zn OUTN cap_cmim w=23.1u l=23.1u                      ; 0.8 pF, omega_u with gm1
 XCCP zp OUTP cap_cmim w=23.1u l=23.1u
 

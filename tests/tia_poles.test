@@ -261,6 +261,16 @@ test tia_poles-3.10 {the prediction follows the mixer R_S, not the test path} -b
         [expr {$qHigh > $qLow}]
 } -result {ok ok 1}
 
+test tia_poles-3.11 {an output common mode of 0.40 V passes, one of 0.78 V fails} -body {
+    set low [case_dir]
+    write_levels $low {0.21 0.21 0.40 0.40 0.21 0.21 0.40 0.40}
+    set high [case_dir]
+    write_levels $high {0.25 0.25 0.55 0.55 0.25 0.25 0.78 0.78}
+    lassign [support::run tia_poles -dir $high -net [file join $high tia_net.sp]] code output errors
+    list [lindex [support::run tia_poles -dir $low -net [file join $low tia_net.sp]] 0] $code \
+        [string match "*Q output P at 0.780 V*" $errors]
+} -result {0 1 1}
+
 test tia_poles-3.7 {a missing or garbled tia_net.sp fails} -body {
     set dir [case_dir]
     set garbled [support::write_text [file join $dir garbled.sp] "* net\nXRF_P OUTP INP VSS rppd w= l=5.5u\n"]

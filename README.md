@@ -26,42 +26,71 @@ mixer's source resistance, into the TIA inputs while every switch is held off.
 
 ## Results
 
-Figures from `signoff sim signoff/midband_rx.toml BENCH`, on the schematic (kit devices with
+Figures from `signoff sim signoff/midband_rx.toml BENCH --corner CORNER` with rx_core extracted
+from its layout (capacitance only) and every other block as its schematic (kit devices with
 junction areas, estimated wire loads, shunt inductor as a bench model). No figure here comes from
-an extracted layout or from the model yet. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
-wcs), ss_hot (ss, 1.08 V, 85 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs).
+the model yet. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs), ss_hot (ss, 1.08 V,
+85 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| conversion_gain (function_tt at tt) | ≥ 26 dB | 33.3 | 32.4 | 30.4 | 35.3 | rx_tran |
-| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.74 | 1.33 | 1.85 | 0.18 | rx_tran |
-| rejection_200m | ≥ 18 dB | 22.8 | 24.3 | 26.7 | 18.6 | rx_tran |
-| function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.002 | 0.016 | 0.028 | 0.020 | rx_tran |
-| s11_6g0 | ≤ -7 dB | -40.0 | -27.4 | -22.4 | -21.4 | rx_s11 |
-| s11_5g2 | ≤ -6 dB at tt | -15.3 | -14.5 | -12.7 | -17.8 | rx_s11 |
-| s11_6g8 | ≤ -6 dB at tt | -16.1 | -15.2 | -16.7 | -13.7 | rx_s11 |
-| tia_pm_dm, worst source state | ≥ 55 deg | 63.0 | 62.5 | 61.8 | 62.4 | tia_loop |
-| tia_pm_cm, worst source state | ≥ 55 deg | 65.6 | 67.1 | 69.4 | 61.5 | tia_loop |
-| lnta_pm | ≥ 45 deg | 91.3 | 92.0 | 92.5 | 90.5 | lnta_loop |
+| conversion_gain (function_tt at tt) | ≥ 26 dB | 31.5 | 30.7 | 28.3 | 33.7 | rx_tran |
+| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.84 | 1.49 | 2.18 | 0.15 | rx_tran |
+| rejection_200m | ≥ 18 dB | 23.2 | 24.5 | 26.9 | 19.0 | rx_tran |
+| function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.11 | 0.07 | 0.06 | 0.11 | rx_tran |
+| s11_6g0 | ≤ -7 dB | -27.0 | -34.3 | -26.9 | -19.6 | rx_s11 |
+| s11_5g2 | ≤ -6 dB at tt | -14.1 | -14.0 | -12.4 | -15.9 | rx_s11 |
+| s11_6g8 | ≤ -6 dB at tt | -15.6 | -15.8 | -18.0 | -13.0 | rx_s11 |
+| core_s11_6g0, drawn core alone | ≤ -7 dB | -26.4 | -31.7 | -23.1 | -21.9 | core_s11 (signoff/rx_core.toml) |
+| tia_pm_dm, worst source state | ≥ 55 deg | 64.0 | 60.9 | 59.9 | 64.4 | tia_loop |
+| tia_pm_cm, worst source state | ≥ 55 deg | 68.6 | 70.4 | 72.4 | 64.6 | tia_loop |
+| lnta_pm | ≥ 45 deg | 91.2 | 91.9 | 92.4 | 90.5 | lnta_loop |
 | startup, worse of ramp and forced start | ≤ 5 us | 1.06 | 1.09 | 1.11 | 1.04 | startup |
-| testmode_40m | ≤ 1.5 dB | 0.05 | 0.02 | 0.08 | 0.04 | rx_tran |
-| testmode_200m | ≤ 1.5 dB | 0.10 | 0.08 | 0.12 | 0.12 | rx_tran |
-| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.18 | | | | iq_match |
-| power, LO at 6.0 GHz | ≤ 45 mW at tt | 29.3 | 21.3 | 22.4 | 36.3 | rx_tran |
-| oob_iip3 (stretch) | ≥ 0 dBm at tt | -6.0 | | | | rx_iip3 |
-| tia_noise (stretch) | ≤ 6 nV/√Hz | 12.6 | 10.9 | 14.1 | 11.0 | tia_noise |
+| testmode_40m | ≤ 1.5 dB | 0.14 | 0.10 | 0.21 | 0.12 | rx_tran |
+| testmode_200m | ≤ 1.5 dB | 0.19 | 0.18 | 0.31 | 0.13 | rx_tran |
+| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.122 | | | | iq_match |
+| power, LO at 6.0 GHz | ≤ 45 mW at tt | 29.4 | 21.4 | 22.5 | 36.4 | rx_tran |
+| oob_iip3 (stretch) | ≥ 0 dBm at tt | IIP3_TT | | | | rx_iip3 |
+| tia_noise (stretch) | ≤ 6 nV/√Hz | 12.7 | 11.0 | 14.3 | 11.1 | tia_noise |
 | model_agreement | ≤ 0.5 dB | not built | | | | model_check |
 | ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | see limits | not built | | | | ctrl_* |
 
-Figures outside a row's corners are printed for reading. The untrimmed output offset in
-iq_match is 2.4 to 20.9 mV over the 20 samples. The switch gates swing from 0.30 to 1.47 V at tt
-(0.34 to 1.48 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both normal and test mode.
+Figures outside a row's corners are printed for reading. On the schematic core the conversion
+gain was 2.0 dB higher at tt (33.3 dB); the design notes say where it went. The untrimmed output
+offset in iq_match is 0.9 to 24.8 mV over the 20 samples. The switch gates swing from 0.33 to
+1.45 V at tt (0.37 to 1.45 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
+locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner).
 
-The specification takes the transconductor part of the I/Q gain mismatch from an .ac. With the
-LO static, the AC-coupled switch gates sit at VGB near threshold, a state the mixer never has, and
-switch mismatch then dominates (0.82 dB worst). iq_match therefore reads each transconductor's
-current from a 30 ns transient with the mixers switching, and prints the static .ac ratio beside it
-as gm_static_err_db. The test-mode part is an .ac, as specified.
+The I/Q gain mismatch is the .ac sum of the specification: each transconductor's current into its
+mixer RF tap port (RFI, RFQ), held at AC ground at its DC level, at 6.02 GHz, plus the test-mode
+baseband at 20 MHz. The same 20 samples read 0.114 dB worst on the schematic core.
+
+These readings are made by make targets outside the sign-off: `make poles` (tia_poles: the
+mixer's R_S with the LO running, 464 to 549 ohm over the corners and 484 ohm at tt, beside the
+test path's 483 ohm, and the TIA's fitted f0 and Q, 49.1 MHz and 0.80 at tt), `make currents`
+(inverter currents, schematic only), `make iq-switch` (the transconductor currents with the
+mixers switching) and `make bench BENCH=lo_chain` (switch gate swing, duty cycle and overlap).
+
+### Crossed corners
+
+Each block's shortest bench was run once at nine crossings of the specification's ranges
+(signoff/crossed.toml): ff at 1.08 V and 85 C; ss against bcs passives and ff against wcs
+passives at -40 and 85 C; sf and fs at 1.08 V at -40 and 85 C. No row of the specification
+failed there. The results, with the cases that came closest, are in
+[doc/design_review.rst](doc/design_review.rst).
+
+### Drawn core
+
+![rx_core layout](doc/rx_core.png)
+
+rx_core (341 x 258 um) is drawn by layout/rx_core.tcl, which places rx_lnta (layout/lnta.tcl)
+between two copies of rx_mixlo (layout/mixer_lo.tcl), the Q copy mirrored. The I and Q
+transconductor units are interleaved in common-centroid rows with dummies at the row ends, the
+switches of each mixer alternate P N N P P N N P between dummies, and the two LO paths of each
+mixer are mirror images with equal driver-to-gate lengths (17.1 um). `make layout` builds
+build/layout/rx_core.gds from the scripts, and `make plots` renders this picture from it. The
+core passes the kit's DRC deck with no violation and matches its schematic in LVS (100 devices,
+18 ports); its extracted wiring adds 877 fF.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 [signoff/pending](signoff/pending) with their worst figure and reason. The design review and its
@@ -75,8 +104,12 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make` | runs the main job, the channel transient rx_tran at the typical corner, and prints its figures |
 | `make bench BENCH=tia_loop CORNER=ss_cold` | runs one bench at one corner |
 | `make iip3` | runs the out-of-band IIP3 transient at typical |
+| `make layout` | draws rx_core from layout/rx_core.tcl into build/layout/rx_core.gds |
+| `make extract` | runs LVS on the drawn core and writes build/extracted/rx_core.spice |
+| `make poles`, `make currents`, `make iq-switch` | readings outside the sign-off, described under Results |
+| `make plots` | renders doc/rx_core.png from the built layout with KLayout |
 | `make unit` | runs the Tcl unit tests of the measurement scripts |
-| `make test` | runs the unit tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and ends with a plain `N passed, M failed` line |
+| `make test` | draws the layout, runs the unit tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and ends with a plain `N passed, M failed` line |
 
 CI runs `.ci/run`, which installs Tcl and make and calls `make test`.
 
@@ -87,18 +120,21 @@ CI runs `.ci/run`, which installs Tcl and make and calls `make test`.
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 | every bench, through signoff |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
-| IHP SG13G2 kit under $PDK_ROOT | sg13_lv devices, rppd, cap_cmim, bondpad |
+| IHP SG13G2 kit under $PDK_ROOT | sg13_lv devices, rppd, cap_cmim, bondpad, Magic device generators |
+| Magic 8.3 | draws rx_core from its scripts |
+| KLayout | the layout picture (signoff runs the kit's DRC deck with it too) |
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | spice/ | one block a file: midband_rx and tia (parents), rx_core with lnta_fb, lnta_gm, mixer_sb and lo_drv, lo_pre, tia_ota, tia_net, bias, test_path |
-| bench/ | plain ngspice testbenches, one per bench of signoff/midband_rx.toml, and ports.inc with the RF, LO and baseband ports |
-| scripts/ | measurement scripts run as each bench's post (Fourier gains, S11, loop margins, settling, I/Q sum, IIP3, TIA poles), and check_all.tcl behind `make test` |
-| tests/ | tcltest files of the measurement scripts, and tests/all.tcl |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
-| doc/ | design review and design notes |
+| layout/ | rx_core.tcl, the drawn core's top script, and the scripts of its two cells, lnta.tcl and mixer_lo.tcl |
+| bench/ | plain ngspice testbenches, one per bench of the configurations in signoff/, and ports.inc with the RF, LO and baseband ports |
+| scripts/ | measurement scripts run as each bench's post (Fourier gains, S11, loop margins, settling, I/Q sum, IIP3, TIA poles, LO chain), check_all.tcl behind `make test`, and layout_view.rb for the layout picture |
+| tests/ | tcltest files of the measurement scripts, tests/all.tcl, and tests/faults/ with the planted faults |
+| signoff/ | the configurations (midband_rx, rx_core, crossed), the locked limits they include, and the pending list |
+| doc/ | design review, design notes and the layout picture |
 
 ## Pins
 
