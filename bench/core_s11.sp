@@ -17,10 +17,10 @@ Rlin 0 loi_n 50
 Rlqp vdd loq_p 50
 Rlqn 0 loq_n 50
 
-* bias references as the bias block gives them: 50 uA sinks and VGB behind 10 kohm
+* bias references as the bias block gives them: 50 and 65 uA sinks, VGB behind 10 kohm
 Ifb ib_fb 0 50u
 Rfb ib_fb 0 1Meg
-Igm ib_gm 0 50u
+Igm ib_gm 0 65u
 Rgm ib_gm 0 1Meg
 Vgb vgbs 0 0.87
 Rgb vgbs vgb 10k

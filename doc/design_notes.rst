@@ -199,3 +199,29 @@ extracted netlist lists its devices in Magic's order, and it holds lnta_fb as 90
 so the kit's per-instance draws fall on other devices. Over 20 samples the two agree (worst
 0.114 dB schematic, 0.122 dB extracted; sigma 0.026 and 0.033 dB, iq_match at tt). A failing seed
 must be diagnosed on the schematic, where the devices have names.
+
+Conversion gain close to the limit at ss_bcs_hot
+------------------------------------------------
+
+At the ss_bcs_hot crossing (ss, 1.08 V, 85 C, bcs passives) the gain was 28.6 dB on the schematic
+core and 26.4 dB with rx_core extracted, 0.4 dB above the limit (rx_tran, crossed.toml). The bcs
+rppd corner gives about 10% less R_F than the wcs paired with ss at the locked corners. The lnta_gm
+bias reference was raised from 50 to 65 uA (bias block, XMGM1 and XMGM2 2.6 um wide), so each
+transconductor carries 1.63 mA instead of 1.25 mA for 0.9 mW more. That bought only 0.6 dB
+(26.95 dB at ss_bcs_hot, 28.8 dB at ss_hot), because the extra current mostly lowers the
+transconductor's output resistance. A 33% larger R_F was also tried (with the input sinks at 150
+uA and the VOCM replica re-scaled): it gives 2.5 dB more gain, but the differential margin in the
+static-mixer state fell to 54.6 deg at ss_bcs_hot, below the 55 deg limit, and to 55.3 deg with
+the output stage 30% wider, so it was not kept.
+
+Margins short of the aim
+------------------------
+
+The extracted core leaves these margins at the worst locked corner: gain 2.8 dB (ss_hot, 3 dB
+aimed at), droop 0.8 dB (ss_hot, 1 dB), rejection 1.0 dB (ff_cold, 1 dB), differential phase
+margin 4.9 deg (ss_hot, 5 deg), and at the crossings gain 0.95 dB and phase margin 1.5 deg
+(ss_bcs_hot). Droop and rejection share the spread of f0, about 39 to 64 MHz, which comes from
+the RC corners and from omega_u moving by -24% and +34% with temperature. Gain and phase margin
+trade against each other through R_F and dC. The gain lost on extraction sits mostly on V1, DI
+and DQ (125 fF and 45 fF of wiring) and at the mixer RF nodes, so a tighter LNTA cell is the next
+step for the gain margin.

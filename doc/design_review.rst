@@ -30,8 +30,8 @@ Review of the plan
        AC-coupled and biased through a large rppd and the NMOS gate self-biased through its
        feedback resistor.
      - rx_tran and rx_s11 at ss_cold and ss_hot; inverter currents by rx_bias (``make currents``)
-     - Gain 30.7 dB at ss_cold and 28.3 dB at ss_hot (rx_tran). S11 at 6 GHz -34.3 and
-       -26.9 dB (rx_s11). lnta_fb carries 5.4 to 7.8 mA over the corners (rx_bias, schematic
+     - Gain 31.4 dB at ss_cold and 28.8 dB at ss_hot (rx_tran). S11 at 6 GHz -40.4 and
+       -25.6 dB (rx_s11). lnta_fb carries 5.4 to 7.8 mA over the corners (rx_bias, schematic
        only, because extraction renumbers the devices).
    * - 2
      - With DC-coupled LO the switch gate barely exceeds VICM plus threshold at ss_cold.
@@ -39,8 +39,8 @@ Review of the plan
      - lo_drv is AC-coupled to each switch gate, which is biased at VGB (VICM plus a replica
        switch threshold, 0.84 to 0.89 V over corners). VGB is pulled to VSS while LO_EN is low.
      - rx_tran at ss_cold; the test-mode rows with the switches held off
-     - rx_tran ss_cold: gain 30.7 dB, gate swing 0.37 to 1.45 V. testmode_40m and testmode_200m
-       met at every corner (at most 0.21 and 0.31 dB). lo_chain: at least 0.29 V of overdrive
+     - rx_tran ss_cold: gain 31.4 dB, gate swing 0.37 to 1.45 V. testmode_40m and testmode_200m
+       met at every corner (at most 0.20 and 0.29 dB). lo_chain: at least 0.29 V of overdrive
        beyond the required 0.35 V at every corner and crossing.
    * - 3
      - The TIA differential loop has too little phase margin with a 200 MHz second pole, and less
@@ -75,8 +75,8 @@ Review of the plan
      - R_S is measured in the channel with the LO running and used for dC, for the test
        resistors and by scripts/tia_poles.tcl (see row 12).
      - tia_poles printing rs_mixer_ohm and rs_test_ohm; testmode_40m and testmode_200m
-     - tia_poles at tt: mixer 484 ohm, test path 483 ohm. testmode_40m at most 0.21 dB and
-       testmode_200m at most 0.31 dB over the four corners (rx_tran).
+     - tia_poles at tt: mixer 474 ohm, test path 483 ohm. testmode_40m at most 0.20 dB and
+       testmode_200m at most 0.29 dB over the four corners (rx_tran).
    * - 7
      - A 0.55 V tester common mode drives DC through the test resistors and lifts VICM in test
        mode.
@@ -91,7 +91,7 @@ Review of the plan
      - f0 centred near 50 MHz with Q near 0.8. tia_poles.tcl prints f0, Q, droop, rejection and
        the second pole at every corner.
      - passband_40m at ss_hot, rejection_200m at ff_cold
-     - droop 2.18 dB at ss_hot, rejection 19.0 dB at ff_cold (rx_tran). omega_u moves by -24%
+     - droop 2.19 dB at ss_hot, rejection 19.0 dB at ff_cold (rx_tran). omega_u moves by -24%
        and +34%, more than the plan assumed, so the two rows share about 1.8 dB of margin. It is
        split 0.8 dB on droop and 1.0 dB on rejection.
    * - 9
@@ -100,15 +100,14 @@ Review of the plan
      - blocks iq_gain_mismatch
      - Each polarity of each lnta_gm is built from 8 separate instances.
      - iq_match, 20 samples at tt
-     - 0.122 dB worst of 20 with rx_core extracted, 0.114 dB on the schematic (iq_match, .ac
-       through the tap ports).
+     - 0.111 dB worst of 20 with rx_core extracted (iq_match, .ac through the tap ports).
    * - 10
      - lnta_fb needs about 110 mS for 12 dB at 6 GHz, which is 6 to 8 mW, and the lnta_gm need
        less than planned.
      - costs 1.7 dB of gain at tt
      - Power lines moved to lnta_fb 8 mW and lnta_gm 3 mW.
      - rx_tran and rx_s11 at tt, power_mw
-     - gain 31.5 dB and power 29.4 mW at tt (rx_tran).
+     - gain 32.3 dB and power 30.2 mW at tt (rx_tran).
    * - 11
      - A matched shunt-feedback stage may never reach abs(T) = 1 in band, or cross only at low
        frequency, so a single-crossing measurement prints nothing or a wrong figure.
@@ -116,7 +115,7 @@ Review of the plan
      - scripts/loop_pm.tcl finds every unity crossing from 1 MHz to 50 GHz and prints the
        smallest margin, or 180 where abs(T) never reaches 1, with the peak abs(T).
      - lnta_loop at every corner; tests/loop_pm.test
-     - lnta_pm 90.5 deg at worst (ff_cold), peak abs(T) 20.9 to 23.1 dB, through the FBA and FBB
+     - lnta_pm 90.2 deg at worst (ff_cold), peak abs(T) 20.9 to 23.1 dB, through the FBA and FBB
        pins of the extracted core. The tests pass (known crossing, two crossings, no crossing).
    * - P1
      - lnta_loop breaks the LNTA loop at a port inside rx_core. Once rx_core is extracted as one
@@ -150,8 +149,8 @@ Review of the drawn-core step
        scripts/tia_poles.tcl are centred on the extracted figure.
      - tia_poles at every corner (``make poles``); testmode rows in rx_tran
      - Mixer R_S 636 ohm on the schematic, 484 ohm extracted at tt (464 to 549 ohm over the
-       corners). R_T went from 632 to 419 ohm, so the test path reads 483 ohm at tt.
-       testmode_40m at most 0.21 dB (ss_hot).
+       corners; 474 ohm at tt once the lnta_gm bias rose to 65 uA). R_T went from 632 to
+       419 ohm, so the test path reads 483 ohm at tt. testmode_40m at most 0.20 dB (ss_hot).
    * - 13
      - iq_match ran 20 switching transients for a figure read only, and probed two inner nets
        whose difference is no longer the mixer current once extracted.
@@ -169,8 +168,8 @@ Review of the drawn-core step
        arrays of 20 um units, written as m=9 and m=4 in the schematic. No wire runs under a
        plate. L_sh is 0.8 nH for the plates and wiring now at the input.
      - LVS of rx_core; core_s11 and the s11 rows
-     - LVS matches 100 devices and 18 ports. core_s11 at 6 GHz -23.1 dB at worst (ss_hot),
-       s11_6g0 -19.6 dB at worst (ff_cold); at tt -14.1, -27.0 and -15.6 dB at 5.2, 6.0 and
+     - LVS matches 100 devices and 18 ports. core_s11 at 6 GHz -22.4 dB at worst (ss_hot),
+       s11_6g0 -20.8 dB at worst (ff_cold); at tt -13.9, -29.5 and -15.8 dB at 5.2, 6.0 and
        6.8 GHz (rx_s11).
    * - 15
      - Break pairs at the mixer RF nodes would leave each mixer unconnected in the signed-off GDS
@@ -187,7 +186,8 @@ Review of the drawn-core step
      - The lnta_gm halves and the switches are one instance per finger in the schematic, as
        drawn. Failing seeds are diagnosed on the schematic.
      - iq_match at tt, 20 samples, on both netlists
-     - Worst 0.114 dB (schematic) and 0.122 dB (extracted), sigma 0.026 and 0.033 dB. Sample k is
+     - Worst 0.114 dB (schematic) and 0.122 dB (extracted), sigma 0.026 and 0.033 dB, before
+       the lnta_gm bias change; 0.111 dB extracted after it. Sample k is
        still not the same draw in both, because Magic orders the devices differently and lists
        lnta_fb as 90 finger devices, so the kit's per-instance draws land on other devices.
 
@@ -211,7 +211,7 @@ Repairs made before drawing
      - Tap ports RFI and RFQ, held at AC ground at their DC level through 10 nF, with each
        current read from an .ac at 6.02 GHz and summed with the test-mode .ac at 20 MHz.
      - iq_match, 20 samples
-     - 0.122 dB worst of 20 (extracted).
+     - 0.111 dB worst of 20 (extracted).
    * - R2
      - Matched devices drawn once per instance with ng or m would get different mismatch in
        the two netlists.
@@ -241,5 +241,71 @@ Repairs made before drawing
        resistor 330 to 550 ohm to keep the phase margin.
      - rx_tran, tia_loop and tia_poles at every corner
      - Margins at the worst locked corner: rejection 1.0 dB (ff_cold), droop 0.8 dB, gain
-       2.3 dB and phase margin 4.9 deg (ss_hot), S11 12.6 dB (ff_cold). Droop, gain and phase
-       margin fall short of the 1 dB, 3 dB and 5 deg aimed at; see the design notes.
+       2.8 dB and phase margin 4.9 deg (ss_hot), S11 13.8 dB (ff_cold). Droop, gain and phase
+       margin fall just short of the 1 dB, 3 dB and 5 deg aimed at; see the design notes.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at nine crossings of the specification's ranges
+(signoff/crossed.toml): ff_hot_low (ff, 1.08 V, 85 C), ss_bcs_cold and ss_bcs_hot (ss, 1.08 V,
+bcs passives), ff_wcs_cold and ff_wcs_hot (ff, 1.32 V, wcs passives), sf_cold, sf_hot, fs_cold
+and fs_hot (1.08 V). The first pass ran rx_s11, lnta_loop, tia_loop, startup, lo_chain,
+tia_poles and rx_tran on the schematic core, before R_T, the TIA network and the nulling resistor
+were re-centred. No row of the specification failed there. The cases that came closest were
+re-run with rx_core extracted and the present circuit, and the short benches keep rows at every
+crossing in signoff/crossed.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 26 14 18
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+     - Present result
+   * - X1
+     - Conversion gain at ss_bcs_hot: R_F is rppd, so bcs gives about 10% less R_F than the wcs
+       paired with ss at the locked corners, on top of the slow, hot transistors.
+     - 28.6 dB on the schematic core, 26.4 dB once rx_core was extracted, 0.4 dB above the
+       limit
+     - The lnta_gm bias reference rose from 50 to 65 uA, so each transconductor carries
+       1.63 mA instead of 1.25 mA.
+     - rx_tran at ss_bcs_hot (crossed.toml, run once)
+     - 26.95 dB at ss_bcs_hot (rx_tran, crossed.toml, rx_core extracted): met, with 0.95 dB of
+       margin against the 3 dB aimed at. The same change gave +0.6 dB at ss_hot (28.8 dB).
+   * - X2
+     - TIA differential margin at ss_bcs_hot: bcs shrinks Cc and the nulling resistor while ss
+       at 85 C gives the lowest gm2, so the second pole sits close to the crossing.
+     - 58.5 deg on the first pass
+     - Nulling resistor 550 ohm (row R5).
+     - tia_pm_dm row of crossed.toml at every crossing
+     - 56.5 deg with rx_core extracted and the re-centred network, above the 55 deg limit but
+       short of the 5 deg margin aimed at.
+   * - X3
+     - TIA output common mode at ss_bcs_cold: VOCM follows the rppd corner down to 0.452 V, and
+       at ss and -40 C the NMOS CMFB pair leaves its tail with 21 mV, so it passes 56 of its
+       200 uA. The PMOS half of the CMFB holds the outputs at 0.408 V.
+     - no row fails; the output common mode sits 44 mV below VOCM
+     - None yet. scripts/tia_poles.tcl accepts outputs from 0.35 to 0.75 V, so its
+       operating-point check no longer rejects this state, and still rejects a collapsed one.
+     - tia_poles at ss_bcs_cold (run once)
+     - f0 59.8 MHz, Q 0.88 (schematic core, first pass). Droop 0.09 dB and rejection 19.7 dB in
+       rx_tran at that crossing.
+   * - X4
+     - LO duty cycle at the skewed corners: the LO inverters' rise and fall skew apart when one
+       device type is fast and the other slow.
+     - 45.6% at sf_hot, 51.4% at fs_cold; at sf_cold both switches of a mixer are off together
+       for up to 2 ps a period
+     - None needed. Every switch still turns on with at least 0.29 V more overdrive than the
+       0.35 V required.
+     - lo_chain at every crossing (run once)
+     - I/Q phase error at most 0.034 deg at the crossings (rx_tran, schematic core).
+
+On the first pass the worst figures over the nine crossings were: gain 28.6 dB (ss_bcs_hot),
+droop 1.82 dB (ff_wcs_hot), rejection 19.7 dB (ss_bcs_cold), S11 at 6 GHz -19.2 dB
+(ff_wcs_cold), LNTA margin 90.9 deg, TIA margins 58.5 and 62.8 deg, start-up 1.10 us and
+test-mode match 0.24 dB (rx_tran and the short benches, schematic core). The short-bench rows in
+crossed.toml are re-run by every ``make test`` on the extracted core.

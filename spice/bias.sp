@@ -8,8 +8,8 @@ XMREF2 IREF IREF VSS VSS sg13_lv_nmos w=2u l=1u   ; second unit, 50 uA in all
 * block sinks, two units each
 XMFB1 IB_FB IREF VSS VSS sg13_lv_nmos w=2u l=1u   ; 50 uA to the lnta_fb reference
 XMFB2 IB_FB IREF VSS VSS sg13_lv_nmos w=2u l=1u
-XMGM1 IB_GM IREF VSS VSS sg13_lv_nmos w=2u l=1u   ; 50 uA to the lnta_gm reference
-XMGM2 IB_GM IREF VSS VSS sg13_lv_nmos w=2u l=1u
+XMGM1 IB_GM IREF VSS VSS sg13_lv_nmos w=2.6u l=1u ; 65 uA to the lnta_gm reference, 1.63 mA a path
+XMGM2 IB_GM IREF VSS VSS sg13_lv_nmos w=2.6u l=1u
 XMTI1 IB_TIAI IREF VSS VSS sg13_lv_nmos w=2u l=1u ; 50 uA to the I TIA
 XMTI2 IB_TIAI IREF VSS VSS sg13_lv_nmos w=2u l=1u
 XMTQ1 IB_TIAQ IREF VSS VSS sg13_lv_nmos w=2u l=1u ; 50 uA to the Q TIA

@@ -19,7 +19,7 @@ xmn7 OUT GN VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1   ; as xmn1
 xmn8 OUT GN VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=1   ; as xmn1
 
 * PMOS half, sixteen separate one-finger instances
-xmp1 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; 1:27 of the 2.1 um reference together, 1.25 mA
+xmp1 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; 1:27 of the 2.1 um reference together, 1.63 mA
 xmp2 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
 xmp3 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1
 xmp4 OUT GP VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1   ; as xmp1

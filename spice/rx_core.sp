@@ -5,7 +5,7 @@
 
 * bias references, 50 uA each
 xrfb IB_FB IB_FB VDD VDD sg13_lv_pmos w=2.1u l=0.13u ng=1     ; 1:143 to the lnta_fb PMOS, 6.7 mA
-xrgm IB_GM IB_GM VDD VDD sg13_lv_pmos w=2.1u l=0.13u ng=1     ; 1:27 to each lnta_gm PMOS half, 1.25 mA a path
+xrgm IB_GM IB_GM VDD VDD sg13_lv_pmos w=2.1u l=0.13u ng=1     ; 1:27 to each lnta_gm PMOS half, 1.63 mA a path from 65 uA
 xdfb IB_FB VDD cap_cmim w=26u l=26u                           ; 1 pF, holds the reference below 100 MHz
 xdgm IB_GM VDD cap_cmim w=26u l=26u                           ; 1 pF, keeps I and Q from coupling through it
 

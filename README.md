@@ -34,39 +34,40 @@ the model yet. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs), ss_h
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| conversion_gain (function_tt at tt) | ≥ 26 dB | 31.5 | 30.7 | 28.3 | 33.7 | rx_tran |
-| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.84 | 1.49 | 2.18 | 0.15 | rx_tran |
+| conversion_gain (function_tt at tt) | ≥ 26 dB | 32.3 | 31.4 | 28.8 | 34.6 | rx_tran |
+| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.87 | 1.51 | 2.19 | 0.18 | rx_tran |
 | rejection_200m | ≥ 18 dB | 23.2 | 24.5 | 26.9 | 19.0 | rx_tran |
 | function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.11 | 0.07 | 0.06 | 0.11 | rx_tran |
-| s11_6g0 | ≤ -7 dB | -27.0 | -34.3 | -26.9 | -19.6 | rx_s11 |
-| s11_5g2 | ≤ -6 dB at tt | -14.1 | -14.0 | -12.4 | -15.9 | rx_s11 |
-| s11_6g8 | ≤ -6 dB at tt | -15.6 | -15.8 | -18.0 | -13.0 | rx_s11 |
-| core_s11_6g0, drawn core alone | ≤ -7 dB | -26.4 | -31.7 | -23.1 | -21.9 | core_s11 (signoff/rx_core.toml) |
+| s11_6g0 | ≤ -7 dB | -29.5 | -40.4 | -25.6 | -20.8 | rx_s11 |
+| s11_5g2 | ≤ -6 dB at tt | -13.9 | -13.7 | -12.1 | -15.8 | rx_s11 |
+| s11_6g8 | ≤ -6 dB at tt | -15.8 | -15.9 | -17.9 | -13.3 | rx_s11 |
+| core_s11_6g0, drawn core alone | ≤ -7 dB | -27.9 | -33.5 | -22.4 | -23.6 | core_s11 (signoff/rx_core.toml) |
 | tia_pm_dm, worst source state | ≥ 55 deg | 64.0 | 60.9 | 59.9 | 64.4 | tia_loop |
 | tia_pm_cm, worst source state | ≥ 55 deg | 68.6 | 70.4 | 72.4 | 64.6 | tia_loop |
-| lnta_pm | ≥ 45 deg | 91.2 | 91.9 | 92.4 | 90.5 | lnta_loop |
+| lnta_pm | ≥ 45 deg | 91.0 | 91.8 | 92.4 | 90.2 | lnta_loop |
 | startup, worse of ramp and forced start | ≤ 5 us | 1.06 | 1.09 | 1.11 | 1.04 | startup |
-| testmode_40m | ≤ 1.5 dB | 0.14 | 0.10 | 0.21 | 0.12 | rx_tran |
-| testmode_200m | ≤ 1.5 dB | 0.19 | 0.18 | 0.31 | 0.13 | rx_tran |
-| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.122 | | | | iq_match |
-| power, LO at 6.0 GHz | ≤ 45 mW at tt | 29.4 | 21.4 | 22.5 | 36.4 | rx_tran |
-| oob_iip3 (stretch) | ≥ 0 dBm at tt | IIP3_TT | | | | rx_iip3 |
+| testmode_40m | ≤ 1.5 dB | 0.12 | 0.08 | 0.20 | 0.09 | rx_tran |
+| testmode_200m | ≤ 1.5 dB | 0.17 | 0.16 | 0.29 | 0.12 | rx_tran |
+| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.111 | | | | iq_match |
+| power, LO at 6.0 GHz | ≤ 45 mW at tt | 30.2 | 22.0 | 23.1 | 37.5 | rx_tran |
+| oob_iip3 (stretch) | ≥ 0 dBm at tt | -6.0 (schematic core) | | | | rx_iip3 |
 | tia_noise (stretch) | ≤ 6 nV/√Hz | 12.7 | 11.0 | 14.3 | 11.1 | tia_noise |
 | model_agreement | ≤ 0.5 dB | not built | | | | model_check |
 | ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | see limits | not built | | | | ctrl_* |
 
 Figures outside a row's corners are printed for reading. On the schematic core the conversion
-gain was 2.0 dB higher at tt (33.3 dB); the design notes say where it went. The untrimmed output
+gain was 2.0 dB higher at tt; the design notes say where it went. The untrimmed output
 offset in iq_match is 0.9 to 24.8 mV over the 20 samples. The switch gates swing from 0.33 to
 1.45 V at tt (0.37 to 1.45 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
 locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner).
 
 The I/Q gain mismatch is the .ac sum of the specification: each transconductor's current into its
 mixer RF tap port (RFI, RFQ), held at AC ground at its DC level, at 6.02 GHz, plus the test-mode
-baseband at 20 MHz. The same 20 samples read 0.114 dB worst on the schematic core.
+baseband at 20 MHz. The same 20 seeds read 0.114 dB worst on the schematic core, though seed k is not the same draw in
+both netlists (see the design notes).
 
 These readings are made by make targets outside the sign-off: `make poles` (tia_poles: the
-mixer's R_S with the LO running, 464 to 549 ohm over the corners and 484 ohm at tt, beside the
+mixer's R_S with the LO running, 474 ohm at tt and 464 to 549 ohm over the corners, beside the
 test path's 483 ohm, and the TIA's fitted f0 and Q, 49.1 MHz and 0.80 at tt), `make currents`
 (inverter currents, schematic only), `make iq-switch` (the transconductor currents with the
 mixers switching) and `make bench BENCH=lo_chain` (switch gate swing, duty cycle and overlap).
