@@ -96,6 +96,10 @@ foreach st mixer test parked
   * differential loop, voltage then current injection
   alterparam vdm = 0.5
   reset
+  op
+
+  * record both TIAs' input and output levels, which the post checks
+  echo $&v(fip_a) $&v(fin_a) $&v(bbi_p_a) $&v(bbi_n_a) $&v(fip_b) $&v(fin_b) $&v(bbq_p_b) $&v(bbq_n_b) > op_{$st}.txt
   ac dec 50 1meg 20g
   let vx_i = v(bbi_p_a) - v(bbi_n_a)
   let vy_i = v(xdut_i.opd) - v(xdut_i.ond)

@@ -225,3 +225,15 @@ the RC corners and from omega_u moving by -24% and +34% with temperature. Gain a
 trade against each other through R_F and dC. The gain lost on extraction sits mostly on V1, DI
 and DQ (125 fF and 45 fF of wiring) and at the mixer RF nodes, so a tighter LNTA cell is the next
 step for the gain margin.
+
+Loop-bench operating points through the transient fallback
+----------------------------------------------------------
+
+In tia_loop, 8 of the 12 operating points of a run converge only through ngspice's transient
+fallback, at tt as well as at the cold corners and crossings, and on the schematic core as before
+the layout. signoff notes this, because such a point may leave a node floating. Moving the pole
+fit to its own bench had dropped the only check of those points, so tia_loop again writes both
+TIAs' input and output levels in every source state, and its post (scripts/tia_poles.tcl
+-levels) fails the run if any lies outside 0.15 to 0.35 V at the inputs or 0.35 to 0.75 V at the
+outputs. Every state passes at the locked corners and at ss_bcs_cold, whose outputs sit lowest
+(0.408 V). Why the Newton iteration fails there has not been found.

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval tia_poles {
-    variable usage "tclsh scripts/tia_poles.tcl ?-dir DIR? ?-net FILE? ?-res typ|bcs|wcs? ?-cap typ|bcs|wcs?"
+    variable usage "tclsh scripts/tia_poles.tcl ?-dir DIR? ?-net FILE? ?-res typ|bcs|wcs? ?-cap typ|bcs|wcs? | -levels ?-dir DIR?"
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pi [expr {acos(-1.0)}]
 
@@ -328,15 +328,25 @@ proc tia_poles::main {arguments} {
     variable usage
     variable root
     wrdata::main tia_poles $usage {
-        set res [expr {[info exists ::env(SIGNOFF_RES)] && $::env(SIGNOFF_RES) ne "" ? $::env(SIGNOFF_RES) : "typ"}]
-        set cap [expr {[info exists ::env(SIGNOFF_CAP)] && $::env(SIGNOFF_CAP) ne "" ? $::env(SIGNOFF_CAP) : "typ"}]
-        lassign [wrdata::options $arguments [list \
-            -net [list [file join $root spice tia_net.sp] text] \
-            -res [list $res text] -cap [list $cap text]]] options positional
-        if {[llength $positional]} {
-            wrdata::usage_error "unexpected argument [lindex $positional 0]"
+        # check the operating points alone, as the loop bench does
+        if {[lindex $arguments 0] eq "-levels"} {
+            lassign [wrdata::options [lrange $arguments 1 end] {}] options positional
+            if {[llength $positional]} {
+                wrdata::usage_error "unexpected argument [lindex $positional 0]"
+            }
+            check_levels [dict get $options -dir]
+            list op_states_in_range 3
+        } else {
+            set res [expr {[info exists ::env(SIGNOFF_RES)] && $::env(SIGNOFF_RES) ne "" ? $::env(SIGNOFF_RES) : "typ"}]
+            set cap [expr {[info exists ::env(SIGNOFF_CAP)] && $::env(SIGNOFF_CAP) ne "" ? $::env(SIGNOFF_CAP) : "typ"}]
+            lassign [wrdata::options $arguments [list \
+                -net [list [file join $root spice tia_net.sp] text] \
+                -res [list $res text] -cap [list $cap text]]] options positional
+            if {[llength $positional]} {
+                wrdata::usage_error "unexpected argument [lindex $positional 0]"
+            }
+            measure [dict get $options -dir] [dict get $options -net] [dict get $options -res] [dict get $options -cap]
         }
-        measure [dict get $options -dir] [dict get $options -net] [dict get $options -res] [dict get $options -cap]
     }
 }
 

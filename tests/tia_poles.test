@@ -271,6 +271,18 @@ test tia_poles-3.11 {an output common mode of 0.40 V passes, one of 0.78 V fails
         [string match "*Q output P at 0.780 V*" $errors]
 } -result {0 1 1}
 
+test tia_poles-3.12 {the levels check alone passes good levels and fails a collapsed or missing state} -body {
+    set good [case_dir]
+    set bad [case_dir]
+    write_levels $bad {0.25 0.25 0.55 0.55 0.011 0.011 0.05 0.05}
+    set missing [case_dir]
+    file delete [file join $missing op_test.txt]
+    lassign [support::run tia_poles -levels -dir $good] code output errors
+    list $code $output [lindex [support::run tia_poles -levels -dir $bad] 0] \
+        [lindex [support::run tia_poles -levels -dir $missing] 0] \
+        [lindex [support::run tia_poles -levels -dir $good stray] 0]
+} -result {0 {op_states_in_range = 3} 1 1 2}
+
 test tia_poles-3.7 {a missing or garbled tia_net.sp fails} -body {
     set dir [case_dir]
     set garbled [support::write_text [file join $dir garbled.sp] "* net\nXRF_P OUTP INP VSS rppd w= l=5.5u\n"]
