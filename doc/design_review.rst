@@ -60,7 +60,8 @@ Review of the plan
        tia_loop breaks the CM loop there.
      - tia_loop pm_cm_deg, which reports its crossing
      - tia_loop: pm_cm 64.6 deg at worst (ff_cold). The planted fault fault-circuit-cmfb (CM-sense
-       capacitors drawn at 2 um) reads 30.4 deg at tt and 24.3 deg at ff_cold.
+       capacitors drawn at 2 um) reads 26.7 to 40.3 deg over the four corners (signoff run,
+       faults group).
    * - 5
      - The TIA can hold an all-high state with the PMOS pair off if the CMFB acts on the tail or
        first-stage loads.
@@ -308,4 +309,7 @@ On the first pass the worst figures over the nine crossings were: gain 28.6 dB (
 droop 1.82 dB (ff_wcs_hot), rejection 19.7 dB (ss_bcs_cold), S11 at 6 GHz -19.2 dB
 (ff_wcs_cold), LNTA margin 90.9 deg, TIA margins 58.5 and 62.8 deg, start-up 1.10 us and
 test-mode match 0.24 dB (rx_tran and the short benches, schematic core). The short-bench rows in
-crossed.toml are re-run by every ``make test`` on the extracted core.
+crossed.toml are re-run by every ``make test`` on the extracted core. In the last such run the
+worst figures over the nine crossings were S11 at 6 GHz -19.0 dB (ff_wcs_cold), LNTA margin
+90.7 deg (ff_wcs_cold), TIA margins 56.5 and 65.3 deg (ss_bcs_hot) and start-up 1.10 us
+(ff_wcs_hot) (signoff run of crossed.toml, rx_core extracted).

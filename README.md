@@ -50,7 +50,7 @@ the model yet. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs), ss_h
 | testmode_200m | ≤ 1.5 dB | 0.17 | 0.16 | 0.29 | 0.12 | rx_tran |
 | iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.111 | | | | iq_match |
 | power, LO at 6.0 GHz | ≤ 45 mW at tt | 30.2 | 22.0 | 23.1 | 37.5 | rx_tran |
-| oob_iip3 (stretch) | ≥ 0 dBm at tt | -6.0 (schematic core) | | | | rx_iip3 |
+| oob_iip3 (stretch) | ≥ 0 dBm at tt | -5.9 | | | | rx_iip3 |
 | tia_noise (stretch) | ≤ 6 nV/√Hz | 12.7 | 11.0 | 14.3 | 11.1 | tia_noise |
 | model_agreement | ≤ 0.5 dB | not built | | | | model_check |
 | ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | see limits | not built | | | | ctrl_* |
@@ -93,6 +93,15 @@ build/layout/rx_core.gds from the scripts, and `make plots` renders this picture
 core passes the kit's DRC deck with no violation and matches its schematic in LVS (100 devices,
 18 ports); its extracted wiring adds 877 fF.
 
+### Planted faults
+
+Two faults are planted by `signoff run` in a copy of the project, each a patch in tests/faults/
+whose first lines say it is a deliberate test bug. fault-circuit-cmfb draws tia_ota's CM-sense
+capacitors at 2 um instead of 8 um, and tia_pm_cm catches it (26.7 to 40.3 deg over the corners).
+fault-layout stops the wire from the Q transconductor 0.5 um short of the DQ pin in
+layout/rx_core.tcl, which passes DRC, and the LVS of signoff/rx_core.toml catches it. The model
+and logic faults are not built yet.
+
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 [signoff/pending](signoff/pending) with their worst figure and reason. The design review and its
 covering runs are in [doc/design_review.rst](doc/design_review.rst), and the design failures met
@@ -112,7 +121,9 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make unit` | runs the Tcl unit tests of the measurement scripts |
 | `make test` | draws the layout, runs the unit tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and ends with a plain `N passed, M failed` line |
 
-CI runs `.ci/run`, which installs Tcl and make and calls `make test`.
+CI runs `.ci/run`, which installs Tcl and make and calls `make test`. The three configurations
+run at once. A whole run took 45 minutes on 8 cores, most of it rx_iip3's two 150 ns transients
+of the channel with rx_core extracted.
 
 ## Tools
 
