@@ -10,6 +10,7 @@
 * the transient drives the TIA inputs from sources, the other runs close the TIAs
 .param rdrive={run==1 ? 1m : 1T} rtia={run==1 ? 1T : 1m}
 .param vstep=20m iin_i=0 iin_q=0
+.csparam step={vstep}
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -117,8 +118,8 @@ meas tran qp2 avg i(vsqp) from=16n to=20n
 meas tran qn2 avg i(vsqn) from=16n to=20n
 meas tran qp3 avg i(vsqp) from=24n to=28n
 meas tran qn3 avg i(vsqn) from=24n to=28n
-let rs_i = -2 * 20m / ((ip1 - in1) - (ip2 - in2))
-let rs_q = -2 * 20m / ((qp2 - qn2) - (qp3 - qn3))
+let rs_i = -2 * step / ((ip1 - in1) - (ip2 - in2))
+let rs_q = -2 * step / ((qp2 - qn2) - (qp3 - qn3))
 echo $&rs_i $&rs_q > rs_mixer.txt
 .endc
 .end

@@ -41,11 +41,6 @@ proc core_pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# mirror an x of the I mixer cell into the Q copy
-proc mirror {x} {
-    expr {-$x}
-}
-
 # place the three cells
 getcell rx_lnta child 0 0 parent 0um 0um
 identify xlnta
