@@ -9,7 +9,7 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all tran bench iip3 poles iq-switch currents layout extract plots unit test lock clean
+.PHONY: all tran bench iip3 poles iq-switch currents layout extract plots ctrl-flow unit test lock clean
 
 all: tran
 
@@ -56,6 +56,10 @@ extract: $(LAYOUT)
 plots: $(LAYOUT)
 	klayout -zz -r scripts/layout_view.rb -rd gds=$(LAYOUT) -rd png=doc/rx_core.png \
 	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=900 -rd height=600
+
+# rx_ctrl through the stock flow, with its slack and routing figures
+ctrl-flow:
+	tclsh scripts/ctrl_flow.tcl -dir build/ctrl_flow
 
 unit:
 	tclsh tests/all.tcl

@@ -1,0 +1,44 @@
+# ctrl_sim.tcl: figures of the logic benches, and the reset test
+
+source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+namespace import tcltest::*
+tcltest::configure {*}$argv
+source [file join $support::scripts ctrl_sim.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
+
+test ctrl_sim-1.1 {the count among the bench's other lines} -body {
+    ctrl_sim::figure "pass  never both high: none\nFAIL  dead time: 25 ns\nfailures = 3\n" failures
+} -result 3
+
+test ctrl_sim-1.2 {a missing, repeated or garbled count fails} -body {
+    set result {}
+    foreach text {"failures 0\n" "failures = 0\nfailures = 0\n" "failures = x\n" "failures = -1\n"
+            "failures = 1.5\n" "unknown_outputs = 0\n"} {
+        lappend result [catch {ctrl_sim::figure $text failures}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test ctrl_sim-2.1 {rx_ctrl leaves no output unknown after reset} -constraints icarus -body {
+    lassign [support::run ctrl_sim reset -dir [support::scratch]] code output
+    list $code [ctrl_sim::figure $output unknown_outputs]
+} -result {0 0}
+
+test ctrl_sim-2.2 {an output register left out of reset is counted} -constraints icarus -body {
+    lassign [support::run ctrl_sim reset -dir [support::scratch] \
+        -rtl [file join $cases rx_ctrl_unreset.sv]] code output
+    list $code [expr {[ctrl_sim::figure $output unknown_outputs] > 0}] \
+        [regexp {unknown output at [0-9.]+ ns \(reset, CLK and TEST unknown} $output]
+} -result {0 1 1}
+
+test ctrl_sim-2.3 {a missing design fails the run} -body {
+    lassign [support::run ctrl_sim reset -dir [support::scratch] \
+        -rtl [file join $cases no_such_design.sv]] code output errors
+    list $code [string match "*missing source*" $errors]
+} -result {1 1}
+
+support::cleanup
+cleanupTests
