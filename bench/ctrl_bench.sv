@@ -10,9 +10,11 @@ module ctrl_bench;
     localparam real CLK_PERIOD_PS = 25000.0;
     localparam real DEAD_PS = DEAD_CYCLES * CLK_PERIOD_PS;
     localparam real SETTLE_PS = 2.0e6;
-    localparam real WINDOW_PS = 200.0e3;
+    localparam real WINDOW_PS = 400.0e3;
     localparam real PI = 3.141592653589793;
-    localparam real RF_PEAK = 1.0e-3;
+    // Tones of 5 mV at the pin keep the model's input noise near 0.01 dB on a
+    // window's level, and its compression under 0.02 dB.
+    localparam real RF_PEAK = 5.0e-3;
     localparam real TEST_PEAK = 10.0e-3;
     localparam real LEVEL_TOLERANCE_DB = 0.2;
     localparam real MATCH_TOLERANCE_DB = 1.5;
