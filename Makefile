@@ -8,8 +8,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/rx_core.gds
+PLOT_RUNS := build/plot_runs
+PLOT_TRAN := $(CORNERS:%=$(PLOT_RUNS)/rx_tran_%.log)
+PLOT_S11 := $(CORNERS:%=$(PLOT_RUNS)/rx_s11_%.log)
+PLOT_LOOP := $(PLOT_RUNS)/tia_loop_tt.log $(PLOT_RUNS)/tia_loop_ss_hot.log
+PLOT_INPUTS := $(LAYOUT) $(CONFIG) $(wildcard spice/*.sp) bench/ports.inc
 
-.PHONY: all tran bench iip3 poles iq-switch currents layout extract plots unit test lock clean
+.PHONY: all tran bench iip3 poles iq-switch currents layout extract plot-data plots unit test lock clean
 
 all: tran
 
@@ -52,10 +57,34 @@ $(LAYOUT): layout/rx_core.tcl layout/lnta.tcl layout/mixer_lo.tcl
 extract: $(LAYOUT)
 	signoff extract signoff/rx_core.toml rx_core
 
-# picture of the drawn core for the documentation
+# runs the datasheet plots read, two at a time whatever -j was given
+plot-data:
+	$(MAKE) -j2 $(PLOT_TRAN) $(PLOT_S11) $(PLOT_LOOP)
+
+# Each run keeps its log beside its folder. The log gets its name only when
+# the run ends well, so that an interrupted run is made again.
+$(PLOT_TRAN): $(PLOT_RUNS)/rx_tran_%.log: bench/rx_tran.sp $(PLOT_INPUTS)
+	$(call plot_run,rx_tran,$*)
+$(PLOT_S11): $(PLOT_RUNS)/rx_s11_%.log: bench/rx_s11.sp $(PLOT_INPUTS)
+	$(call plot_run,rx_s11,$*)
+$(PLOT_LOOP): $(PLOT_RUNS)/tia_loop_%.log: bench/tia_loop.sp $(PLOT_INPUTS)
+	$(call plot_run,tia_loop,$*)
+
+define plot_run
+	rm -rf $(PLOT_RUNS)/$(1)_$(2) $@
+	mkdir -p $(PLOT_RUNS)
+	@echo "signoff sim $(1) at $(2)"
+	@start=$$(date +%s); \
+	if signoff sim $(CONFIG) $(1) --corner $(2) --out $(PLOT_RUNS)/$(1)_$(2) > $@.part 2>&1; then \
+	    echo "wall time $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@; \
+	else tail -20 $@.part; echo "signoff sim $(1) --corner $(2) failed, see $@.part" >&2; exit 1; fi
+endef
+
+# picture of the drawn core, then the datasheet plots from the runs and the model
 plots: $(LAYOUT)
 	klayout -zz -r scripts/layout_view.rb -rd gds=$(LAYOUT) -rd png=doc/rx_core.png \
 	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=900 -rd height=600
+	tclsh scripts/plots.tcl -runs $(PLOT_RUNS) -model build/model -data build/plots -doc doc
 
 unit:
 	tclsh tests/all.tcl

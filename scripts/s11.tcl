@@ -7,17 +7,22 @@ namespace eval s11 {
     variable points {s11_5g2_db 5.2e9 s11_6g0_db 6.0e9 s11_6g8_db 6.8e9}
 }
 
-proc s11::measure {dir} {
-    variable points
+# Complex S11 = 2 vpin/vs - 1 at every sweep point: {freqs reflections}
+proc s11::sweep {dir} {
     set sweep [wrdata::load [file join $dir s11.dat]]
     lassign [wrdata::require $sweep frequency real] freqs
     lassign [wrdata::require $sweep {vs vpin} complex] source pin
     wrdata::ascending $sweep frequency $freqs
-
-    # Form S11 = 2 vpin/vs - 1 at every point, then read it at each figure's frequency
     set reflection [lmap vs $source vpin $pin {
         wrdata::csub [wrdata::cscale [wrdata::cdiv $vpin $vs] 2.0] {1.0 0.0}
     }]
+    return [list $freqs $reflection]
+}
+
+# Read S11 at each figure's frequency
+proc s11::measure {dir} {
+    variable points
+    lassign [sweep $dir] freqs reflection
     set result [list]
     foreach {name frequency} $points {
         set value [wrdata::interp $freqs $reflection $frequency "s11.dat frequency"]
