@@ -1,7 +1,8 @@
 * TIA input-referred noise at 10 MHz
 .include ../spice/tia.sp
 
-.param rs=700
+* mixer R_S at tt with rx_core extracted (tia_poles)
+.param rs=474
 
 * supply and the bias block
 Vdd vdd 0 {vdd}

@@ -15,11 +15,11 @@ XMSP INP nref VSS VSS sg13_lv_nmos w=100u l=1u ng=20       ; 200 uA, saturated a
 XMSN INN nref VSS VSS sg13_lv_nmos w=100u l=1u ng=20       ; 200 uA, saturated at 0.25 V
 
 * input stage
-XMT tail IB VDD VDD sg13_lv_pmos w=160u l=0.5u ng=32       ; 400 uA, eight units
-XM1 x1 INP tail VDD sg13_lv_pmos w=160u l=0.5u ng=16       ; gm1 sets omega_u with Cc, wide for tail headroom
-XM2 x2 INN tail VDD sg13_lv_pmos w=160u l=0.5u ng=16
-XM3 x1 g1 VSS VSS sg13_lv_nmos w=12u l=0.2u ng=2           ; 200 uA load, mirror unit of the output stage
-XM4 x2 g1 VSS VSS sg13_lv_nmos w=12u l=0.2u ng=2
+XMT tail IB VDD VDD sg13_lv_pmos w=320u l=0.5u ng=64       ; 800 uA, sixteen units; input pair noise
+XM1 x1 INP tail VDD sg13_lv_pmos w=320u l=0.5u ng=32       ; gm1 sets omega_u with Cc and the input noise, wide for tail headroom
+XM2 x2 INN tail VDD sg13_lv_pmos w=320u l=0.5u ng=32
+XM3 x1 g1 VSS VSS sg13_lv_nmos w=24u l=0.2u ng=4           ; 400 uA load, two mirror units of the output stage
+XM4 x2 g1 VSS VSS sg13_lv_nmos w=24u l=0.2u ng=4
 XRC1 x1 g1 VSS rppd w=0.5u l=76u                           ; 40 kohm CM self-bias of the loads
 XRC2 x2 g1 VSS rppd w=0.5u l=76u
 
@@ -32,8 +32,8 @@ XM8 OUTP cmc VDD VDD sg13_lv_pmos w=180u l=0.2u ng=36
 * Miller compensation
 XRZN x1 zn VSS rppd w=1u l=1.87u                           ; 550 ohm, Miller zero in the LHP near 0.4 GHz, below p2
 XRZP x2 zp VSS rppd w=1u l=1.87u
-XCCN zn OUTN cap_cmim w=23.1u l=23.1u                      ; 0.8 pF, omega_u with gm1
-XCCP zp OUTP cap_cmim w=23.1u l=23.1u
+XCCN zn OUTN cap_cmim w=23.1u l=23.1u m=2                  ; 1.6 pF, omega_u with gm1
+XCCP zp OUTP cap_cmim w=23.1u l=23.1u m=2
 
 * output CM sense
 XRSP CMSP vcs VSS rppd w=0.5u l=38u                        ; 20 kohm
