@@ -1,0 +1,130 @@
+// midband-rx channel model
+`timescale 1ps/1fs
+
+module midband_rx #(
+    // update step in seconds; clk must run at exactly this period
+    parameter real STEP_S = 100e-12,
+    // transconductor current into the mixer tap per RF pin volt, S (model_check .ac, tt)
+    parameter real GM_S = 43.7e-3,
+    // commutation factor of the 50% single-balanced mixer, ideal 2/pi
+    parameter real MIX_GAIN = 0.6366197723675814,
+    // input 1 dB compression amplitude of the front end, V peak at the pin (model_check transient, tt)
+    parameter real V1DB_V = 0.1,
+    // TIA passband transimpedance, ohm (model_check test-path .ac, tt)
+    parameter real ZT_OHM = 1483.0,
+    // TIA natural frequency and quality factor (model_check test-path .ac fit, tt)
+    parameter real F0_HZ = 49.1e6,
+    parameter real Q = 0.80,
+    // test path from tester EMF to TIA input per side, ohm (model_check test-path .ac, tt)
+    parameter real RT_OHM = 533.0,
+    // input-referred noise density at the pin, V/rtHz, an estimate (model_check .noise, tt)
+    parameter real VN_V_RTHZ = 2.0e-9,
+    // noise generator seed
+    parameter longint unsigned SEED = 64'h2545F4914F6CDD1D
+) (
+    input  logic clk,
+    input  logic lo_en,
+    input  logic tst_en,
+    input  real  rf_re,
+    input  real  rf_im,
+    input  real  tst_v,
+    output real  bbi,
+    output real  bbq
+);
+
+    localparam real PI = 3.14159265358979323846;
+    localparam real W0 = 2.0 * PI * F0_HZ;
+    localparam real H = STEP_S / 2.0;
+
+    // tanh(x)/x = -1 dB at x = 0.5796, so the saturation amplitude follows from V1DB_V
+    localparam real X1DB = 0.57960;
+    localparam real VSAT = V1DB_V / X1DB;
+
+    // noise per sample and envelope component for a one-sided density VN_V_RTHZ
+    localparam real NOISE_SIGMA = VN_V_RTHZ * $sqrt(0.5 / STEP_S);
+
+    // trapezoidal update of y'' + (w0/Q) y' + w0^2 y = -w0^2 ZT u
+    localparam real DET = 1.0 + H * W0 / Q + H * H * W0 * W0;
+
+    longint unsigned state;
+    real ui_last, uq_last;
+    real yi, wi, yq, wq;
+
+    initial begin
+        state = SEED;
+        ui_last = 0.0;
+        uq_last = 0.0;
+        yi = 0.0;
+        wi = 0.0;
+        yq = 0.0;
+        wq = 0.0;
+    end
+
+    assign bbi = yi;
+    assign bbq = yq;
+
+    // uniform deviate in (0, 1) from xorshift64*
+    function automatic real uniform(inout longint unsigned s);
+        longint unsigned product;
+        s = s ^ (s >> 12);
+        s = s ^ (s << 25);
+        s = s ^ (s >> 27);
+        product = s * 64'h2545F4914F6CDD1D;
+        return (real'(product >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    // one TIA step from state {y, w} with input u now and u_last one step ago
+    function automatic real tia_y(input real y, input real w, input real u, input real u_last);
+        real r0, r1;
+        r0 = y + H * w;
+        r1 = w - H * (W0 * W0 * y + (W0 / Q) * w) - H * W0 * W0 * ZT_OHM * (u + u_last);
+        return ((1.0 + H * W0 / Q) * r0 + H * r1) / DET;
+    endfunction
+
+    function automatic real tia_w(input real y, input real w, input real u, input real u_last);
+        real r0, r1;
+        r0 = y + H * w;
+        r1 = w - H * (W0 * W0 * y + (W0 / Q) * w) - H * W0 * W0 * ZT_OHM * (u + u_last);
+        return (-H * W0 * W0 * r0 + r1) / DET;
+    endfunction
+
+    always @(posedge clk) begin
+        longint unsigned next_state;
+        real vre, vim, magnitude, scale, radius, angle;
+        real ire, iim, itest, ui, uq;
+
+        // pin envelope with input-referred noise (Box-Muller)
+        next_state = state;
+        radius = $sqrt(-2.0 * $ln(uniform(next_state)));
+        angle = 2.0 * PI * uniform(next_state);
+        vre = rf_re + NOISE_SIGMA * radius * $cos(angle);
+        vim = rf_im + NOISE_SIGMA * radius * $sin(angle);
+
+        // front end, envelope tanh compression
+        magnitude = $sqrt(vre * vre + vim * vim);
+        scale = magnitude > 1e-12 * VSAT ? VSAT * tanh(magnitude / VSAT) / magnitude : 1.0;
+        ire = lo_en ? GM_S * scale * vre : 0.0;
+        iim = lo_en ? GM_S * scale * vim : 0.0;
+
+        // commutation, Q taking -Im so that Q leads I for RF above the LO, and the test path
+        itest = tst_en ? tst_v / RT_OHM : 0.0;
+        ui = MIX_GAIN * ire + itest;
+        uq = -MIX_GAIN * iim + itest;
+
+        // TIA update
+        state <= next_state;
+        yi <= tia_y(yi, wi, ui, ui_last);
+        wi <= tia_w(yi, wi, ui, ui_last);
+        yq <= tia_y(yq, wq, uq, uq_last);
+        wq <= tia_w(yq, wq, uq, uq_last);
+        ui_last <= ui;
+        uq_last <= uq;
+    end
+
+    function automatic real tanh(input real x);
+        real e;
+        e = $exp(-2.0 * (x < 0.0 ? -x : x));
+        return (x < 0.0 ? -1.0 : 1.0) * (1.0 - e) / (1.0 + e);
+    endfunction
+
+endmodule
