@@ -9,7 +9,7 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/rx_core.gds
 
-.PHONY: all tran bench iip3 poles iq-switch currents layout extract plots unit test lock clean
+.PHONY: all tran bench iip3 poles iq-switch currents model-gain model-iip3 model-noise layout extract plots unit test lock clean
 
 all: tran
 
@@ -38,6 +38,17 @@ iq-switch: $(LAYOUT)
 currents:
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) rx_bias --corner $$corner --schematic --out build/currents_$$corner || exit 1; \
+	done
+
+# Model sweeps at every corner, with the parameters that model_check wrote in its run folder.
+# A corner without them gets its model_check run first.
+MODEL_PARAMS = build/model_check_$(1)/spec/model_check/$(1)/model.params
+
+model-gain model-iip3 model-noise: $(LAYOUT)
+	for corner in $(CORNERS); do \
+	    params=$(call MODEL_PARAMS,$$corner); \
+	    test -s $$params || signoff sim $(CONFIG) model_check --corner $$corner --out build/model_check_$$corner; \
+	    tclsh scripts/model_runs.tcl $(@:model-%=%) -corner $$corner -params $$params -out build/model || exit 1; \
 	done
 
 # drawn core, from its script

@@ -36,8 +36,8 @@ module midband_rx #(
     localparam real W0 = 2.0 * PI * F0_HZ;
     localparam real H = STEP_S / 2.0;
 
-    // tanh(x)/x = -1 dB at x = 0.5796, so the saturation amplitude follows from V1DB_V
-    localparam real X1DB = 0.57960;
+    // tanh(x)/x is 1 dB down at x = 0.61246, which sets the saturation amplitude from V1DB_V
+    localparam real X1DB = 0.61246;
     localparam real VSAT = V1DB_V / X1DB;
 
     // noise per sample and envelope component for a one-sided density VN_V_RTHZ

@@ -1,0 +1,48 @@
+* model_channel: channel conversion gain at 20 MHz
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/midband_rx.sp
+.include @ROOT@/spice/tia.sp
+.include @ROOT@/bench/ports.inc
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Riref vdd iref 1Meg
+
+* one -50 dBm tone 20 MHz above the LO
+Vrf e1 0 dc 0 sin(0 2m {flo+20e6})
+Xrf e1 rf 0 rf_port
+
+* LO at 6.0 GHz, normal mode, tester parked at VICM through 50 ohm
+Xlo loi_p loi_n loq_p loq_n 0 lo_port
+Rloen vdd lo_en 1k
+Rtsten 0 tst_en 1k
+Vtp tp 0 0.25
+Rtp tp tst_p 50
+Rtn tp tst_n 50
+
+* device and loads
+Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en iref vdd 0 midband_rx
+Xli bbi_p bbi_n 0 bb_load
+Xlq bbq_p bbq_n 0 bb_load
+
+.option method=gear reltol=1e-4
+.save v(rf) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* settle, then a 50 ns window (one period of 20 MHz)
+tran 2.5p {@SETTLE@ + 50n} @SETTLE@
+linearize
+let rf = v(rf)
+let bbi_p = v(bbi_p)
+let bbi_n = v(bbi_n)
+let bbq_p = v(bbq_p)
+let bbq_n = v(bbq_n)
+wrdata tones.dat rf bbi_p bbi_n bbq_p bbq_n
+.endc
+.end

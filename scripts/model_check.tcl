@@ -1,0 +1,489 @@
+# Model parameters from block runs, model against transistors
+
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] rx_tones.tcl]
+
+namespace eval model_check {
+    variable usage "tclsh scripts/model_check.tcl ?-dir DIR? ?-settle SECONDS?"
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pi [expr {acos(-1.0)}]
+
+    # EMF amplitudes of the compression run, volts peak
+    variable amplitudes {2m 0.1 0.2 0.3 0.45 0.7}
+
+    # fit the lowpass over the 40 MHz channel and up to the corner; above it the OTA adds poles
+    variable fit_band {1e6 6e7}
+
+    # order of the parameters in model.params and in the printout
+    variable parameters {GM_S MIX_GAIN V1DB_V ZT_OHM F0_HZ Q RT_OHM VN_V_RTHZ}
+}
+
+# Decks
+
+# Write a deck from its template in bench/, with the run's header and netlist
+proc model_check::fill {dir name tokens} {
+    variable root
+    set template [file join $root bench $name.sp]
+    if {![file exists $template]} {
+        wrdata::fail "missing deck template $template"
+    }
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set text [string map [concat [list @ROOT@ $root] $tokens] $text]
+    if {[regexp {@[A-Z]+@} $text token]} {
+        wrdata::fail "$name.sp: token $token left unfilled"
+    }
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Osdi models and one thread for every ngspice run in the folder
+proc model_check::spiceinit {dir} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set models [lsort [glob -nocomplain -directory $kit *.osdi]]
+    if {[llength $models] == 0} {
+        wrdata::fail "no osdi models in $kit"
+    }
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck"
+    foreach model $models {
+        puts $channel "osdi '$model'"
+    }
+    close $channel
+}
+
+# First line of an ngspice log that reports an error or an aborted analysis
+proc model_check::log_error {text} {
+    foreach pattern {{(?i)^\s*error\M[^\n]*} {(?i)[^\n]*timestep too small[^\n]*}
+            {(?i)[^\n]*simulation\(s\) aborted[^\n]*} {(?i)[^\n]*singular matrix[^\n]*}} {
+        if {[regexp -line $pattern $text line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Run one deck in batch mode and reject a run that reported an error
+proc model_check::spice {dir deck} {
+    set log [file rootname $deck].log
+    wrdata::note "ngspice [file tail $deck]"
+    set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    if {$status && ![file exists $log]} {
+        wrdata::fail "ngspice could not run [file tail $deck]: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set line [log_error $text]
+    if {$line ne ""} {
+        wrdata::fail "[file tail $deck]: $line (see [file tail $log])"
+    }
+    if {$status} {
+        wrdata::fail "ngspice exited with an error on [file tail $deck] (see [file tail $log])"
+    }
+}
+
+# Front end
+
+# Tap current per pin volt at frequency, I and Q
+proc model_check::transconductance {path frequency} {
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data frequency real] freqs
+    wrdata::ascending $data frequency $freqs
+    lassign [wrdata::require $data {rf ii iq} complex] rf ii iq
+    set pin [wrdata::interp $freqs $rf $frequency [dict get $data label]]
+    set gmI [expr {[wrdata::cabs [wrdata::interp $freqs $ii $frequency [dict get $data label]]]/[wrdata::cabs $pin]}]
+    set gmQ [expr {[wrdata::cabs [wrdata::interp $freqs $iq $frequency [dict get $data label]]]/[wrdata::cabs $pin]}]
+    if {!($gmI > 0.0) || !($gmQ > 0.0)} {
+        wrdata::fail "[dict get $data label]: no tap current"
+    }
+    dict create i $gmI q $gmQ pin [wrdata::cabs $pin]
+}
+
+# Baseband short-circuit current per pin volt, I and Q
+proc model_check::conversion {path lo offset} {
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data {time rf ibi ibq} real] time rf ibi ibq
+    set rfFreq [expr {$lo + $offset}]
+    set record [wrdata::periodic $data $time [list $offset $rfFreq $lo] $rfFreq]
+    set pin [wrdata::cabs [wrdata::phasor $record $rf $rfFreq]]
+    if {!($pin > 0.0)} {
+        wrdata::fail "[dict get $data label]: no tone at the pin"
+    }
+    lassign [wrdata::phasors $record [list $ibi $ibq] $offset] outI outQ
+    dict create i [expr {[wrdata::cabs $outI]/$pin}] q [expr {[wrdata::cabs $outQ]/$pin}]
+}
+
+# Level at which a gain has fallen by 1 dB from its value at the first level,
+# from {level gain} pairs of ascending level
+proc model_check::one_db_point {pairs what} {
+    if {[llength $pairs] < 3} {
+        wrdata::fail "$what: [llength $pairs] levels, at least 3 needed"
+    }
+    set previousLevel 0.0
+    foreach pair $pairs {
+        lassign $pair level gain
+        if {!($level > 0.0) || !($gain > 0.0)} {
+            wrdata::fail "$what: no signal at [format %g $level] V"
+        }
+        if {$level <= $previousLevel} {
+            wrdata::fail "$what: levels not ascending"
+        }
+        set previousLevel $level
+    }
+    set previousLevel ""
+    foreach pair $pairs {
+        lassign $pair level gain
+        if {$previousLevel eq ""} {
+            set small $gain
+            set previousLevel $level
+            set previousDrop 0.0
+            continue
+        }
+        set drop [expr {-20.0*log10($gain/$small)}]
+        if {$drop >= 1.0} {
+            # the drop in dB grows nearly as the square of the level
+            set fraction [expr {(1.0 - $previousDrop)/($drop - $previousDrop)}]
+            return [expr {sqrt($previousLevel*$previousLevel + $fraction*($level*$level - $previousLevel*$previousLevel))}]
+        }
+        set previousLevel $level
+        set previousDrop $drop
+    }
+    wrdata::fail [format "%s: gain fell by %.3f dB at most, never 1 dB, up to %.4g V" \
+        $what $previousDrop $previousLevel]
+}
+
+# Input 1 dB compression amplitude at the pin from {pin current} pairs of
+# ascending amplitude; the first pair stands for small signal
+proc model_check::compression {pairs} {
+    one_db_point [lmap pair $pairs {
+        lassign $pair pin current
+        list $pin [expr {$pin > 0.0 ? $current/$pin : 0.0}]
+    }] compression
+}
+
+# Pin and tap current amplitudes of one compression record, worse of I and Q
+proc model_check::compression_point {path frequency} {
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data {time rf ii iq} real] time rf ii iq
+    set record [wrdata::periodic $data $time [list $frequency] $frequency]
+    lassign [wrdata::phasors $record [list $rf $ii $iq] $frequency] pin currentI currentQ
+    list [wrdata::cabs $pin] [wrdata::cabs $currentI] [wrdata::cabs $currentQ]
+}
+
+# TIA
+
+# Fit K/(1 + s/(Q w0) + (s/w0)^2) to a complex response over a band. The inverse
+# response is linear in its coefficients, and each point is weighted by the
+# response itself so that every point counts by its relative error.
+proc model_check::lowpass {freqs response band} {
+    variable pi
+    lassign $band low high
+    foreach name {a00 a01 a02 a11 a12 a22 b0 b1 b2} {
+        set $name 0.0
+    }
+    set count 0
+    foreach f $freqs h $response {
+        if {$f < $low || $f > $high} {
+            continue
+        }
+        lassign $h re im
+        set w [expr {2.0*$pi*$f}]
+        # rows of H (c0 + j w c1 - w^2 c2) = 1, split into real and imaginary parts
+        foreach row [list [list $re [expr {-$im*$w}] [expr {-$re*$w*$w}] 1.0] \
+                         [list $im [expr {$re*$w}] [expr {-$im*$w*$w}] 0.0]] {
+            lassign $row x0 x1 x2 y
+            set a00 [expr {$a00 + $x0*$x0}]
+            set a01 [expr {$a01 + $x0*$x1}]
+            set a02 [expr {$a02 + $x0*$x2}]
+            set a11 [expr {$a11 + $x1*$x1}]
+            set a12 [expr {$a12 + $x1*$x2}]
+            set a22 [expr {$a22 + $x2*$x2}]
+            set b0 [expr {$b0 + $x0*$y}]
+            set b1 [expr {$b1 + $x1*$y}]
+            set b2 [expr {$b2 + $x2*$y}]
+        }
+        incr count
+    }
+    if {$count < 5} {
+        wrdata::fail "lowpass fit: $count points between [format %g $low] and [format %g $high] Hz, at least 5 needed"
+    }
+
+    # Solve the normal equations by Cramer's rule
+    set det [expr {$a00*($a11*$a22 - $a12*$a12) - $a01*($a01*$a22 - $a12*$a02) + $a02*($a01*$a12 - $a11*$a02)}]
+    if {$det == 0.0} {
+        wrdata::fail "lowpass fit: singular normal equations"
+    }
+    set c0 [expr {($b0*($a11*$a22 - $a12*$a12) - $a01*($b1*$a22 - $a12*$b2) + $a02*($b1*$a12 - $a11*$b2))/$det}]
+    set c1 [expr {($a00*($b1*$a22 - $a12*$b2) - $b0*($a01*$a22 - $a12*$a02) + $a02*($a01*$b2 - $b1*$a02))/$det}]
+    set c2 [expr {($a00*($a11*$b2 - $b1*$a12) - $a01*($a01*$b2 - $b1*$a02) + $b0*($a01*$a12 - $a11*$a02))/$det}]
+    if {!($c0*$c2 > 0.0) || !($c0*$c1 > 0.0)} {
+        wrdata::fail "lowpass fit: no stable second-order lowpass (coefficients [format {%g %g %g} $c0 $c1 $c2])"
+    }
+    set w0 [expr {sqrt($c0/$c2)}]
+    set k [expr {1.0/$c0}]
+    set f0 [expr {$w0/(2.0*$pi)}]
+    set q [expr {$c0/($c1*$w0)}]
+
+    # Reject a fit that misses any point of the band by more than 1 dB
+    foreach f $freqs h $response {
+        if {$f < $low || $f > $high} {
+            continue
+        }
+        set miss [expr {abs(20.0*log10([lowpass_gain $f $k $f0 $q]/[wrdata::cabs $h]))}]
+        if {$miss > 1.0} {
+            wrdata::fail [format "lowpass fit: misses the response by %.2f dB at %g Hz" $miss $f]
+        }
+    }
+    list $k $f0 $q
+}
+
+# |K/(1 + s/(Q w0) + (s/w0)^2)| at f
+proc model_check::lowpass_gain {f k f0 q} {
+    set x [expr {double($f)/$f0}]
+    expr {abs($k)/hypot(1.0 - $x*$x, $x/$q)}
+}
+
+# One TIA through the test path: fitted gain, f0 and Q of vod/tst, the test-path
+# resistance from the tester EMF to the TIA input at the first point, and the
+# passband transimpedance that follows from both
+proc model_check::tia {path band} {
+    set data [wrdata::load $path]
+    set label [dict get $data label]
+    lassign [wrdata::require $data frequency real] freqs
+    wrdata::ascending $data frequency $freqs
+    lassign [wrdata::require $data {tst vid idiff vod} complex] tst vid idiff vod
+    set response [lmap out $vod in $tst {wrdata::cdiv $out $in}]
+    lassign [lowpass $freqs $response $band] k f0 q
+    set rt [lindex [wrdata::cdiv [wrdata::csub [lindex $tst 0] [lindex $vid 0]] [lindex $idiff 0]] 0]
+    if {!($rt > 0.0)} {
+        wrdata::fail "$label: test-path resistance [format %g $rt] ohm is not positive"
+    }
+    wrdata::note [format "%s: K %.4f, f0 %.3f MHz, Q %.4f, R_T %.1f ohm" $label $k [expr {$f0/1e6}] $q $rt]
+    dict create k [expr {abs($k)}] f0 $f0 q $q rt $rt zt [expr {abs($k)*$rt}]
+}
+
+# Noise
+
+# The one value of a single-point .noise record
+proc model_check::spot {path column} {
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data [list $column] real] values
+    if {[llength $values] != 1 || !([lindex $values 0] > 0.0)} {
+        wrdata::fail "[dict get $data label]: one positive $column value expected"
+    }
+    lindex $values 0
+}
+
+# Input-referred density of each envelope component at the pin. The tap noise
+# current around the LO folds from both sidebands, the TIA noise is referred
+# back through the conversion and the TIA at 10 MHz.
+proc model_check::input_noise {tapNoise gm tiaNoise conversion transimpedance} {
+    expr {sqrt(2.0*pow($tapNoise/$gm, 2) + pow($tiaNoise/($conversion*$transimpedance), 2))}
+}
+
+# Model
+
+# Full path of a program on PATH, looked up anew each time
+proc model_check::program {name} {
+    foreach directory [split $::env(PATH) :] {
+        set path [file join $directory $name]
+        if {$directory ne "" && [file isfile $path] && [file executable $path]} {
+            return $path
+        }
+    }
+    return ""
+}
+
+# Build the model testbench with the given parameters into dir
+proc model_check::build {dir parameters} {
+    variable root
+    if {[program verilator] eq ""} {
+        wrdata::fail "verilator is not on PATH"
+    }
+    set defines [join [lmap {name value} $parameters {format ".%s(%.10g)" $name $value}] ,]
+    set objects [file join $dir model_obj]
+    file delete -force $objects
+    wrdata::note "verilator: building the model in $objects"
+    if {[catch {exec verilator --binary --timing -Wall -Mdir $objects --top-module midband_rx_tb \
+            +define+MODEL_PARAMS=$defines \
+            [file join $root model midband_rx.sv] [file join $root model midband_rx_tb.sv] \
+            > [file join $dir verilator.log] 2>@1} message]} {
+        wrdata::fail "verilator build failed (see [file join $dir verilator.log])"
+    }
+    set binary [file join $objects Vmidband_rx_tb]
+    if {![file executable $binary]} {
+        wrdata::fail "verilator wrote no $binary"
+    }
+    return $binary
+}
+
+# Run the model testbench once; options are plusargs without the plus
+proc model_check::simulate {binary dir name options} {
+    set out [file join $dir $name.dat]
+    file delete -force $out
+    set arguments [list +out=$out]
+    dict for {key value} $options {
+        lappend arguments +$key=$value
+    }
+    if {[catch {exec $binary {*}$arguments > [file join $dir $name.log] 2>@1} message]} {
+        wrdata::fail "model run $name failed (see [file join $dir $name.log])"
+    }
+    return $out
+}
+
+# Gain in dB of bbi and bbq against the input column at frequency
+proc model_check::model_gain {path input frequency} {
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data [list time $input bbi bbq] real] time in bbi bbq
+    set record [wrdata::periodic $data $time [list $frequency] $frequency]
+    lassign [wrdata::phasors $record [list $in $bbi $bbq] $frequency] pin outI outQ
+    set reference [wrdata::db [wrdata::cabs $pin] "$input at [format %g $frequency] Hz"]
+    list [expr {[wrdata::db [wrdata::cabs $outI] "bbi at [format %g $frequency] Hz"] - $reference}] \
+        [expr {[wrdata::db [wrdata::cabs $outQ] "bbq at [format %g $frequency] Hz"] - $reference}]
+}
+
+# Largest difference of the model gain from the transistor I and Q gains
+proc model_check::gain_error {model transistorI transistorQ} {
+    expr {max(abs($model - $transistorI), abs($model - $transistorQ))}
+}
+
+# Write parameters as NAME = value lines, read them back
+proc model_check::write_params {path parameters} {
+    set channel [open $path w]
+    foreach {name value} $parameters {
+        puts $channel [format "%s = %.10g" $name $value]
+    }
+    close $channel
+}
+
+proc model_check::read_params {path} {
+    variable parameters
+    if {![file exists $path]} {
+        wrdata::fail "missing parameter file $path (run model_check at this corner first)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] || ![wrdata::is_number $value]} {
+            wrdata::fail "[file tail $path]: line $number is not NAME = number"
+        }
+        dict set result $name $value
+    }
+    foreach name [concat $parameters PIN_PER_EMF] {
+        if {![dict exists $result $name]} {
+            wrdata::fail "[file tail $path]: no $name"
+        }
+    }
+    return $result
+}
+
+# Whole check
+
+proc model_check::measure {dir settle} {
+    variable amplitudes
+    variable fit_band
+    variable parameters
+    if {![info exists ::env(SIGNOFF_HEADER)] || ![info exists ::env(SIGNOFF_NETLIST)]} {
+        wrdata::usage_error "SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's header and netlist"
+    }
+    set tokens [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST)]
+    spiceinit $dir
+    set here [pwd]
+    cd $dir
+    set status [catch {
+        # front end: tap current, its noise, compression
+        spice $dir [fill $dir model_front [concat $tokens [list @AMPLITUDES@ $amplitudes]]]
+        set gm [transconductance [file join $dir gm.dat] 6.02e9]
+        set gmS [expr {([dict get $gm i] + [dict get $gm q])/2.0}]
+        set pinPerEmf [dict get $gm pin]
+        set pairsI [list]
+        set pairsQ [list]
+        foreach amplitude $amplitudes {
+            lassign [compression_point [file join $dir comp_$amplitude.dat] 6e9] pin currentI currentQ
+            lappend pairsI [list $pin $currentI]
+            lappend pairsQ [list $pin $currentQ]
+        }
+        set v1db [expr {min([compression $pairsI], [compression $pairsQ])}]
+        set tapNoise [spot [file join $dir tap_noise.dat] in_tap]
+        wrdata::note [format "front end: G_m I %.3f mS, Q %.3f mS, pin %.4f V per EMF volt, V1dB %.4f V, tap noise %.3g A/rtHz" \
+            [expr {[dict get $gm i]*1e3}] [expr {[dict get $gm q]*1e3}] $pinPerEmf $v1db $tapNoise]
+
+        # mixer: baseband short-circuit current with the LO running
+        spice $dir [fill $dir model_mixer $tokens]
+        set conversion [conversion [file join $dir mixer.dat] 6e9 50e6]
+        set gc [expr {([dict get $conversion i] + [dict get $conversion q])/2.0}]
+        set mixGain [expr {$gc/$gmS}]
+        wrdata::note [format "mixer: G_c I %.3f mS, Q %.3f mS, commutation factor %.4f" \
+            [expr {[dict get $conversion i]*1e3}] [expr {[dict get $conversion q]*1e3}] $mixGain]
+
+        # TIA through the test path, then its noise behind the same source resistance
+        spice $dir [fill $dir model_tia $tokens]
+        set tiaI [tia [file join $dir tia_i.dat] $fit_band]
+        set tiaQ [tia [file join $dir tia_q.dat] $fit_band]
+        foreach key {zt f0 q rt} {
+            set $key [expr {([dict get $tiaI $key] + [dict get $tiaQ $key])/2.0}]
+        }
+        spice $dir [fill $dir model_noise [concat $tokens [list @RS@ [format %.1f $rt]]]]
+        set tiaNoise [spot [file join $dir tia_noise.dat] vn_out]
+        set vn [input_noise $tapNoise $gmS $tiaNoise $gc [lowpass_gain 1e7 $zt $f0 $q]]
+        wrdata::note [format "noise estimate from .noise: tap %.3g A/rtHz at 6.01 GHz, TIA output %.3g V/rtHz at 10 MHz" \
+            $tapNoise $tiaNoise]
+
+        set values [list GM_S $gmS MIX_GAIN $mixGain V1DB_V $v1db ZT_OHM $zt F0_HZ $f0 Q $q \
+            RT_OHM $rt VN_V_RTHZ $vn]
+        write_params [file join $dir model.params] [concat $values [list PIN_PER_EMF $pinPerEmf]]
+
+        # transistor channel at 20 MHz
+        spice $dir [fill $dir model_channel [concat $tokens [list @SETTLE@ $settle]]]
+        lassign [dict get [rx_tones::conversion $dir 6e9 {20e6}] 20e6] gainI - gainQ -
+        set tones [wrdata::load [file join $dir tones.dat]]
+        lassign [wrdata::require $tones {time rf} real] time rf
+        set record [wrdata::periodic $tones $time {20e6 6.02e9} 6.02e9]
+        set pin [wrdata::cabs [wrdata::phasor $record $rf 6.02e9]]
+
+        # model at the same tone
+        set binary [build $dir $values]
+        set path [simulate $binary $dir model_20m [dict create mode rf f1 20e6 a1 $pin settle 200e-9 window 1e-6]]
+        lassign [model_gain $path rf_re 20e6] modelI modelQ
+        set modelGain [expr {min($modelI, $modelQ)}]
+        wrdata::note [format "20 MHz gain: transistors I %.3f dB, Q %.3f dB, model %.3f dB" $gainI $gainQ $modelGain]
+    } message options]
+    cd $here
+    if {$status} {
+        return -options $options $message
+    }
+
+    set result [list gain_err_db [gain_error $modelGain $gainI $gainQ] \
+        gain_tran_i_db $gainI gain_tran_q_db $gainQ gain_model_db $modelGain]
+    foreach {name value} $values {
+        lappend result [string tolower $name] $value
+    }
+    return $result
+}
+
+proc model_check::main {arguments} {
+    variable usage
+    wrdata::main model_check $usage {
+        lassign [wrdata::options $arguments {-settle {40n text}}] options positional
+        if {[llength $positional] > 0} {
+            wrdata::usage_error "unexpected argument [lindex $positional 0]"
+        }
+        measure [file normalize [dict get $options -dir]] [dict get $options -settle]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    model_check::main $::argv
+}

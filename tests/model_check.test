@@ -1,0 +1,357 @@
+# model_check.tcl: block figures, fits, parameter files and the model itself
+
+source [file join [file dirname [file normalize [info script]]] cases support.tcl]
+namespace import tcltest::*
+tcltest::configure {*}$argv
+support::use model_check
+support::use model_runs
+
+set pi [expr {acos(-1.0)}]
+set root $support::root
+
+# Sweep 1 MHz to 1 GHz, 50 points a decade
+set freqs [lmap k [support::range 0 1 151] {expr {1e6*pow(10.0, $k/50.0)}}]
+
+# k/(1 + s/(q w0) + (s/w0)^2)
+proc lowpass_point {f k f0 q} {
+    set x [expr {double($f)/$f0}]
+    wrdata::cdiv [list $k 0.0] [list [expr {1.0 - $x*$x}] [expr {$x/$q}]]
+}
+
+# Test-mode record of one TIA: tester EMF 1 V, a test path of rt ohm, the TIA
+# input at 1/100 of the output, the output a known lowpass
+proc write_tia {path k f0 q rt} {
+    set tst [list]
+    set vid [list]
+    set idiff [list]
+    set vod [list]
+    foreach f $::freqs {
+        set out [lowpass_point $f $k $f0 $q]
+        set in [wrdata::cscale $out -0.01]
+        lappend tst {1.0 0.0}
+        lappend vid $in
+        lappend idiff [wrdata::cscale [wrdata::csub {1.0 0.0} $in] [expr {1.0/$rt}]]
+        lappend vod $out
+    }
+    support::write $path [list frequency $::freqs tst $tst vid $vid idiff $idiff vod $vod]
+}
+
+# Transient record: time plus named columns, each a list of {frequency amplitude degrees} tones
+proc write_record {path step count columns} {
+    set times [support::range 0.0 $step $count]
+    set data [list time $times]
+    foreach {name tones} $columns {
+        lappend data $name [support::cosines $times $tones]
+    }
+    support::write $path $data
+}
+
+# Lowpass fit
+
+test model_check-1.1 {fit recovers gain, f0 and Q of a known lowpass} -body {
+    set response [lmap f $freqs {lowpass_point $f -2.6 49e6 0.8}]
+    lassign [model_check::lowpass $freqs $response {1e6 6e7}] k f0 q
+    list [support::near $k -2.6 1e-6] [support::near $f0 49e6 1.0] [support::near $q 0.8 1e-6]
+} -result {ok ok ok}
+
+test model_check-1.2 {fit tells f0 from Q in a second case} -body {
+    set response [lmap f $freqs {lowpass_point $f 3.1 62e6 0.55}]
+    lassign [model_check::lowpass $freqs $response {1e6 1e8}] k f0 q
+    list [support::near $k 3.1 1e-6] [support::near $f0 62e6 1.0] [support::near $q 0.55 1e-6]
+} -result {ok ok ok}
+
+test model_check-1.3 {a highpass is no lowpass} -body {
+    set response [lmap f $freqs {
+        set x [expr {$f/49e6}]
+        wrdata::cdiv [list [expr {-$x*$x}] 0.0] [list [expr {1.0 - $x*$x}] [expr {$x/0.8}]]
+    }]
+    model_check::lowpass $freqs $response {1e6 6e7}
+} -returnCodes error -match glob -result {lowpass fit: *}
+
+test model_check-1.4 {a band with too few points fails} -body {
+    set response [lmap f $freqs {lowpass_point $f -2.6 49e6 0.8}]
+    model_check::lowpass $freqs $response {2e7 2.2e7}
+} -returnCodes error -match glob -result {lowpass fit: * points*}
+
+test model_check-1.5 {lowpass gain at f0 is K times Q} -body {
+    support::near [model_check::lowpass_gain 49e6 -2.0 49e6 0.8] 1.6 1e-12
+} -result ok
+
+# TIA through the test path
+
+test model_check-2.1 {test-path resistance and transimpedance of a known TIA} -body {
+    set dir [support::scratch]
+    write_tia [file join $dir tia_i.dat] -2.7 50e6 0.75 530.0
+    set tia [model_check::tia [file join $dir tia_i.dat] {1e6 6e7}]
+    list [support::near [dict get $tia rt] 530.0 1e-4] [support::near [dict get $tia zt] [expr {2.7*530.0}] 1e-3] \
+        [support::near [dict get $tia f0] 50e6 1.0] [support::near [dict get $tia q] 0.75 1e-6]
+} -result {ok ok ok ok}
+
+test model_check-2.2 {a TIA record without the current column fails} -body {
+    set dir [support::scratch]
+    support::write [file join $dir tia_i.dat] [list frequency $freqs \
+        tst [lmap f $freqs {list 1.0 0.0}] vod [lmap f $freqs {lowpass_point $f -2.7 50e6 0.75}]]
+    model_check::tia [file join $dir tia_i.dat] {1e6 6e7}
+} -returnCodes error -match glob -result {*no column vid*}
+
+test model_check-2.3 {a missing TIA record fails} -body {
+    model_check::tia [file join [support::scratch] tia_i.dat] {1e6 6e7}
+} -returnCodes error -match glob -result {missing file*}
+
+# Transconductors and mixer
+
+test model_check-3.1 {tap current per pin volt, I and Q kept apart} -body {
+    set dir [support::scratch]
+    set path [file join $dir gm.dat]
+    support::write $path [list frequency {6.01e9 6.02e9 6.03e9} \
+        rf [lrepeat 3 [support::polar 0.4 10]] \
+        ii [lrepeat 3 [support::polar 0.028 -70]] \
+        iq [lrepeat 3 [support::polar 0.026 -71]]]
+    set gm [model_check::transconductance $path 6.02e9]
+    list [support::near [dict get $gm i] 0.07 1e-9] [support::near [dict get $gm q] 0.065 1e-9] \
+        [support::near [dict get $gm pin] 0.4 1e-9]
+} -result {ok ok ok}
+
+test model_check-3.2 {a garbled value in the tap record fails} -body {
+    set dir [support::scratch]
+    set path [file join $dir gm.dat]
+    support::write $path [list frequency {6.01e9 6.02e9 6.03e9} \
+        rf [lrepeat 3 {0.4 0.0}] ii [lrepeat 3 {0.028 0.0}] iq [lrepeat 3 {0.026 0.0}]]
+    support::edit_line $path 3 " 6.02e9 0.4 0.0 nan 0.0 0.026 0.0"
+    model_check::transconductance $path 6.02e9
+} -returnCodes error -match glob -result {*not a number*}
+
+test model_check-3.3 {baseband short-circuit current per pin volt, I and Q kept apart} -body {
+    set dir [support::scratch]
+    set path [file join $dir mixer.dat]
+    write_record $path 2.5e-12 8000 [list \
+        rf {{6.05e9 1e-3 30} {6.0e9 0.05 0}} \
+        ibi {{50e6 40e-6 -20} {6.0e9 1e-3 0}} \
+        ibq {{50e6 38e-6 70} {6.0e9 1e-3 90}}]
+    set result [model_check::conversion $path 6e9 50e6]
+    list [support::near [dict get $result i] 0.040 1e-6] [support::near [dict get $result q] 0.038 1e-6]
+} -result {ok ok}
+
+test model_check-3.4 {a mixer record that is not whole periods fails} -body {
+    set dir [support::scratch]
+    set path [file join $dir mixer.dat]
+    write_record $path 2.5e-12 7000 [list rf {{6.05e9 1e-3 0}} ibi {{50e6 4e-5 0}} ibq {{50e6 4e-5 0}}]
+    model_check::conversion $path 6e9 50e6
+} -returnCodes error -match glob -result {*not a whole number of periods*}
+
+# Compression
+
+# Pin and current pairs of a tanh law with saturation amplitude vsat
+proc tanh_pairs {vsat amplitudes} {
+    lmap amplitude $amplitudes {list $amplitude [expr {0.07*$vsat*tanh($amplitude/$vsat)}]}
+}
+
+test model_check-4.1 {1 dB compression of a tanh law at 0.61246 of its saturation amplitude} -body {
+    set amplitudes [lmap k [support::range 0 1 61] {expr {1e-3*pow(10.0, $k/20.0)}}]
+    support::near [model_check::compression [tanh_pairs 0.3 $amplitudes]] [expr {0.61246*0.3}] 2e-3
+} -result ok
+
+test model_check-4.2 {coarse amplitudes still land within 3 percent} -body {
+    set point [model_check::compression [tanh_pairs 0.2 {1e-3 0.05 0.09 0.14 0.2 0.3}]]
+    expr {abs($point/(0.61246*0.2) - 1.0) < 0.03}
+} -result 1
+
+test model_check-4.3 {a front end that never compresses fails} -body {
+    model_check::compression [lmap a {1e-3 0.1 0.2 0.4} {list $a [expr {0.07*$a}]}]
+} -returnCodes error -match glob -result {compression: gain fell by * never 1 dB*}
+
+test model_check-4.4 {amplitudes out of order fail} -body {
+    model_check::compression [tanh_pairs 0.2 {1e-3 0.2 0.1 0.3}]
+} -returnCodes error -match glob -result {*levels not ascending}
+
+test model_check-4.5 {pin and tap amplitudes of a compression record} -body {
+    set dir [support::scratch]
+    set path [file join $dir comp_0.1.dat]
+    write_record $path 2.5e-12 801 [list rf {{6e9 0.05 10}} ii {{6e9 3e-3 -80}} iq {{6e9 2.9e-3 -81}}]
+    lassign [model_check::compression_point $path 6e9] pin currentI currentQ
+    list [support::near $pin 0.05 1e-9] [support::near $currentI 3e-3 1e-9] [support::near $currentQ 2.9e-3 1e-9]
+} -result {ok ok ok}
+
+# Noise, gain error, logs, decks and parameter files
+
+test model_check-5.1 {input noise adds the folded tap noise and the referred TIA noise} -body {
+    # tap 3e-11 A/rtHz over 60 mS is 0.5 nV/rtHz, folded sqrt(2); TIA 30 nV/rtHz over 25 mS and 1200 ohm is 1 nV/rtHz
+    support::near [model_check::input_noise 3e-11 0.06 30e-9 0.025 1200.0] [expr {sqrt(2.0*0.25 + 1.0)*1e-9}] 1e-15
+} -result ok
+
+test model_check-5.2 {gain error takes the worse of I and Q in both orders} -body {
+    list [support::near [model_check::gain_error 32.0 31.7 32.45] 0.45 1e-12] \
+        [support::near [model_check::gain_error 32.0 32.45 31.7] 0.45 1e-12]
+} -result {ok ok}
+
+test model_check-5.3 {an ngspice error line is found in a log} -body {
+    list [model_check::log_error "Circuit: x\nError: unknown subckt: foo\nDone"] \
+        [model_check::log_error "doAnalyses: TRAN:  Timestep too small; time = 1e-9"] \
+        [model_check::log_error "No. of Data Rows : 801\nNote: Simulation executed"]
+} -result {{Error: unknown subckt: foo} {doAnalyses: TRAN:  Timestep too small; time = 1e-9} {}}
+
+test model_check-5.4 {a template token left unfilled fails} -body {
+    model_check::fill [support::scratch] model_noise {@HEADER@ h.spice @NETLIST@ n.spice}
+} -returnCodes error -match glob -result {model_noise.sp: token @RS@ left unfilled}
+
+test model_check-5.5 {parameter file round trip} -body {
+    set path [file join [support::scratch] model.params]
+    set values {GM_S 0.07 MIX_GAIN 0.5 V1DB_V 0.13 ZT_OHM 1420 F0_HZ 4.9e7 Q 0.81 RT_OHM 537 VN_V_RTHZ 1e-9 PIN_PER_EMF 0.43}
+    model_check::write_params $path $values
+    set read [model_check::read_params $path]
+    expr {[dict get $read ZT_OHM] == 1420 && [dict get $read VN_V_RTHZ] == 1e-9 && [dict size $read] == 9}
+} -result 1
+
+test model_check-5.6 {a garbled parameter line fails} -body {
+    set path [file join [support::scratch] model.params]
+    support::write_text $path "GM_S = 0.07\nMIX_GAIN = half\n"
+    model_check::read_params $path
+} -returnCodes error -match glob -result {model.params: line 2 is not NAME = number}
+
+test model_check-5.7 {a parameter file without a parameter fails} -body {
+    set path [file join [support::scratch] model.params]
+    model_check::write_params $path {GM_S 0.07 MIX_GAIN 0.5}
+    model_check::read_params $path
+} -returnCodes error -match glob -result {model.params: no V1DB_V}
+
+test model_check-5.8 {a missing parameter file fails} -body {
+    model_check::read_params [file join [support::scratch] model.params]
+} -returnCodes error -match glob -result {missing parameter file*}
+
+test model_check-5.9 {the command refuses to run without the run's netlist} -body {
+    set saved [array get ::env]
+    array unset ::env SIGNOFF_NETLIST
+    set code [lindex [support::run model_check -dir [support::scratch]] 0]
+    array set ::env $saved
+    set code
+} -result 2
+
+# The model in Verilator
+
+set params {GM_S 0.06 MIX_GAIN 0.6 V1DB_V 0.1 ZT_OHM 1400 F0_HZ 50e6 Q 0.8 RT_OHM 500 VN_V_RTHZ 0.0}
+set modelDir [support::scratch]
+
+test model_check-6.1 {a missing verilator fails the build} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    set code [catch {model_check::build [support::scratch] $params} message]
+    set ::env(PATH) $saved
+    list $code $message
+} -result {1 {verilator is not on PATH}}
+
+test model_check-6.2 {the model builds in Verilator} -body {
+    puts "building the model in Verilator"
+    set binary [model_check::build $modelDir $params]
+    file executable $binary
+} -result 1
+
+# Model gain in dB against the input column, worse of I and Q
+proc model_run {name options input frequency} {
+    set path [model_check::simulate [file join $::modelDir model_obj Vmidband_rx_tb] $::modelDir $name $options]
+    model_check::model_gain $path $input $frequency
+}
+
+test model_check-6.3 {low-frequency gain is the commutation factor times G_m times Z_T} -body {
+    lassign [model_run low {mode rf f1 1e6 a1 1e-3 settle 200e-9 window 1e-6} rf_re 1e6] gainI gainQ
+    set expected [wrdata::db [expr {0.6*0.06*1400.0/hypot(1.0 - 0.0004, 0.02/0.8)}]]
+    list [support::near $gainI $expected 0.002] [support::near $gainQ $expected 0.002]
+} -result {ok ok}
+
+test model_check-6.4 {gain at f0 is Q above the low-frequency gain} -body {
+    lassign [model_run corner {mode rf f1 50e6 a1 1e-3 settle 400e-9 window 1e-6} rf_re 50e6] gainI -
+    support::near $gainI [wrdata::db [expr {0.6*0.06*1400.0*0.8}]] 0.01
+} -result ok
+
+test model_check-6.5 {Q leads I by 90 degrees for RF above the LO} -body {
+    set path [model_check::simulate [file join $modelDir model_obj Vmidband_rx_tb] $modelDir phase \
+        {mode rf f1 20e6 a1 1e-3 settle 200e-9 window 50e-9}]
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data {time bbi bbq} real] time bbi bbq
+    set record [wrdata::periodic $data $time {20e6} 20e6]
+    lassign [wrdata::phasors $record [list $bbi $bbq] 20e6] outI outQ
+    support::near [wrdata::wrap [expr {[wrdata::carg $outQ] - [wrdata::carg $outI]}]] 90.0 0.01
+} -result ok
+
+test model_check-6.6 {test-mode gain is Z_T over the test-path resistance} -body {
+    lassign [model_run test {mode test f1 1e6 a1 0.01 settle 200e-9 window 1e-6} tst 1e6] gainI gainQ
+    set expected [wrdata::db [expr {1400.0/500.0/hypot(1.0 - 0.0004, 0.02/0.8)}]]
+    list [support::near $gainI $expected 0.002] [support::near $gainQ $expected 0.002]
+} -result {ok ok}
+
+test model_check-6.7 {the input 1 dB compression point of the model is V1DB_V} -body {
+    lassign [model_run small {mode rf f1 1e6 a1 1e-3 settle 200e-9 window 1e-6} rf_re 1e6] small -
+    lassign [model_run large {mode rf f1 1e6 a1 0.1 settle 200e-9 window 1e-6} rf_re 1e6] large -
+    support::near [expr {$small - $large}] 1.0 0.01
+} -result ok
+
+test model_check-6.8 {parked, the outputs stay at zero} -body {
+    set path [model_check::simulate [file join $modelDir model_obj Vmidband_rx_tb] $modelDir parked \
+        {mode parked f1 20e6 a1 0.1 settle 10e-9 window 50e-9}]
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data {bbi bbq} real] bbi bbq
+    expr {max([tcl::mathfunc::max {*}[lmap v $bbi {expr {abs($v)}}]], [tcl::mathfunc::max {*}[lmap v $bbq {expr {abs($v)}}]])}
+} -result 0.0
+
+test model_check-6.9 {an unknown mode stops the model testbench} -body {
+    model_check::simulate [file join $modelDir model_obj Vmidband_rx_tb] $modelDir bad {mode sleep}
+} -returnCodes error -match glob -result {model run bad failed*}
+
+# Model sweeps of the make targets
+
+test model_check-7.1 {dBm at the pin and back} -body {
+    list [support::near [model_runs::dbm 1.0] 10.0 1e-12] [support::near [model_runs::volts -25.0] [expr {sqrt(0.1*pow(10.0, -2.5))}] 1e-12]
+} -result {ok ok}
+
+test model_check-7.2 {IIP3 of the tanh envelope near sqrt(3) times its saturation amplitude, from -25 dBm tones} -body {
+    # V1DB_V 0.1 puts the saturation at 0.1/0.61246 V
+    set expected [model_runs::dbm [expr {sqrt(3.0)*0.1/0.61246}]]
+    support::near [model_runs::intercept [file join $modelDir model_obj Vmidband_rx_tb] $modelDir 160e6 300e6] $expected 0.25
+} -result ok
+
+# Blocker amplitude over saturation amplitude at which a weak tone loses 1 dB:
+# its gain follows (sech^2 x + tanh(x)/x)/2
+proc desense_x {} {
+    set low 0.01
+    set high 3.0
+    for {set k 0} {$k < 60} {incr k} {
+        set x [expr {($low + $high)/2.0}]
+        set ratio [expr {(1.0/pow(cosh($x), 2) + tanh($x)/$x)/2.0}]
+        if {$ratio > pow(10.0, -0.05)} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    return $x
+}
+
+test model_check-7.3 {1 dB desensitisation of the tanh envelope by a blocker at 200 MHz} -body {
+    set expected [model_runs::dbm [expr {[desense_x]*0.1/0.61246}]]
+    support::near [model_runs::desensitisation [file join $modelDir model_obj Vmidband_rx_tb] $modelDir 200e6] $expected 0.1
+} -result ok
+
+test model_check-7.4 {input noise read back from the model within 15 percent} -body {
+    puts "building the model with 2 nV/rtHz of input noise"
+    set noisy [dict replace $params VN_V_RTHZ 2e-9]
+    set dir [support::scratch]
+    set binary [model_check::build $dir $noisy]
+    set figures [model_runs::noise $binary $dir tt $dir]
+    expr {abs([dict get $figures vn_in_10m_nv]/2.0 - 1.0) < 0.15}
+} -result 1
+
+test model_check-7.5 {the gain sweep file has its header and one line per offset} -body {
+    set dir [support::scratch]
+    model_runs::gain [file join $modelDir model_obj Vmidband_rx_tb] $dir tt $dir
+    set channel [open [file join $dir gain_tt.dat] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list [string match "# offset_hz gain_db*" [lindex $lines 0]] [expr {[llength $lines] - 1}] \
+        [llength [lindex $lines 1]]
+} -result [list 1 [llength $model_runs::offsets] 2]
+
+test model_check-7.6 {a sweep without a run named fails} -body {
+    lindex [support::run model_runs -corner tt -params nofile] 0
+} -result 2
+
+support::cleanup
+cleanupTests
