@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 
 * settle, then a 50 ns window (one period of 20 MHz)
-tran 2.5p {@SETTLE@ + 50n} @SETTLE@
+tran 2.5p @STOP@ @SETTLE@
 linearize
 let rf = v(rf)
 let bbi_p = v(bbi_p)

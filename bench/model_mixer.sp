@@ -1,17 +1,19 @@
-* model_mixer: baseband short-circuit current per pin volt with the LO running
+* model_mixer: mixer Norton current and the TIA with the mixer as its source, LO running
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/midband_rx.sp
 .include @ROOT@/spice/tia.sp
 .include @ROOT@/bench/ports.inc
 
+.param ainj=30u
+
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* one -50 dBm tone 50 MHz above the LO
-Vrf e1 0 dc 0 sin(0 2m {flo+50e6})
+* one -50 dBm tone 80 MHz above the LO
+Vrf e1 0 dc 0 sin(0 2m {flo+80e6})
 Xrf e1 rf 0 rf_port
 
 * LO at 6.0 GHz, normal mode, tester parked at VICM through 50 ohm
@@ -22,16 +24,13 @@ Vtp tp 0 0.25
 Rtp tp tst_p 50
 Rtn tp tst_n 50
 
-* Each TIA input pair is shorted at baseband by 100 nF behind current sense, so the mixer
-* delivers its Norton current. The TIAs stay to hold the DC levels.
+* The I inputs are shorted at baseband by 100 nF behind current sense, so the I mixer delivers its
+* Norton current; the I TIA stays to hold the DC levels.
 Xfront rf loi_p loi_n loq_p loq_n tst_p tst_n lo_en tst_en iref
 + bbi_inp bbi_inn bbq_inp bbq_inn fb fb tap_i tap_q vocm ib_tiai ib_tiaq vdd 0 midband_rx_front
 Vsip bbi_inp sip 0
 Vsin bbi_inn sin 0
-Vsqp bbq_inp sqp 0
-Vsqn bbq_inn sqn 0
 Csi sip sin 100n
-Csq sqp sqn 100n
 Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai vdd 0 tia
 Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
 Cw_oip bbi_p 0 40f
@@ -41,20 +40,27 @@ Cw_oqn bbq_n 0 40f
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 
+* differential current into the Q TIA inputs at 20, 40 and 60 MHz, its source the switching Q mixer
+Vsinj qinj bbq_inp 0
+Iinj20 bbq_inn qinj dc 0 sin(0 {ainj} 20e6)
+Iinj40 bbq_inn qinj dc 0 sin(0 {ainj} 40e6)
+Iinj60 bbq_inn qinj dc 0 sin(0 {ainj} 60e6)
+
 .option method=gear reltol=1e-4
-.save v(rf) i(vsip) i(vsin) i(vsqp) i(vsqn)
+.save v(rf) i(vsip) i(vsin) i(vsinj) v(bbq_p) v(bbq_n)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 10 ns settles the gate coupling; the 20 ns window holds whole periods of 50 MHz and 6.05 GHz
-tran 2.5p 30n 10n
+* 10 ns settles the gate coupling; the 50 ns window holds whole periods of every tone
+tran 2.5p 60n 10n
 linearize
 let rf = v(rf)
 let ibi = i(vsip) - i(vsin)
-let ibq = i(vsqp) - i(vsqn)
-wrdata mixer.dat rf ibi ibq
+let iinj = i(vsinj)
+let vodq = v(bbq_p) - v(bbq_n)
+wrdata mixer.dat rf ibi iinj vodq
 .endc
 .end

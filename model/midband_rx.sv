@@ -10,11 +10,15 @@ module midband_rx #(
     parameter real MIX_GAIN = 0.6366197723675814,
     // input 1 dB compression amplitude of the front end, V peak at the pin (model_check transient, tt)
     parameter real V1DB_V = 0.1,
-    // TIA passband transimpedance, ohm (model_check test-path .ac, tt)
-    parameter real ZT_OHM = 1483.0,
-    // TIA natural frequency and quality factor (model_check test-path .ac fit, tt)
-    parameter real F0_HZ = 49.1e6,
-    parameter real Q = 0.80,
+    // TIA with the switching mixer as its source: passband transimpedance in ohm, natural
+    // frequency and quality factor (model_check mixer transient, tt)
+    parameter real ZT_OHM = 1400.0,
+    parameter real F0_HZ = 48.0e6,
+    parameter real Q = 0.75,
+    // the same TIA through the test path (model_check test-path .ac fit, tt)
+    parameter real TEST_ZT_OHM = 1418.9,
+    parameter real TEST_F0_HZ = 48.74e6,
+    parameter real TEST_Q = 0.813,
     // test path from tester EMF to TIA input per side, ohm (model_check test-path .ac, tt)
     parameter real RT_OHM = 533.0,
     // input-referred noise density at the pin, V/rtHz, an estimate (model_check .noise, tt)
@@ -33,7 +37,6 @@ module midband_rx #(
 );
 
     localparam real PI = 3.14159265358979323846;
-    localparam real W0 = 2.0 * PI * F0_HZ;
     localparam real H = STEP_S / 2.0;
 
     // tanh(x)/x is 1 dB down at x = 0.61246, which sets the saturation amplitude from V1DB_V
@@ -42,9 +45,6 @@ module midband_rx #(
 
     // noise per sample and envelope component for a one-sided density VN_V_RTHZ
     localparam real NOISE_SIGMA = VN_V_RTHZ * $sqrt(0.5 / STEP_S);
-
-    // trapezoidal update of y'' + (w0/Q) y' + w0^2 y = -w0^2 ZT u
-    localparam real DET = 1.0 + H * W0 / Q + H * H * W0 * W0;
 
     longint unsigned state;
     real ui_last, uq_last;
@@ -73,25 +73,29 @@ module midband_rx #(
         return (real'(product >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
-    // one TIA step from state {y, w} with input u now and u_last one step ago
-    function automatic real tia_y(input real y, input real w, input real u, input real u_last);
+    // Trapezoidal step of y'' + (w0/q) y' + w0^2 y = -w0^2 zt u from state {y, w}, with input u
+    // now and u_last one step ago. The TIA's damping depends on its source, so the mode picks
+    // the set of w0, q and zt.
+    function automatic real tia_y(input real y, input real w, input real u, input real u_last,
+                                  input real w0, input real q, input real zt);
         real r0, r1;
         r0 = y + H * w;
-        r1 = w - H * (W0 * W0 * y + (W0 / Q) * w) - H * W0 * W0 * ZT_OHM * (u + u_last);
-        return ((1.0 + H * W0 / Q) * r0 + H * r1) / DET;
+        r1 = w - H * (w0 * w0 * y + (w0 / q) * w) - H * w0 * w0 * zt * (u + u_last);
+        return ((1.0 + H * w0 / q) * r0 + H * r1) / (1.0 + H * w0 / q + H * H * w0 * w0);
     endfunction
 
-    function automatic real tia_w(input real y, input real w, input real u, input real u_last);
+    function automatic real tia_w(input real y, input real w, input real u, input real u_last,
+                                  input real w0, input real q, input real zt);
         real r0, r1;
         r0 = y + H * w;
-        r1 = w - H * (W0 * W0 * y + (W0 / Q) * w) - H * W0 * W0 * ZT_OHM * (u + u_last);
-        return (-H * W0 * W0 * r0 + r1) / DET;
+        r1 = w - H * (w0 * w0 * y + (w0 / q) * w) - H * w0 * w0 * zt * (u + u_last);
+        return (-H * w0 * w0 * r0 + r1) / (1.0 + H * w0 / q + H * H * w0 * w0);
     endfunction
 
     always @(posedge clk) begin
         longint unsigned next_state;
         real vre, vim, magnitude, scale, radius, angle;
-        real ire, iim, itest, ui, uq;
+        real ire, iim, itest, ui, uq, w0, q, zt;
 
         // pin envelope with input-referred noise (Box-Muller)
         next_state = state;
@@ -112,11 +116,14 @@ module midband_rx #(
         uq = -MIX_GAIN * iim + itest;
 
         // TIA update
+        w0 = 2.0 * PI * (tst_en ? TEST_F0_HZ : F0_HZ);
+        q = tst_en ? TEST_Q : Q;
+        zt = tst_en ? TEST_ZT_OHM : ZT_OHM;
         state <= next_state;
-        yi <= tia_y(yi, wi, ui, ui_last);
-        wi <= tia_w(yi, wi, ui, ui_last);
-        yq <= tia_y(yq, wq, uq, uq_last);
-        wq <= tia_w(yq, wq, uq, uq_last);
+        yi <= tia_y(yi, wi, ui, ui_last, w0, q, zt);
+        wi <= tia_w(yi, wi, ui, ui_last, w0, q, zt);
+        yq <= tia_y(yq, wq, uq, uq_last, w0, q, zt);
+        wq <= tia_w(yq, wq, uq, uq_last, w0, q, zt);
         ui_last <= ui;
         uq_last <= uq;
     end

@@ -15,7 +15,12 @@ namespace eval model_check {
     variable fit_band {1e6 6e7}
 
     # order of the parameters in model.params and in the printout
-    variable parameters {GM_S MIX_GAIN V1DB_V ZT_OHM F0_HZ Q RT_OHM VN_V_RTHZ}
+    variable parameters {GM_S MIX_GAIN V1DB_V ZT_OHM F0_HZ Q TEST_ZT_OHM TEST_F0_HZ TEST_Q RT_OHM VN_V_RTHZ}
+
+    # frequencies injected into the TIA with the switching mixer as its source, and the RF offset
+    # whose Norton current the mixer run reads; a 50 ns window holds whole periods of each
+    variable injected {20e6 40e6 60e6}
+    variable mixer_offset 80e6
 }
 
 # Decks
@@ -104,18 +109,29 @@ proc model_check::transconductance {path frequency} {
     dict create i $gmI q $gmQ pin [wrdata::cabs $pin]
 }
 
-# Baseband short-circuit current per pin volt, I and Q
-proc model_check::conversion {path lo offset} {
+# Mixer run: the I mixer's Norton current per pin volt at offset, and the Q TIA's
+# transimpedance vod/(i_p - i_n) at each injected frequency with the Q mixer as its source
+proc model_check::mixer {path lo offset injected} {
     set data [wrdata::load $path]
-    lassign [wrdata::require $data {time rf ibi ibq} real] time rf ibi ibq
+    set label [dict get $data label]
+    lassign [wrdata::require $data {time rf ibi iinj vodq} real] time rf ibi iinj vodq
     set rfFreq [expr {$lo + $offset}]
-    set record [wrdata::periodic $data $time [list $offset $rfFreq $lo] $rfFreq]
+    set record [wrdata::periodic $data $time [concat [list $offset $rfFreq $lo] $injected] $rfFreq]
     set pin [wrdata::cabs [wrdata::phasor $record $rf $rfFreq]]
     if {!($pin > 0.0)} {
-        wrdata::fail "[dict get $data label]: no tone at the pin"
+        wrdata::fail "$label: no tone at the pin"
     }
-    lassign [wrdata::phasors $record [list $ibi $ibq] $offset] outI outQ
-    dict create i [expr {[wrdata::cabs $outI]/$pin}] q [expr {[wrdata::cabs $outQ]/$pin}]
+    set gc [expr {[wrdata::cabs [wrdata::phasor $record $ibi $offset]]/$pin}]
+    set response [list]
+    foreach frequency $injected {
+        lassign [wrdata::phasors $record [list $vodq $iinj] $frequency] out in
+        if {!([wrdata::cabs $in] > 0.0)} {
+            wrdata::fail "$label: no injected current at [format %g $frequency] Hz"
+        }
+        # the floating source drives i into the P input and out of the N input, so i_p - i_n = 2i
+        lappend response [wrdata::cdiv $out [wrdata::cscale $in 2.0]]
+    }
+    dict create gc $gc response $response
 }
 
 # Level at which a gain has fallen by 1 dB from its value at the first level,
@@ -180,7 +196,7 @@ proc model_check::compression_point {path frequency} {
 # Fit K/(1 + s/(Q w0) + (s/w0)^2) to a complex response over a band. The inverse
 # response is linear in its coefficients, and each point is weighted by the
 # response itself so that every point counts by its relative error.
-proc model_check::lowpass {freqs response band} {
+proc model_check::lowpass {freqs response band {minimum 5}} {
     variable pi
     lassign $band low high
     foreach name {a00 a01 a02 a11 a12 a22 b0 b1 b2} {
@@ -209,8 +225,8 @@ proc model_check::lowpass {freqs response band} {
         }
         incr count
     }
-    if {$count < 5} {
-        wrdata::fail "lowpass fit: $count points between [format %g $low] and [format %g $high] Hz, at least 5 needed"
+    if {$count < $minimum} {
+        wrdata::fail "lowpass fit: $count points between [format %g $low] and [format %g $high] Hz, at least $minimum needed"
     }
 
     # Solve the normal equations by Cramer's rule
@@ -394,7 +410,8 @@ proc model_check::read_params {path} {
 proc model_check::measure {dir settle} {
     variable amplitudes
     variable fit_band
-    variable parameters
+    variable injected
+    variable mixer_offset
     if {![info exists ::env(SIGNOFF_HEADER)] || ![info exists ::env(SIGNOFF_NETLIST)]} {
         wrdata::usage_error "SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's header and netlist"
     }
@@ -420,33 +437,37 @@ proc model_check::measure {dir settle} {
         wrdata::note [format "front end: G_m I %.3f mS, Q %.3f mS, pin %.4f V per EMF volt, V1dB %.4f V, tap noise %.3g A/rtHz" \
             [expr {[dict get $gm i]*1e3}] [expr {[dict get $gm q]*1e3}] $pinPerEmf $v1db $tapNoise]
 
-        # mixer: baseband short-circuit current with the LO running
+        # mixer with the LO running: Norton current, and the TIA with the mixer as its source
         spice $dir [fill $dir model_mixer $tokens]
-        set conversion [conversion [file join $dir mixer.dat] 6e9 50e6]
-        set gc [expr {([dict get $conversion i] + [dict get $conversion q])/2.0}]
+        set mixer [mixer [file join $dir mixer.dat] 6e9 $mixer_offset $injected]
+        set gc [dict get $mixer gc]
         set mixGain [expr {$gc/$gmS}]
-        wrdata::note [format "mixer: G_c I %.3f mS, Q %.3f mS, commutation factor %.4f" \
-            [expr {[dict get $conversion i]*1e3}] [expr {[dict get $conversion q]*1e3}] $mixGain]
+        lassign [lowpass $injected [dict get $mixer response] [list [lindex $injected 0] [lindex $injected end]] 3] \
+            k f0 q
+        set zt [expr {abs($k)}]
+        wrdata::note [format "mixer: G_c %.3f mS, commutation factor %.4f, TIA with the mixer: Z_T %.1f ohm, f0 %.3f MHz, Q %.4f" \
+            [expr {$gc*1e3}] $mixGain $zt [expr {$f0/1e6}] $q]
 
         # TIA through the test path, then its noise behind the same source resistance
         spice $dir [fill $dir model_tia $tokens]
         set tiaI [tia [file join $dir tia_i.dat] $fit_band]
         set tiaQ [tia [file join $dir tia_q.dat] $fit_band]
         foreach key {zt f0 q rt} {
-            set $key [expr {([dict get $tiaI $key] + [dict get $tiaQ $key])/2.0}]
+            set test_$key [expr {([dict get $tiaI $key] + [dict get $tiaQ $key])/2.0}]
         }
-        spice $dir [fill $dir model_noise [concat $tokens [list @RS@ [format %.1f $rt]]]]
+        spice $dir [fill $dir model_noise [concat $tokens [list @RS@ [format %.1f $test_rt]]]]
         set tiaNoise [spot [file join $dir tia_noise.dat] vn_out]
         set vn [input_noise $tapNoise $gmS $tiaNoise $gc [lowpass_gain 1e7 $zt $f0 $q]]
         wrdata::note [format "noise estimate from .noise: tap %.3g A/rtHz at 6.01 GHz, TIA output %.3g V/rtHz at 10 MHz" \
             $tapNoise $tiaNoise]
 
         set values [list GM_S $gmS MIX_GAIN $mixGain V1DB_V $v1db ZT_OHM $zt F0_HZ $f0 Q $q \
-            RT_OHM $rt VN_V_RTHZ $vn]
+            TEST_ZT_OHM $test_zt TEST_F0_HZ $test_f0 TEST_Q $test_q RT_OHM $test_rt VN_V_RTHZ $vn]
         write_params [file join $dir model.params] [concat $values [list PIN_PER_EMF $pinPerEmf]]
 
         # transistor channel at 20 MHz
-        spice $dir [fill $dir model_channel [concat $tokens [list @SETTLE@ $settle]]]
+        spice $dir [fill $dir model_channel [concat $tokens [list @SETTLE@ [format %g $settle] \
+            @STOP@ [format %g [expr {$settle + 50e-9}]]]]]
         lassign [dict get [rx_tones::conversion $dir 6e9 {20e6}] 20e6] gainI - gainQ -
         set tones [wrdata::load [file join $dir tones.dat]]
         lassign [wrdata::require $tones {time rf} real] time rf
@@ -476,7 +497,7 @@ proc model_check::measure {dir settle} {
 proc model_check::main {arguments} {
     variable usage
     wrdata::main model_check $usage {
-        lassign [wrdata::options $arguments {-settle {40n text}}] options positional
+        lassign [wrdata::options $arguments {-settle {30e-9 number}}] options positional
         if {[llength $positional] > 0} {
             wrdata::usage_error "unexpected argument [lindex $positional 0]"
         }

@@ -121,23 +121,37 @@ test model_check-3.2 {a garbled value in the tap record fails} -body {
     model_check::transconductance $path 6.02e9
 } -returnCodes error -match glob -result {*not a number*}
 
-test model_check-3.3 {baseband short-circuit current per pin volt, I and Q kept apart} -body {
+test model_check-3.3 {mixer run: Norton current per pin volt and the TIA response with the mixer} -body {
     set dir [support::scratch]
     set path [file join $dir mixer.dat]
-    write_record $path 2.5e-12 8000 [list \
-        rf {{6.05e9 1e-3 30} {6.0e9 0.05 0}} \
-        ibi {{50e6 40e-6 -20} {6.0e9 1e-3 0}} \
-        ibq {{50e6 38e-6 70} {6.0e9 1e-3 90}}]
-    set result [model_check::conversion $path 6e9 50e6]
-    list [support::near [dict get $result i] 0.040 1e-6] [support::near [dict get $result q] 0.038 1e-6]
-} -result {ok ok}
+    # vod/(2 iinj) is -1400 ohm at 20 MHz, 700 ohm at 40 MHz with a 90 degree lag, -500 ohm at 60 MHz
+    write_record $path 2.5e-12 20000 [list \
+        rf {{6.08e9 1e-3 30} {6.0e9 0.05 0}} \
+        ibi {{80e6 40e-6 -20} {6.0e9 1e-3 0}} \
+        iinj {{20e6 30e-6 -90} {40e6 30e-6 -90} {60e6 30e-6 -90}} \
+        vodq {{20e6 0.084 90} {40e6 0.042 180} {60e6 0.030 90} {80e6 0.05 10} {6.0e9 1e-3 0}}]
+    set result [model_check::mixer $path 6e9 80e6 {20e6 40e6 60e6}]
+    lassign [dict get $result response] z20 z40 z60
+    list [support::near [dict get $result gc] 0.040 1e-6] \
+        [support::near [lindex $z20 0] -1400.0 0.01] [support::near [lindex $z20 1] 0.0 0.01] \
+        [support::near [lindex $z40 0] 0.0 0.01] [support::near [lindex $z40 1] -700.0 0.01] \
+        [support::near [lindex $z60 0] -500.0 0.01]
+} -result {ok ok ok ok ok ok}
 
 test model_check-3.4 {a mixer record that is not whole periods fails} -body {
     set dir [support::scratch]
     set path [file join $dir mixer.dat]
-    write_record $path 2.5e-12 7000 [list rf {{6.05e9 1e-3 0}} ibi {{50e6 4e-5 0}} ibq {{50e6 4e-5 0}}]
-    model_check::conversion $path 6e9 50e6
+    write_record $path 2.5e-12 7000 [list rf {{6.08e9 1e-3 0}} ibi {{80e6 4e-5 0}} \
+        iinj {{20e6 3e-5 0}} vodq {{20e6 0.08 0}}]
+    model_check::mixer $path 6e9 80e6 {20e6 40e6 60e6}
 } -returnCodes error -match glob -result {*not a whole number of periods*}
+
+test model_check-3.5 {three points fit a lowpass when three are allowed} -body {
+    set points {20e6 40e6 60e6}
+    set response [lmap f $points {lowpass_point $f -1400.0 47e6 0.72}]
+    lassign [model_check::lowpass $points $response {20e6 60e6} 3] k f0 q
+    list [support::near $k -1400.0 1e-6] [support::near $f0 47e6 1.0] [support::near $q 0.72 1e-6]
+} -result {ok ok ok}
 
 # Compression
 
@@ -196,10 +210,12 @@ test model_check-5.4 {a template token left unfilled fails} -body {
 
 test model_check-5.5 {parameter file round trip} -body {
     set path [file join [support::scratch] model.params]
-    set values {GM_S 0.07 MIX_GAIN 0.5 V1DB_V 0.13 ZT_OHM 1420 F0_HZ 4.9e7 Q 0.81 RT_OHM 537 VN_V_RTHZ 1e-9 PIN_PER_EMF 0.43}
+    set values {GM_S 0.07 MIX_GAIN 0.5 V1DB_V 0.13 ZT_OHM 1420 F0_HZ 4.9e7 Q 0.81 TEST_ZT_OHM 1430
+        TEST_F0_HZ 4.8e7 TEST_Q 0.8 RT_OHM 537 VN_V_RTHZ 1e-9 PIN_PER_EMF 0.43}
     model_check::write_params $path $values
     set read [model_check::read_params $path]
-    expr {[dict get $read ZT_OHM] == 1420 && [dict get $read VN_V_RTHZ] == 1e-9 && [dict size $read] == 9}
+    expr {[dict get $read ZT_OHM] == 1420 && [dict get $read TEST_Q] == 0.8 && [dict get $read VN_V_RTHZ] == 1e-9
+        && [dict size $read] == 12}
 } -result 1
 
 test model_check-5.6 {a garbled parameter line fails} -body {
@@ -228,7 +244,8 @@ test model_check-5.9 {the command refuses to run without the run's netlist} -bod
 
 # The model in Verilator
 
-set params {GM_S 0.06 MIX_GAIN 0.6 V1DB_V 0.1 ZT_OHM 1400 F0_HZ 50e6 Q 0.8 RT_OHM 500 VN_V_RTHZ 0.0}
+set params {GM_S 0.06 MIX_GAIN 0.6 V1DB_V 0.1 ZT_OHM 1400 F0_HZ 50e6 Q 0.8 TEST_ZT_OHM 1500 TEST_F0_HZ 40e6 TEST_Q 0.7
+    RT_OHM 500 VN_V_RTHZ 0.0}
 set modelDir [support::scratch]
 
 test model_check-6.1 {a missing verilator fails the build} -body {
@@ -272,11 +289,16 @@ test model_check-6.5 {Q leads I by 90 degrees for RF above the LO} -body {
     support::near [wrdata::wrap [expr {[wrdata::carg $outQ] - [wrdata::carg $outI]}]] 90.0 0.01
 } -result ok
 
-test model_check-6.6 {test-mode gain is Z_T over the test-path resistance} -body {
+test model_check-6.6 {test-mode gain is the test-path Z_T over the test-path resistance} -body {
     lassign [model_run test {mode test f1 1e6 a1 0.01 settle 200e-9 window 1e-6} tst 1e6] gainI gainQ
-    set expected [wrdata::db [expr {1400.0/500.0/hypot(1.0 - 0.0004, 0.02/0.8)}]]
+    set expected [wrdata::db [expr {1500.0/500.0/hypot(1.0 - 0.000625, 0.025/0.7)}]]
     list [support::near $gainI $expected 0.002] [support::near $gainQ $expected 0.002]
 } -result {ok ok}
+
+test model_check-6.10 {test mode peaks with the test-path f0 and Q} -body {
+    lassign [model_run test40 {mode test f1 40e6 a1 0.01 settle 400e-9 window 1e-6} tst 40e6] gainI -
+    support::near $gainI [wrdata::db [expr {1500.0/500.0*0.7}]] 0.01
+} -result ok
 
 test model_check-6.7 {the input 1 dB compression point of the model is V1DB_V} -body {
     lassign [model_run small {mode rf f1 1e6 a1 1e-3 settle 200e-9 window 1e-6} rf_re 1e6] small -
