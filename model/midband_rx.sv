@@ -4,25 +4,30 @@
 module midband_rx #(
     // update step in seconds; clk must run at exactly this period
     parameter real STEP_S = 100e-12,
-    // transconductor current into the mixer tap per RF pin volt, S (model_check .ac, tt)
-    parameter real GM_S = 43.7e-3,
-    // commutation factor of the 50% single-balanced mixer, ideal 2/pi
-    parameter real MIX_GAIN = 0.6366197723675814,
-    // input 1 dB compression amplitude of the front end, V peak at the pin (model_check transient, tt)
-    parameter real V1DB_V = 0.1,
+    // transconductor current into the mixer tap held at AC ground, per RF pin volt, S
+    // (model_check front-end .ac at 6.02 GHz, tt)
+    parameter real GM_S = 69.54e-3,
+    // mixer Norton current at baseband over the tap current; 2/pi for an ideal 50% single-balanced
+    // mixer, lower with finite LO edges and the RF node load (model_check mixer transient, tt)
+    parameter real MIX_GAIN = 0.4227,
+    // input 1 dB compression amplitude of the front end, V peak at the pin (model_check front-end
+    // transient, tt)
+    parameter real V1DB_V = 0.1185,
     // TIA with the switching mixer as its source: passband transimpedance in ohm, natural
     // frequency and quality factor (model_check mixer transient, tt)
-    parameter real ZT_OHM = 1400.0,
-    parameter real F0_HZ = 48.0e6,
-    parameter real Q = 0.75,
+    parameter real ZT_OHM = 1397.0,
+    parameter real F0_HZ = 50.51e6,
+    parameter real Q = 0.7705,
     // the same TIA through the test path (model_check test-path .ac fit, tt)
-    parameter real TEST_ZT_OHM = 1418.9,
+    parameter real TEST_ZT_OHM = 1419.0,
     parameter real TEST_F0_HZ = 48.74e6,
-    parameter real TEST_Q = 0.813,
-    // test path from tester EMF to TIA input per side, ohm (model_check test-path .ac, tt)
-    parameter real RT_OHM = 533.0,
-    // input-referred noise density at the pin, V/rtHz, an estimate (model_check .noise, tt)
-    parameter real VN_V_RTHZ = 2.0e-9,
+    parameter real TEST_Q = 0.8129,
+    // test path from the tester EMF to the TIA input per side, ohm, with both paths on the tester
+    // pins (model_check test-path .ac, tt)
+    parameter real RT_OHM = 537.8,
+    // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
+    // output carries the gain times this density; an estimate from .noise (model_check, tt)
+    parameter real VN_V_RTHZ = 0.916e-9,
     // noise generator seed
     parameter longint unsigned SEED = 64'h2545F4914F6CDD1D
 ) (

@@ -63,8 +63,11 @@ proc model_check::spiceinit {dir} {
 
 # First line of an ngspice log that reports an error or an aborted analysis
 proc model_check::log_error {text} {
+    # A singular-matrix warning on the first operating-point attempt is followed by gmin
+    # stepping, so only a failed operating point or an aborted analysis counts.
     foreach pattern {{(?i)^\s*error\M[^\n]*} {(?i)[^\n]*timestep too small[^\n]*}
-            {(?i)[^\n]*simulation\(s\) aborted[^\n]*} {(?i)[^\n]*singular matrix[^\n]*}} {
+            {(?i)[^\n]*simulation\(s\) aborted[^\n]*} {(?i)[^\n]*op failed[^\n]*}
+            {(?i)[^\n]*source stepping failed[^\n]*}} {
         if {[regexp -line $pattern $text line]} {
             return [string trim $line]
         }

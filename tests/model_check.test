@@ -201,8 +201,10 @@ test model_check-5.2 {gain error takes the worse of I and Q in both orders} -bod
 test model_check-5.3 {an ngspice error line is found in a log} -body {
     list [model_check::log_error "Circuit: x\nError: unknown subckt: foo\nDone"] \
         [model_check::log_error "doAnalyses: TRAN:  Timestep too small; time = 1e-9"] \
+        [model_check::log_error "Warning: singular matrix:  check node n1\nNote: Dynamic gmin stepping completed"] \
+        [model_check::log_error "Note: Dynamic gmin stepping failed\nNote: Source stepping failed"] \
         [model_check::log_error "No. of Data Rows : 801\nNote: Simulation executed"]
-} -result {{Error: unknown subckt: foo} {doAnalyses: TRAN:  Timestep too small; time = 1e-9} {}}
+} -result {{Error: unknown subckt: foo} {doAnalyses: TRAN:  Timestep too small; time = 1e-9} {} {Note: Source stepping failed} {}}
 
 test model_check-5.4 {a template token left unfilled fails} -body {
     model_check::fill [support::scratch] model_noise {@HEADER@ h.spice @NETLIST@ n.spice}
