@@ -126,7 +126,7 @@ proc model_runs::noise {binary dir corner out} {
     set window 5e-6
     set pi [expr {acos(-1.0)}]
     set gain [lindex [model_check::model_gain [model_check::simulate $binary $dir noise_gain \
-        [dict create mode rf f1 10e6 a1 [expr {100.0*$wanted}] settle $settle window 1e-6]] rf_re 10e6] 0]
+        [dict create mode rf f1 10e6 a1 $wanted settle $settle window 1e-6]] rf_re 10e6] 0]
     set path [model_check::simulate $binary $dir noise [dict create mode rf f1 10e6 a1 0.0 settle $settle window $window]]
     set data [wrdata::load $path]
     lassign [wrdata::require $data {time bbi bbq} real] time bbi bbq
