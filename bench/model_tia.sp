@@ -46,6 +46,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* operating point, kept for the level check
+op
+echo $&v(tip) $&v(tin) $&v(bbi_p) $&v(bbi_n) $&v(tqp) $&v(tqn) $&v(bbq_p) $&v(bbq_n) > levels.txt
+
 ac dec 50 1meg 1g
 let tst = v(tp) - v(tn)
 let vid = v(tip) - v(tin)

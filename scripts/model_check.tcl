@@ -61,16 +61,19 @@ proc model_check::spiceinit {dir} {
     close $channel
 }
 
-# First line of an ngspice log that reports an error or an aborted analysis
+# First line of an ngspice log that reports an error or an aborted analysis. A singular-matrix
+# warning on the first operating-point attempt is followed by gmin stepping, and a failed source
+# stepping by a transient operating point, so neither counts once the analysis goes on.
 proc model_check::log_error {text} {
-    # A singular-matrix warning on the first operating-point attempt is followed by gmin
-    # stepping, so only a failed operating point or an aborted analysis counts.
     foreach pattern {{(?i)^\s*error\M[^\n]*} {(?i)[^\n]*timestep too small[^\n]*}
-            {(?i)[^\n]*simulation\(s\) aborted[^\n]*} {(?i)[^\n]*op failed[^\n]*}
-            {(?i)[^\n]*source stepping failed[^\n]*}} {
+            {(?i)[^\n]*simulation\(s\) aborted[^\n]*} {(?i)[^\n]*transient op failed[^\n]*}} {
         if {[regexp -line $pattern $text line]} {
             return [string trim $line]
         }
+    }
+    if {[regexp -line {(?i)[^\n]*source stepping failed[^\n]*} $text line]
+            && ![regexp {(?i)transient op finished successfully} $text]} {
+        return [string trim $line]
     }
     return ""
 }
@@ -267,6 +270,27 @@ proc model_check::lowpass_gain {f k f0 q} {
     expr {abs($k)/hypot(1.0 - $x*$x, $x/$q)}
 }
 
+# TIA input and output levels of the test-path run, I then Q, each P and N; a collapsed
+# operating point fails
+proc model_check::levels {path} {
+    if {![file exists $path]} {
+        wrdata::fail "missing file $path"
+    }
+    set channel [open $path r]
+    set values [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    if {[llength $values] != 8} {
+        wrdata::fail "[file tail $path]: [llength $values] values, 8 expected"
+    }
+    foreach value $values node {"I input P" "I input N" "I output P" "I output N"
+            "Q input P" "Q input N" "Q output P" "Q output N"} index {0 1 2 3 4 5 6 7} {
+        lassign [expr {$index % 4 < 2 ? {0.15 0.35} : {0.35 0.75}}] low high
+        if {![wrdata::is_number $value] || $value < $low || $value > $high} {
+            wrdata::fail "[file tail $path]: $node at '$value' V lies outside $low to $high V"
+        }
+    }
+}
+
 # One TIA through the test path: fitted gain, f0 and Q of vod/tst, the test-path
 # resistance from the tester EMF to the TIA input at the first point, and the
 # passband transimpedance that follows from both
@@ -453,6 +477,7 @@ proc model_check::measure {dir settle} {
 
         # TIA through the test path, then its noise behind the same source resistance
         spice $dir [fill $dir model_tia $tokens]
+        levels [file join $dir levels.txt]
         set tiaI [tia [file join $dir tia_i.dat] $fit_band]
         set tiaQ [tia [file join $dir tia_q.dat] $fit_band]
         foreach key {zt f0 q rt} {

@@ -202,9 +202,22 @@ test model_check-5.3 {an ngspice error line is found in a log} -body {
     list [model_check::log_error "Circuit: x\nError: unknown subckt: foo\nDone"] \
         [model_check::log_error "doAnalyses: TRAN:  Timestep too small; time = 1e-9"] \
         [model_check::log_error "Warning: singular matrix:  check node n1\nNote: Dynamic gmin stepping completed"] \
-        [model_check::log_error "Note: Dynamic gmin stepping failed\nNote: Source stepping failed"] \
+        [model_check::log_error "Note: Dynamic gmin stepping failed\nWarning: source stepping failed"] \
+        [model_check::log_error "Warning: source stepping failed\nNote: Transient op finished successfully"] \
         [model_check::log_error "No. of Data Rows : 801\nNote: Simulation executed"]
-} -result {{Error: unknown subckt: foo} {doAnalyses: TRAN:  Timestep too small; time = 1e-9} {} {Note: Source stepping failed} {}}
+} -result {{Error: unknown subckt: foo} {doAnalyses: TRAN:  Timestep too small; time = 1e-9} {} {Warning: source stepping failed} {} {}}
+
+test model_check-5.31 {TIA levels in range pass, a collapsed input fails, a short file fails} -body {
+    set dir [support::scratch]
+    set path [file join $dir levels.txt]
+    support::write_text $path "0.25 0.25 0.55 0.55 0.25 0.25 0.55 0.55\n"
+    model_check::levels $path
+    support::write_text $path "0.25 0.25 0.55 0.55 0.01 0.25 0.55 0.55\n"
+    set collapsed [catch {model_check::levels $path} message]
+    support::write_text $path "0.25 0.25 0.55\n"
+    set short [catch {model_check::levels $path}]
+    list $collapsed $message $short
+} -result {1 {levels.txt: Q input P at '0.01' V lies outside 0.15 to 0.35 V} 1}
 
 test model_check-5.4 {a template token left unfilled fails} -body {
     model_check::fill [support::scratch] model_noise {@HEADER@ h.spice @NETLIST@ n.spice}
