@@ -352,7 +352,7 @@ proc model_check::build {dir parameters} {
     set objects [file join $dir model_obj]
     file delete -force $objects
     wrdata::note "verilator: building the model in $objects"
-    if {[catch {exec verilator --binary --timing -Wall -Mdir $objects --top-module midband_rx_tb \
+    if {[catch {exec verilator --binary --timing -Wall -j 1 -Mdir $objects --top-module midband_rx_tb \
             +define+MODEL_PARAMS=$defines \
             [file join $root model midband_rx.sv] [file join $root model midband_rx_tb.sv] \
             > [file join $dir verilator.log] 2>@1} message]} {
