@@ -14,7 +14,7 @@ PLOT_S11 := $(CORNERS:%=$(PLOT_RUNS)/rx_s11_%.log)
 PLOT_LOOP := $(PLOT_RUNS)/tia_loop_tt.log $(PLOT_RUNS)/tia_loop_ss_hot.log
 PLOT_INPUTS := $(LAYOUT) $(CONFIG) $(wildcard spice/*.sp) bench/ports.inc
 
-.PHONY: all tran bench iip3 poles iq-switch currents layout extract plot-data plots ctrl-flow unit test lock clean
+.PHONY: all tran bench iip3 poles iq-switch currents model-gain model-iip3 model-noise layout extract plot-data plots ctrl-flow unit test lock clean
 
 all: tran
 
@@ -43,6 +43,17 @@ iq-switch: $(LAYOUT)
 currents:
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) rx_bias --corner $$corner --schematic --out build/currents_$$corner || exit 1; \
+	done
+
+# Model sweeps at every corner, with the parameters that model_check wrote in its run folder.
+# A corner without them gets its model_check run first.
+MODEL_PARAMS = build/model_check_$(1)/spec/model_check/$(1)/model.params
+
+model-gain model-iip3 model-noise: $(LAYOUT)
+	for corner in $(CORNERS); do \
+	    params=$(call MODEL_PARAMS,$$corner); \
+	    test -s $$params || signoff sim $(CONFIG) model_check --corner $$corner --out build/model_check_$$corner; \
+	    tclsh scripts/model_runs.tcl $(@:model-%=%) -corner $$corner -params $$params -out build/model || exit 1; \
 	done
 
 # drawn core, from its script

@@ -4,21 +4,30 @@
 module midband_rx #(
     // update step in seconds; clk must run at exactly this period
     parameter real STEP_S = 100e-12,
-    // transconductor current into the mixer tap per RF pin volt, S (model_check .ac, tt)
-    parameter real GM_S = 43.7e-3,
-    // commutation factor of the 50% single-balanced mixer, ideal 2/pi
-    parameter real MIX_GAIN = 0.6366197723675814,
-    // input 1 dB compression amplitude of the front end, V peak at the pin (model_check transient, tt)
-    parameter real V1DB_V = 0.1,
-    // TIA passband transimpedance, ohm (model_check test-path .ac, tt)
-    parameter real ZT_OHM = 1483.0,
-    // TIA natural frequency and quality factor (model_check test-path .ac fit, tt)
-    parameter real F0_HZ = 49.1e6,
-    parameter real Q = 0.80,
-    // test path from tester EMF to TIA input per side, ohm (model_check test-path .ac, tt)
-    parameter real RT_OHM = 533.0,
-    // input-referred noise density at the pin, V/rtHz, an estimate (model_check .noise, tt)
-    parameter real VN_V_RTHZ = 2.0e-9,
+    // transconductor current into the mixer tap held at AC ground, per RF pin volt, S
+    // (model_check front-end .ac at 6.02 GHz, tt)
+    parameter real GM_S = 69.54e-3,
+    // mixer Norton current at baseband over the tap current; 2/pi for an ideal 50% single-balanced
+    // mixer, lower with finite LO edges and the RF node load (model_check mixer transient, tt)
+    parameter real MIX_GAIN = 0.4227,
+    // input 1 dB compression amplitude of the front end, V peak at the pin (model_check front-end
+    // transient, tt)
+    parameter real V1DB_V = 0.1185,
+    // TIA with the switching mixer as its source: passband transimpedance in ohm, natural
+    // frequency and quality factor (model_check mixer transient, tt)
+    parameter real ZT_OHM = 1397.0,
+    parameter real F0_HZ = 50.51e6,
+    parameter real Q = 0.7705,
+    // the same TIA through the test path (model_check test-path .ac fit, tt)
+    parameter real TEST_ZT_OHM = 1419.0,
+    parameter real TEST_F0_HZ = 48.74e6,
+    parameter real TEST_Q = 0.8129,
+    // test path from the tester EMF to the TIA input per side, ohm, with both paths on the tester
+    // pins (model_check test-path .ac, tt)
+    parameter real RT_OHM = 537.8,
+    // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
+    // output carries the gain times this density; an estimate from .noise (model_check, tt)
+    parameter real VN_V_RTHZ = 0.916e-9,
     // noise generator seed
     parameter longint unsigned SEED = 64'h2545F4914F6CDD1D
 ) (
@@ -33,18 +42,14 @@ module midband_rx #(
 );
 
     localparam real PI = 3.14159265358979323846;
-    localparam real W0 = 2.0 * PI * F0_HZ;
     localparam real H = STEP_S / 2.0;
 
-    // tanh(x)/x = -1 dB at x = 0.5796, so the saturation amplitude follows from V1DB_V
-    localparam real X1DB = 0.57960;
+    // tanh(x)/x is 1 dB down at x = 0.61246, which sets the saturation amplitude from V1DB_V
+    localparam real X1DB = 0.61246;
     localparam real VSAT = V1DB_V / X1DB;
 
     // noise per sample and envelope component for a one-sided density VN_V_RTHZ
     localparam real NOISE_SIGMA = VN_V_RTHZ * $sqrt(0.5 / STEP_S);
-
-    // trapezoidal update of y'' + (w0/Q) y' + w0^2 y = -w0^2 ZT u
-    localparam real DET = 1.0 + H * W0 / Q + H * H * W0 * W0;
 
     longint unsigned state;
     real ui_last, uq_last;
@@ -73,25 +78,29 @@ module midband_rx #(
         return (real'(product >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
-    // one TIA step from state {y, w} with input u now and u_last one step ago
-    function automatic real tia_y(input real y, input real w, input real u, input real u_last);
+    // Trapezoidal step of y'' + (w0/q) y' + w0^2 y = -w0^2 zt u from state {y, w}, with input u
+    // now and u_last one step ago. The TIA's damping depends on its source, so the mode picks
+    // the set of w0, q and zt.
+    function automatic real tia_y(input real y, input real w, input real u, input real u_last,
+                                  input real w0, input real q, input real zt);
         real r0, r1;
         r0 = y + H * w;
-        r1 = w - H * (W0 * W0 * y + (W0 / Q) * w) - H * W0 * W0 * ZT_OHM * (u + u_last);
-        return ((1.0 + H * W0 / Q) * r0 + H * r1) / DET;
+        r1 = w - H * (w0 * w0 * y + (w0 / q) * w) - H * w0 * w0 * zt * (u + u_last);
+        return ((1.0 + H * w0 / q) * r0 + H * r1) / (1.0 + H * w0 / q + H * H * w0 * w0);
     endfunction
 
-    function automatic real tia_w(input real y, input real w, input real u, input real u_last);
+    function automatic real tia_w(input real y, input real w, input real u, input real u_last,
+                                  input real w0, input real q, input real zt);
         real r0, r1;
         r0 = y + H * w;
-        r1 = w - H * (W0 * W0 * y + (W0 / Q) * w) - H * W0 * W0 * ZT_OHM * (u + u_last);
-        return (-H * W0 * W0 * r0 + r1) / DET;
+        r1 = w - H * (w0 * w0 * y + (w0 / q) * w) - H * w0 * w0 * zt * (u + u_last);
+        return (-H * w0 * w0 * r0 + r1) / (1.0 + H * w0 / q + H * H * w0 * w0);
     endfunction
 
     always @(posedge clk) begin
         longint unsigned next_state;
         real vre, vim, magnitude, scale, radius, angle;
-        real ire, iim, itest, ui, uq;
+        real ire, iim, itest, ui, uq, w0, q, zt;
 
         // pin envelope with input-referred noise (Box-Muller)
         next_state = state;
@@ -112,11 +121,14 @@ module midband_rx #(
         uq = -MIX_GAIN * iim + itest;
 
         // TIA update
+        w0 = 2.0 * PI * (tst_en ? TEST_F0_HZ : F0_HZ);
+        q = tst_en ? TEST_Q : Q;
+        zt = tst_en ? TEST_ZT_OHM : ZT_OHM;
         state <= next_state;
-        yi <= tia_y(yi, wi, ui, ui_last);
-        wi <= tia_w(yi, wi, ui, ui_last);
-        yq <= tia_y(yq, wq, uq, uq_last);
-        wq <= tia_w(yq, wq, uq, uq_last);
+        yi <= tia_y(yi, wi, ui, ui_last, w0, q, zt);
+        wi <= tia_w(yi, wi, ui, ui_last, w0, q, zt);
+        yq <= tia_y(yq, wq, uq, uq_last, w0, q, zt);
+        wq <= tia_w(yq, wq, uq, uq_last, w0, q, zt);
         ui_last <= ui;
         uq_last <= uq;
     end
