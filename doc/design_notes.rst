@@ -217,10 +217,11 @@ the output stage 30% wider, so it was not kept.
 Margins short of the aim
 ------------------------
 
-The extracted core leaves these margins at the worst locked corner: gain 2.8 dB (ss_hot, 3 dB
-aimed at), droop 0.8 dB (ss_hot, 1 dB), rejection 1.0 dB (ff_cold, 1 dB), differential phase
-margin 4.9 deg (ss_hot, 5 deg), and at the crossings gain 0.95 dB and phase margin 1.5 deg
-(ss_bcs_hot). Droop and rejection share the spread of f0, about 39 to 64 MHz, which comes from
+The extracted core leaves these margins at the worst locked corner: gain 3.1 dB (ss_hot, 3 dB
+aimed at), droop 0.6 dB (ss_hot, 1 dB), rejection 0.8 dB (ff_cold, 1 dB), differential phase
+margin 5.3 deg (ss_hot, 5 deg), and at the crossings gain 1.1 dB and phase margin 1.2 deg
+(ss_bcs_hot). Before the TIA input stage was doubled for noise they were 2.8, 0.8, 1.0 and 4.9,
+and 0.95 and 1.5 at the crossing (rx_tran and tia_loop, rx_core extracted). Droop and rejection share the spread of f0, about 39 to 64 MHz, which comes from
 the RC corners and from omega_u moving by -24% and +34% with temperature. Gain and phase margin
 trade against each other through R_F and dC. The gain lost on extraction sits mostly on V1, DI
 and DQ (125 fF and 45 fF of wiring) and at the mixer RF nodes, so a tighter LNTA cell is the next
@@ -237,3 +238,102 @@ TIAs' input and output levels in every source state, and its post (scripts/tia_p
 -levels) fails the run if any lies outside 0.15 to 0.35 V at the inputs or 0.35 to 0.75 V at the
 outputs. Every state passes at the locked corners and at ss_bcs_cold, whose outputs sit lowest
 (0.408 V). Why the Newton iteration fails there has not been found.
+
+TIA input noise twice the stretch limit
+---------------------------------------
+
+The TIA's input-referred noise at 10 MHz read 12.7 nV/rtHz at tt and 14.3 at ss_hot against the
+6 nV/rtHz of the stretch row (tia_noise). The bench still drove the TIA from 700 ohm, the test-path
+value of the schematic core. With the mixer's own R_S on the extracted core (474 ohm at tt,
+tia_poles) the same TIA reads 10.2 nV/rtHz at tt. The noise summary at that source gives the
+input pair, its NMOS loads (flicker is a third of their share at 10 MHz) and the two 200 uA input
+sinks in about equal parts. The sinks cannot be made much quieter, because their gm at a fixed
+current is set by the overdrive, and the 0.25 V at the TIA input leaves no room for more. Three
+attempts were made, each checked at tt with tia_noise, tia_poles and tia_loop before anything
+else was run.
+
+1. The input stage at twice its current and size (tail 800 uA, pair 320 um, loads 24 um) with Cc
+   doubled to 1.6 pF, so that omega_u stays at 400 MHz: 7.95 nV/rtHz at tt, and the differential
+   margin rose to 69.7 deg at tt and 65.4 deg at ss_hot. The wider pair's gate capacitance lowered
+   the fitted Q from 0.80 to 0.725 at tt (tia_poles), which costs droop.
+2. Attempt 1 with dC re-centred (C2 1.0 to 1.21 pF) and C3 13.1 to 13.5 pF: Q 0.794 and f0 49.3
+   MHz at tt (0.796 and 63.5 MHz at ff_cold), 7.97, 6.93, 8.87 and 7.03 nV/rtHz at tt, ss_cold,
+   ss_hot and ff_cold, differential margin 60.3 deg at ss_hot. This one is kept, for 0.9 mW more
+   supply power.
+3. Attempt 2 with the first-stage loads and the output stage at L = 0.4 um (widths doubled, so the
+   mirror ratio holds) to lower their flicker noise: 7.54 nV/rtHz at tt and 8.28 at ss_hot, but the
+   differential margin fell to 58.5 deg at ss_hot, because the larger output devices load the
+   Miller node. It was not kept.
+
+The stretch row stays unmet at 8.87 nV/rtHz (ss_hot). Halving the noise again would take the
+input stage to about four times its first current and the sinks out of the signal path, which is
+a different TIA.
+
+Dead time taken from the switch gates
+-------------------------------------
+
+rx_ctrl waits a dead time between dropping one mode input and raising the other. lo_off runs the
+channel with the LO at 6 GHz and drops LO_EN at 20 ns. At ss_cold, VGB falls below 50 mV 6.2 ns
+later, and every switch gate falls below VICM plus 0.2 V within 4.3 ns, because the LO drivers
+hold their outputs low and the gate coupling capacitors pull the gates down with them (lo_off,
+rx_core extracted). The dead time stays at 4 CLK cycles (100 ns), 16 times the slower of the two.
+
+Model gain 0.4 dB off through the test path
+-------------------------------------------
+
+The first model took the TIA's transimpedance, f0 and Q from the .ac through the test path and
+the ideal 2/pi commutation of the tap current, and missed the transistor gain at 20 MHz by 0.38
+dB at tt and 0.42 dB at ss_cold (model_check). The switching mixer is not the resistive source
+that the test path is. Its source impedance at 20 MHz is lower, and its Norton current is well
+below 2/pi of the tap current, because the RF node's capacitance is discharged through the
+switches every half period and the LO edges are finite. model_check now reads both from one
+transient with the LO running: the I baseband shorted by 100 nF gives the mixer's short-circuit
+current per pin volt (0.42 of the tap current at tt, against 2/pi = 0.64), and current injected
+into the Q TIA at 20, 40 and 60 MHz gives the TIA's transimpedance, f0 and Q with the mixer as its
+source (Q 0.77 against 0.81 through the test path, at tt). The test mode keeps the test-path fit.
+The worst error is then 0.12 dB (ss_hot), on the circuit before the TIA input stage was doubled.
+
+Out-of-band IIP3 limited at the mixer RF nodes
+----------------------------------------------
+
+The out-of-band IIP3 is -5.9 dBm at tt against the 0 dBm of the stretch row (rx_iip3, rx_core
+extracted, blockers at +180 and +340 MHz), and -6.8 dBm on the schematic core. The front end
+alone, with the taps held at AC ground, compresses by 1 dB at 0.12 V at the pin (model_check at
+tt), which puts its own IIP3 near +1 dBm, so the limit lies after the transconductors. rx_iip3 was
+run on the schematic core at tt with the TIA inputs, the I mixer RF node and V1 probed.
+
+1. C3 doubled: the blocker swing at the TIA inputs halved (25.6 to 15.1 mV at 180 MHz), but IIP3
+   moved only from -6.84 to -6.73 dBm, and the swing at the RF node stayed at 93 mV per tone. The
+   TIA input is not the limit.
+2. The mixer switches, their LO drivers and the gate coupling capacitors at twice their size:
+   the RF node swing fell to 55 mV per tone, IIP3 rose to -3.9 dBm and the gain rose by 1.35 dB
+   (34.4 to 35.7 dB, schematic). This attempt was also drawn: each switch as eight interleaved
+   one-finger devices (P N N P four times between dummies), the drivers at 12/28 um and the gate
+   capacitors at 11.3 um, which widens rx_core from 341 to 371 um. With rx_core extracted it
+   passed DRC and LVS and gave -2.8 dBm (rx_iip3, tt) and 1.3 to 1.4 dB more gain at every
+   corner, for 2.2 mW more. The larger RF-node capacitance lowered the mixer R_S from 474 to 341
+   ohm at tt (tia_poles), so droop at ss_hot rose to 2.75 dB. With C2 re-centred to 1.54 pF, droop
+   at ss_hot came back to 2.28 dB with 30.9 dB of gain, rejection at ff_cold read 18.9 dB, and
+   the differential margins were 60.3 deg at ss_hot and 57.2 deg at ss_bcs_hot (rx_tran and
+   tia_loop, rx_core extracted). The other corners of rx_tran, the model, the mismatch run and
+   the crossings were not run on that version, so the drawn core and the TIA network were not
+   changed and the row stands at -5.9 dBm.
+3. The same at four times, with the LO pre-driver's last stage doubled: the RF node swing fell to
+   32 mV, but V1 rose from 56 to 61 mV per tone, and IIP3 reached only -2.4 dBm (schematic). The
+   transconductor input becomes the next limit, so switch size alone cannot reach 0 dBm. It was
+   not drawn.
+
+The switch on-resistance, with the transconductor's output swinging into it, limits the row.
+Reaching 0 dBm would also need a lower LNTA voltage gain ahead of the transconductors, with more
+transconductance to keep the conversion gain.
+
+model_check over its CPU budget
+-------------------------------
+
+The plan gave model_check up to 5 CPU minutes a corner. Its channel transient (30 ns to settle
+and a 50 ns window at a 2.5 ps step, rx_core extracted) takes about 7.5 minutes alone, and the
+mixer transient that sets MIX_GAIN, ZT_OHM, F0_HZ and Q, with the block runs and the model build,
+brings a whole run to about 16 minutes at each corner (model_check, signoff sim). The four
+corners run in parallel in ``signoff run``, so the cost is about one more hour of CPU, not of wall
+time. The channel transient cannot be shortened much, because the TIA needs about 30 ns to settle
+after the operating point.

@@ -30,7 +30,7 @@ Review of the plan
        AC-coupled and biased through a large rppd and the NMOS gate self-biased through its
        feedback resistor.
      - rx_tran and rx_s11 at ss_cold and ss_hot; inverter currents by rx_bias (``make currents``)
-     - Gain 31.4 dB at ss_cold and 28.8 dB at ss_hot (rx_tran). S11 at 6 GHz -40.4 and
+     - Gain 31.6 dB at ss_cold and 29.1 dB at ss_hot (rx_tran). S11 at 6 GHz -40.4 and
        -25.6 dB (rx_s11). lnta_fb carries 5.4 to 7.8 mA over the corners (rx_bias, schematic
        only, because extraction renumbers the devices).
    * - 2
@@ -38,10 +38,13 @@ Review of the plan
      - blocks conversion_gain at ss_cold
      - lo_drv is AC-coupled to each switch gate, which is biased at VGB (VICM plus a replica
        switch threshold, 0.84 to 0.89 V over corners). VGB is pulled to VSS while LO_EN is low.
-     - rx_tran at ss_cold; the test-mode rows with the switches held off
-     - rx_tran ss_cold: gain 31.4 dB, gate swing 0.37 to 1.45 V. testmode_40m and testmode_200m
-       met at every corner (at most 0.20 and 0.29 dB). lo_chain: at least 0.29 V of overdrive
+     - rx_tran at ss_cold; the test-mode rows with the switches held off; lo_off at ss_cold
+     - rx_tran ss_cold: gain 31.6 dB, gate swing 0.37 to 1.45 V. testmode_40m and testmode_200m
+       met at every corner (at most 0.20 and 0.32 dB). lo_chain: at least 0.29 V of overdrive
        beyond the required 0.35 V at every corner and crossing.
+       After LO_EN falls, VGB is below 50 mV within 6.2 ns and every gate below VICM plus 0.2 V
+       within 4.3 ns at ss_cold (lo_off), well inside rx_ctrl's 100 ns dead time, which
+       ctrl_bench checks in both directions.
    * - 3
      - The TIA differential loop has too little phase margin with a 200 MHz second pole, and less
        still with no source connected.
@@ -50,7 +53,7 @@ Review of the plan
        series with Cc). Each TIA input is parked on VICM through the test resistor while LO_EN and
        TST_EN are both low.
      - tia_loop at every corner in the mixer, test-path and parked states
-     - tia_loop: pm_dm 59.9 deg at worst (ss_hot, mixer state), 56.5 deg at the ss_bcs_hot
+     - tia_loop: pm_dm 60.3 deg at worst (ss_hot, mixer state), 56.2 deg at the ss_bcs_hot
        crossing. The second pole lies 10 to 15 times above the crossover (tia_poles).
    * - 4
      - With the CM sense inside tia_ota no break at its ports opens the CMFB loop, so pm_cm_deg
@@ -59,9 +62,9 @@ Review of the plan
      - tia_ota brings the CM-sense inputs out (CMSP, CMSN), tia joins them to the outputs, and
        tia_loop breaks the CM loop there.
      - tia_loop pm_cm_deg, which reports its crossing
-     - tia_loop: pm_cm 64.6 deg at worst (ff_cold). The planted fault fault-circuit-cmfb (CM-sense
-       capacitors drawn at 2 um) reads 26.7 to 40.3 deg over the four corners (signoff run,
-       faults group).
+     - tia_loop: pm_cm 72.1 deg at worst (ff_cold). The planted fault fault-circuit-cmfb (CM-sense
+       capacitors drawn at 2 um) reads 39.7 deg at tt (tia_loop on a patched copy) and fails the
+       row in the faults group of signoff run.
    * - 5
      - The TIA can hold an all-high state with the PMOS pair off if the CMFB acts on the tail or
        first-stage loads.
@@ -77,7 +80,9 @@ Review of the plan
        resistors and by scripts/tia_poles.tcl (see row 12).
      - tia_poles printing rs_mixer_ohm and rs_test_ohm; testmode_40m and testmode_200m
      - tia_poles at tt: mixer 474 ohm, test path 483 ohm. testmode_40m at most 0.20 dB and
-       testmode_200m at most 0.29 dB over the four corners (rx_tran).
+       testmode_200m at most 0.32 dB over the four corners (rx_tran). model_check characterises
+       the TIA with the mixer as its source, and the model agrees with the transistors within
+       0.23 dB at every corner (model_agreement).
    * - 7
      - A 0.55 V tester common mode drives DC through the test resistors and lifts VICM in test
        mode.
@@ -92,23 +97,24 @@ Review of the plan
      - f0 centred near 50 MHz with Q near 0.8. tia_poles.tcl prints f0, Q, droop, rejection and
        the second pole at every corner.
      - passband_40m at ss_hot, rejection_200m at ff_cold
-     - droop 2.19 dB at ss_hot, rejection 19.0 dB at ff_cold (rx_tran). omega_u moves by -24%
-       and +34%, more than the plan assumed, so the two rows share about 1.8 dB of margin. It is
-       split 0.8 dB on droop and 1.0 dB on rejection.
+     - droop 2.40 dB at ss_hot, rejection 18.8 dB at ff_cold (rx_tran). omega_u moves by -24%
+       and +34%, more than the plan assumed, so the two rows share about 1.4 dB of margin. It is
+       split 0.6 dB on droop and 0.8 dB on rejection, after the input stage was doubled for
+       noise (design notes).
    * - 9
      - With one instance per polarity the kit's per-instance L draw gives about 0.38 dB of I/Q
        gain error in the worst of 20 samples.
      - blocks iq_gain_mismatch
      - Each polarity of each lnta_gm is built from 8 separate instances.
      - iq_match, 20 samples at tt
-     - 0.111 dB worst of 20 with rx_core extracted (iq_match, .ac through the tap ports).
+     - 0.113 dB worst of 20 with rx_core extracted (iq_match, .ac through the tap ports).
    * - 10
      - lnta_fb needs about 110 mS for 12 dB at 6 GHz, which is 6 to 8 mW, and the lnta_gm need
        less than planned.
      - costs 1.7 dB of gain at tt
      - Power lines moved to lnta_fb 8 mW and lnta_gm 3 mW.
      - rx_tran and rx_s11 at tt, power_mw
-     - gain 32.3 dB and power 30.2 mW at tt (rx_tran).
+     - gain 32.5 dB and power 31.2 mW at tt (rx_tran).
    * - 11
      - A matched shunt-feedback stage may never reach abs(T) = 1 in band, or cross only at low
        frequency, so a single-crossing measurement prints nothing or a wrong figure.
@@ -188,7 +194,7 @@ Review of the drawn-core step
        drawn. Failing seeds are diagnosed on the schematic.
      - iq_match at tt, 20 samples, on both netlists
      - Worst 0.114 dB (schematic) and 0.122 dB (extracted), sigma 0.026 and 0.033 dB, before
-       the lnta_gm bias change; 0.111 dB extracted after it. Sample k is
+       the lnta_gm bias change; 0.113 dB extracted now. Sample k is
        still not the same draw in both, because Magic orders the devices differently and lists
        lnta_fb as 90 finger devices, so the kit's per-instance draws land on other devices.
 
@@ -212,7 +218,7 @@ Repairs made before drawing
      - Tap ports RFI and RFQ, held at AC ground at their DC level through 10 nF, with each
        current read from an .ac at 6.02 GHz and summed with the test-mode .ac at 20 MHz.
      - iq_match, 20 samples
-     - 0.111 dB worst of 20 (extracted).
+     - 0.113 dB worst of 20 (extracted).
    * - R2
      - Matched devices drawn once per instance with ng or m would get different mismatch in
        the two netlists.
@@ -241,9 +247,10 @@ Repairs made before drawing
      - C_in raised by 6% (C3 13.1 pF), dC lowered to 1.58 pF for the extracted R_S, nulling
        resistor 330 to 550 ohm to keep the phase margin.
      - rx_tran, tia_loop and tia_poles at every corner
-     - Margins at the worst locked corner: rejection 1.0 dB (ff_cold), droop 0.8 dB, gain
-       2.8 dB and phase margin 4.9 deg (ss_hot), S11 13.8 dB (ff_cold). Droop, gain and phase
-       margin fall just short of the 1 dB, 3 dB and 5 deg aimed at; see the design notes.
+     - Margins at the worst locked corner: rejection 0.8 dB (ff_cold), droop 0.6 dB, gain
+       3.1 dB and phase margin 5.3 deg (ss_hot), S11 13.8 dB (ff_cold). Droop and rejection
+       fall short of the 1 dB aimed at since the TIA input stage was doubled for noise; see the
+       design notes.
 
 Crossed corners
 ---------------
@@ -275,16 +282,17 @@ crossing in signoff/crossed.toml.
      - The lnta_gm bias reference rose from 50 to 65 uA, so each transconductor carries
        1.63 mA instead of 1.25 mA.
      - rx_tran at ss_bcs_hot (crossed.toml, run once)
-     - 26.95 dB at ss_bcs_hot (rx_tran, crossed.toml, rx_core extracted): met, with 0.95 dB of
-       margin against the 3 dB aimed at. The same change gave +0.6 dB at ss_hot (28.8 dB).
+     - 27.1 dB at ss_bcs_hot (rx_tran, crossed.toml, rx_core extracted, with the TIA input
+       stage doubled for noise): met, with 1.1 dB of margin against the 3 dB aimed at. The bias
+       change gave +0.6 dB at ss_hot (29.1 dB now).
    * - X2
      - TIA differential margin at ss_bcs_hot: bcs shrinks Cc and the nulling resistor while ss
        at 85 C gives the lowest gm2, so the second pole sits close to the crossing.
      - 58.5 deg on the first pass
      - Nulling resistor 550 ohm (row R5).
      - tia_pm_dm row of crossed.toml at every crossing
-     - 56.5 deg with rx_core extracted and the re-centred network, above the 55 deg limit but
-       short of the 5 deg margin aimed at.
+     - 56.2 deg with rx_core extracted, the re-centred network and the doubled input stage
+       (tia_loop, crossed.toml), above the 55 deg limit but short of the 5 deg margin aimed at.
    * - X3
      - TIA output common mode at ss_bcs_cold: VOCM follows the rppd corner down to 0.452 V, and
        at ss and -40 C the NMOS CMFB pair leaves its tail with 21 mV, so it passes 56 of its
@@ -312,4 +320,7 @@ test-mode match 0.24 dB (rx_tran and the short benches, schematic core). The sho
 crossed.toml are re-run by every ``make test`` on the extracted core. In the last such run the
 worst figures over the nine crossings were S11 at 6 GHz -19.0 dB (ff_wcs_cold), LNTA margin
 90.7 deg (ff_wcs_cold), TIA margins 56.5 and 65.3 deg (ss_bcs_hot) and start-up 1.10 us
-(ff_wcs_hot) (signoff run of crossed.toml, rx_core extracted).
+(ff_wcs_hot) (signoff run of crossed.toml, rx_core extracted), before the TIA input stage was
+doubled. With it, tia_loop at ss_bcs_hot gives 56.2 and 69.6 deg, and rx_tran there gives 27.1 dB
+of gain, 0.09 dB of droop and 22.7 dB of rejection (signoff sim of crossed.toml, rx_core
+extracted).

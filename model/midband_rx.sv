@@ -9,25 +9,25 @@ module midband_rx #(
     parameter real GM_S = 69.54e-3,
     // mixer Norton current at baseband over the tap current; 2/pi for an ideal 50% single-balanced
     // mixer, lower with finite LO edges and the RF node load (model_check mixer transient, tt)
-    parameter real MIX_GAIN = 0.4227,
+    parameter real MIX_GAIN = 0.4230,
     // input 1 dB compression amplitude of the front end, V peak at the pin (model_check front-end
     // transient, tt)
     parameter real V1DB_V = 0.1185,
     // TIA with the switching mixer as its source: passband transimpedance in ohm, natural
     // frequency and quality factor (model_check mixer transient, tt)
-    parameter real ZT_OHM = 1397.0,
-    parameter real F0_HZ = 50.51e6,
-    parameter real Q = 0.7705,
+    parameter real ZT_OHM = 1399.0,
+    parameter real F0_HZ = 51.28e6,
+    parameter real Q = 0.7616,
     // the same TIA through the test path (model_check test-path .ac fit, tt)
-    parameter real TEST_ZT_OHM = 1419.0,
-    parameter real TEST_F0_HZ = 48.74e6,
-    parameter real TEST_Q = 0.8129,
+    parameter real TEST_ZT_OHM = 1424.0,
+    parameter real TEST_F0_HZ = 48.91e6,
+    parameter real TEST_Q = 0.8320,
     // test path from the tester EMF to the TIA input per side, ohm, with both paths on the tester
     // pins (model_check test-path .ac, tt)
     parameter real RT_OHM = 537.8,
     // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
     // output carries the gain times this density; an estimate from .noise (model_check, tt)
-    parameter real VN_V_RTHZ = 0.916e-9,
+    parameter real VN_V_RTHZ = 0.813e-9,
     // noise generator seed
     parameter longint unsigned SEED = 64'h2545F4914F6CDD1D
 ) (

@@ -1,0 +1,590 @@
+midband-rx datasheet
+====================
+
+midband-rx is a receiver channel for full-duplex Wi-Fi 6/6E radios on IHP SG13G2. It converts an
+RF input from 5.2 to 6.8 GHz, behind an electrical-balance duplexer, to I and Q baseband with at
+least 26 dB of conversion gain and a second-order 40 MHz lowpass, so that transmitter leakage
+200 MHz away is rejected before it reaches the baseband outputs. It runs from one 1.2 V supply
+(1.08 to 1.32 V) from -40 to 85 C.
+
+How it works
+------------
+
+The RF pin is matched to 50 ohm by a resistive-feedback inverter (lnta_fb), whose current comes
+from IREF through a mirror, so that the match and the gain hold at the slow cold corner. Its
+output drives two inverter transconductors (lnta_gm), one for I and one for Q. Each is
+AC-coupled to its own single-balanced passive mixer, so both mixers run from a 50% LO without
+loading each other. The mixer switch gates are AC-coupled from inverter LO drivers and biased at
+VGB, a replica of the switch threshold above the TIA input level.
+
+Each mixer commutates its RF current into a filtering TIA: one fully differential two-stage Miller
+OTA with common-mode feedback, and per side R_F with C1 from its own output, C2 from the opposite
+output and C3 to ground at the input. With R_S the source resistance that the TIA sees through
+the mixer and omega_u the OTA's unity-gain frequency, the transimpedance is
+
+.. math::
+
+   \frac{v_{od}}{i_d} = \frac{-R_F}{1 + s\left[R_F\,\Delta C + (1 + R_F/R_S)/\omega_u\right]
+   + s^2 R_F C_{in}/\omega_u}, \qquad C_{in} = C_1 + C_2 + C_3, \quad \Delta C = C_1 - C_2
+
+so C_in sets omega0 and dC sets Q ("RF Front-End Circuits for FDD Radios", section 4.3). C3
+absorbs the out-of-band current that the mixer delivers, so the TIA input stays quiet at 200 MHz.
+
+A test path feeds the tester pins TST_P and TST_N through rppd resistors, sized to the mixer's
+source resistance, into the TIA inputs while every switch is held off. rx_ctrl sequences the
+channel between its normal and test modes.
+
+.. image:: rx_core.png
+   :width: 600
+
+The drawn core (rx_core, 341 x 258 um) holds the LNTA, the coupling capacitors, both mixers, the
+four final LO drivers and the gate coupling and bias resistors. The I and Q transconductor units
+are interleaved in common-centroid rows with dummies, the switches of each mixer alternate
+P N N P P N N P, and the four driver-to-gate lines are 17.1 um long. The picture is drawn from
+the GDS that ``make layout`` builds (``make plots``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 44
+
+   * - Pin
+     - Dir
+     - Level
+     - Function
+   * - RF
+     - in
+     - AC-coupled inside
+     - 50 ohm RF input, with the shunt inductor outside the macro
+   * - LOI_P, LOI_N
+     - in
+     - 0 to VDD, 25 ps edges, 50 ohm source
+     - differential I LO
+   * - LOQ_P, LOQ_N
+     - in
+     - as LOI, a quarter period later
+     - differential Q LO
+   * - BBI_P, BBI_N, BBQ_P, BBQ_N
+     - out
+     - common mode 0.55 V
+     - baseband outputs
+   * - TST_P, TST_N
+     - in
+     - common mode 0.25 V, 50 ohm source
+     - tester baseband input
+   * - TEST
+     - in
+     - CMOS, asynchronous
+     - high asks for test mode
+   * - CLK
+     - in
+     - CMOS, 40 MHz
+     - clocks rx_ctrl
+   * - RST_N
+     - in
+     - CMOS, active low
+     - parks the channel
+   * - IREF
+     - in
+     - 50 uA into the pin
+     - bias reference
+   * - VDD, VSS
+     - supply
+     - 1.2 V +-10%
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF source
+     - 50 ohm, through the pad, with a shunt inductor of 0.8 nH and Q 15 at the pin
+   * - LO
+     - 6.0 GHz for the figures below, square, 0 to VDD
+   * - Baseband load
+     - 1 pF to VSS on each output and 10 kohm across each pair
+   * - Bias
+     - 50 uA into IREF
+
+The shunt inductor resonates the pad, the wiring and the drawn input at 6.0 GHz. It is not part
+of the macro, and the benches model it as an inductor with a series resistor.
+
+Performance
+-----------
+
+The table gives each row of the specification at the four locked corners: tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_cold (ff, 1.32
+V, -40 C, bcs). Every figure comes from ``signoff sim signoff/midband_rx.toml BENCH --corner
+CORNER`` (core_s11 from signoff/rx_core.toml) with rx_core extracted from its layout (capacitance
+only) and every other block as its schematic, with junction areas and estimated wire loads. The
+shunt inductor is a bench model. ``signoff run`` makes the same runs and writes them to
+build/signoff/midband_rx/spec/table.md. model_agreement compares the model with the transistors,
+and tia_noise is an estimate from .noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 9 9 9 9 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Bench
+   * - conversion_gain, 20 MHz
+     - ≥ 26 dB
+     - 32.5
+     - 31.6
+     - 29.1
+     - 34.7
+     - rx_tran
+   * - passband_40m, droop at 40 MHz
+     - ≤ 3 dB
+     - 0.83
+     - 1.57
+     - 2.40
+     - 0.03
+     - rx_tran
+   * - rejection_200m
+     - ≥ 18 dB
+     - 22.6
+     - 23.5
+     - 26.0
+     - 18.8
+     - rx_tran
+   * - I/Q phase error at 20 MHz
+     - ≤ 3 deg
+     - 0.11
+     - 0.07
+     - 0.06
+     - 0.11
+     - rx_tran
+   * - s11_6g0
+     - ≤ -7 dB
+     - -29.5
+     - -40.4
+     - -25.6
+     - -20.8
+     - rx_s11
+   * - s11_5g2
+     - ≤ -6 dB at tt
+     - -13.9
+     - -13.7
+     - -12.1
+     - -15.8
+     - rx_s11
+   * - s11_6g8
+     - ≤ -6 dB at tt
+     - -15.8
+     - -15.9
+     - -17.9
+     - -13.3
+     - rx_s11
+   * - core_s11_6g0, drawn core alone
+     - ≤ -7 dB
+     - -27.9
+     - -33.5
+     - -22.4
+     - -23.6
+     - core_s11
+   * - tia_pm_dm, worst source state
+     - ≥ 55 deg
+     - 64.5
+     - 62.2
+     - 60.3
+     - 65.2
+     - tia_loop
+   * - tia_pm_cm, worst source state
+     - ≥ 55 deg
+     - 75.3
+     - 76.2
+     - 77.9
+     - 72.1
+     - tia_loop
+   * - lnta_pm
+     - ≥ 45 deg
+     - 91.0
+     - 91.8
+     - 92.4
+     - 90.2
+     - lnta_loop
+   * - startup
+     - ≤ 5 us
+     - 1.06
+     - 1.09
+     - 1.11
+     - 1.04
+     - startup
+   * - testmode_40m
+     - ≤ 1.5 dB
+     - 0.13
+     - 0.10
+     - 0.20
+     - 0.10
+     - rx_tran
+   * - testmode_200m
+     - ≤ 1.5 dB
+     - 0.18
+     - 0.18
+     - 0.32
+     - 0.14
+     - rx_tran
+   * - iq_gain_mismatch, worst of 20
+     - ≤ 0.3 dB at tt
+     - 0.113
+     -
+     -
+     -
+     - iq_match
+   * - power, LO at 6.0 GHz
+     - ≤ 45 mW at tt
+     - 31.2
+     - 22.8
+     - 24.0
+     - 38.6
+     - rx_tran
+   * - model_agreement
+     - ≤ 0.5 dB
+     - 0.18
+     - 0.23
+     - 0.23
+     - 0.10
+     - model_check
+   * - oob_iip3 (stretch)
+     - ≥ 0 dBm at tt
+     - -5.9
+     -
+     -
+     -
+     - rx_iip3
+   * - tia_noise (stretch), estimate
+     - ≤ 6 nV/√Hz
+     - 7.97
+     - 6.93
+     - 8.87
+     - 7.03
+     - tia_noise
+
+The channel draws 31.2 mW at tt with the LO at 6.0 GHz, 26 mA from the supply. The untrimmed
+output offset is 2.3 to 18.7 mV over the 20 mismatch samples of iq_match, and the I/Q gain
+mismatch there is 0.113 dB at worst (sigma 0.031 dB), the sum of the transconductors' part (0.101
+dB at worst) and the test-mode baseband part (0.036 dB at worst).
+
+.. image:: gain_offset.png
+
+Conversion gain against the offset of the RF tone above the LO, from rx_tran's three tones at
+each corner (points) and the model with that corner's parameters (lines, ``make model-gain``).
+
+.. image:: s11.png
+
+S11 with the LO held static (rx_s11), with the specification's limits marked.
+
+.. image:: tia_loop.png
+
+The TIA's differential loop gain in the mixer state (tia_loop), the worst of its source states,
+at tt and ss_hot. The loop crosses unity at 50 MHz at tt and 40 MHz at ss_hot, with 64.5 and
+60.3 deg of margin.
+
+The plots are generated files. ``make plot-data`` runs the benches they read and ``make plots``
+draws them with scripts/plots.tcl and gnuplot.
+
+Limits not met
+~~~~~~~~~~~~~~
+
+Two stretch rows of the specification are not met. They gate nothing, and signoff/pending lists
+them with their best figures.
+
+- Out-of-band IIP3 at 160 MHz offset is -5.9 dBm at tt against 0 dBm (rx_iip3, blockers at +180
+  and +340 MHz, rx_core extracted). The limit is the blocker swing at the mixer RF nodes, set by
+  the switch on-resistance. Doubled switches gave -2.8 dBm on a drawn and extracted trial
+  core that is not part of this release (design notes).
+- TIA input-referred noise at 10 MHz is 8.87 nV/rtHz at worst (ss_hot) against 6 nV/rtHz
+  (tia_noise, an estimate from .noise with the mixer's R_S of 474 ohm as a noiseless source).
+  The input pair, its loads and the input level-shift sinks share it about equally. The design
+  notes record three attempts.
+
+Margins at the worst locked corner are 3.1 dB on gain, 0.6 dB on droop and 5.3 deg on the TIA
+phase margin (ss_hot), and 0.8 dB on rejection (ff_cold).
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The crossings of the specification's ranges (ff at 1.08 V and 85 C, ss against bcs passives and
+ff against wcs passives at both temperature ends, sf and fs at 1.08 V at both ends) are checked by
+signoff/crossed.toml on the short benches (S11, both loop margins, start-up). The worst case is
+ss_bcs_hot, where rx_tran gives 27.1 dB of gain, 0.09 dB of droop and 22.7 dB of rejection, and
+the TIA's differential margin is 56.2 deg (rx_core extracted). No row of the specification fails
+at a crossing. doc/design_review.rst lists the cases that came closest.
+
+
+Test mode
+---------
+
+rx_ctrl drives the channel's two mode inputs, LO_EN (high: mixers switching) and TST_EN (high:
+test path connected). Drive TEST high to enter test mode. LO_EN falls on the third rising CLK edge
+after TEST changes, and TST_EN rises exactly four CLK cycles (100 ns) later. Drive TEST low to
+leave. TST_EN falls first, and LO_EN rises 100 ns later. While both are low, each TIA input is
+parked on VICM through its test resistor, so the TIA always has a source. Hold RST_N low to park
+the channel. After RST_N rises, the mode that TEST asks for is entered through the same dead time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 40 40
+
+   * - Port
+     - Dir
+     - Timing
+     - Function
+   * - CLK
+     - in
+     - 40 MHz, rising edge
+     - clocks the synchronisers and the sequencer
+   * - RST_N
+     - in
+     - asserted asynchronously, released through a two-flop synchroniser
+     - low drives LO_EN and TST_EN low at once
+   * - TEST
+     - in
+     - asynchronous, two-flop synchroniser
+     - high asks for test mode; a pulse that no CLK edge samples is ignored
+   * - LO_EN
+     - out
+     - registered
+     - low in reset and in test mode
+   * - TST_EN
+     - out
+     - registered
+     - never high together with LO_EN
+
+The dead time is the parameter DEAD_CYCLES of rtl/rx_ctrl.sv. After LO_EN falls, VGB is below 50
+mV within 6.2 ns and every switch gate is less than 0.2 V above VICM within 4.3 ns at ss_cold
+(lo_off, rx_core extracted), so four cycles leave a margin of 16.
+
+rx_ctrl is checked in three ways. ctrl_bench runs it in Verilator around the model and checks
+that LO_EN and TST_EN are never high together, that every dead time lasts at least four cycles,
+that the test-mode response at 20 and 40 MHz matches the RF path, that the normal gain returns
+after test mode, and that short, glitching and reset-time TEST pulses do no harm: 0 of 25 checks
+fail. ctrl_reset holds reset in Icarus with every input unknown or toggling and finds no unknown
+output after the reset edge. ctrl_flow takes it through the kit's stock OpenROAD flow at the slow
+and fast library corners with a 5% derate: 45 cells on a 136 x 137 um die, setup slack 18.70 ns,
+hold slack 0.149 ns, no routing violation.
+
+Drive the tester pins with a 50 ohm source at a common mode of 0.25 V, equal to VICM, so that no DC
+flows through the test resistors. In test mode the channel's response from the tester EMF is
+about 9.1 dB at 20 MHz (model, tt), and its shape matches the RF path within
+0.32 dB at 40 and 200 MHz over the four corners (rx_tran, testmode rows).
+
+Real-number model
+-----------------
+
+model/midband_rx.sv models the channel for system simulation in Verilator at a fixed step of 100
+ps. Its RF input is the complex envelope of the pin voltage about the LO, so a run needs only a
+baseband time step. Each path forms
+
+.. math::
+
+   i_{bb} = k_{mix}\,G_m\,V_{sat}\tanh\left(\frac{|v|}{V_{sat}}\right)\frac{v}{|v|},
+   \qquad V_{sat} = V_{1dB}/0.612
+
+(I from the real part, Q from the negated imaginary part, so Q leads I for RF above the LO), and
+feeds it into a second-order TIA, y'' + (w0/Q) y' + w0^2 y = -w0^2 Z_T i, updated by the
+trapezoidal rule. In test mode the same TIA is fed with tst_v / R_T and takes its test-path
+Z_T, f0 and Q. Input-referred noise comes from a seeded Gaussian generator. With LO_EN and TST_EN
+both low the inputs are cut and the TIA state decays.
+
+The bench model_check sets every parameter at each corner from block runs of the transistors with
+rx_core extracted, builds the model with them, and compares its 20 MHz gain with a short channel
+transient (model_agreement). The model's 20 MHz gain lies within 0.18, 0.23, 0.23 and 0.10 dB of
+the transistors' at tt, ss_cold, ss_hot and ff_cold (model_check, rx_core extracted, worse of I
+and Q). Each model_check run takes about 16 minutes on one core. The parameters below come from
+those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 40 8 8 8 8
+
+   * - Parameter
+     - Unit
+     - Block run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - GM_S
+     - mS
+     - transconductor current into the mixer tap at AC ground per pin volt, .ac at 6.02 GHz
+     - 69.5
+     - 59.5
+     - 47.8
+     - 96.0
+   * - MIX_GAIN
+     -
+     - mixer short-circuit baseband current over the tap current, transient with the LO running (2/pi ideal)
+     - 0.423
+     - 0.411
+     - 0.379
+     - 0.439
+   * - V1DB_V
+     - V
+     - front end's 1 dB compression amplitude at the pin, transient into the taps
+     - 0.118
+     - 0.097
+     - 0.107
+     - 0.145
+   * - ZT_OHM
+     - ohm
+     - TIA passband transimpedance with the mixer as its source, same transient
+     - 1399
+     - 1537
+     - 1532
+     - 1271
+   * - F0_HZ
+     - MHz
+     - TIA natural frequency, same transient
+     - 51.3
+     - 47.5
+     - 40.9
+     - 64.9
+   * - Q
+     -
+     - TIA quality factor, same transient
+     - 0.762
+     - 0.720
+     - 0.770
+     - 0.797
+   * - TEST_ZT_OHM
+     - ohm
+     - TIA transimpedance through the test path, .ac fit
+     - 1424
+     - 1562
+     - 1570
+     - 1279
+   * - TEST_F0_HZ
+     - MHz
+     - TIA natural frequency through the test path
+     - 48.9
+     - 45.2
+     - 39.0
+     - 62.6
+   * - TEST_Q
+     -
+     - TIA quality factor through the test path
+     - 0.832
+     - 0.796
+     - 0.819
+     - 0.848
+   * - RT_OHM
+     - ohm
+     - test path from tester EMF to TIA input, per side
+     - 538
+     - 587
+     - 596
+     - 488
+   * - VN_V_RTHZ
+     - nV/rtHz
+     - input noise density per envelope component at the pin, .noise (estimate)
+     - 0.81
+     - 0.80
+     - 1.27
+     - 0.56
+
+The noise density is an estimate from .noise: the transconductor's tap noise current at 6.01 GHz
+and the TIA's output noise at 10 MHz behind a noiseless R_T, referred to the pin. It leaves out the
+switches' own noise and the noise folded from the LO harmonics, which ngspice cannot simulate.
+
+The make targets ``model-gain``, ``model-iip3`` and ``model-noise`` run the model at each corner
+with the parameters of that corner's model_check run. Their results (model, build/model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Target
+   * - gain at 20 MHz
+     - dB
+     - 32.37
+     - 31.41
+     - 28.94
+     - 34.71
+     - model-gain
+   * - droop at 40 MHz
+     - dB
+     - 0.88
+     - 1.54
+     - 2.16
+     - 0.06
+     - model-gain
+   * - rejection at 200 MHz
+     - dB
+     - 23.7
+     - 24.9
+     - 27.6
+     - 19.6
+     - model-gain
+   * - IIP3, blockers at 160 and 300 MHz
+     - dBm
+     - 0.5
+     - -1.2
+     - -0.4
+     - 2.2
+     - model-iip3
+   * - IIP3, blockers at 200 and 380 MHz
+     - dBm
+     - 0.5
+     - -1.2
+     - -0.4
+     - 2.2
+     - model-iip3
+   * - 1 dB desensitisation, blocker at 160 MHz
+     - dBm
+     - -11.7
+     - -13.4
+     - -12.5
+     - -10.0
+     - model-iip3
+   * - 1 dB desensitisation, blocker at 200 MHz
+     - dBm
+     - -11.7
+     - -13.4
+     - -12.5
+     - -10.0
+     - model-iip3
+   * - output noise at 10 MHz (estimate)
+     - nV/rtHz
+     - 33.8
+     - 30.4
+     - 35.6
+     - 30.2
+     - model-noise
+   * - the same referred to the pin
+     - nV/rtHz
+     - 0.82
+     - 0.81
+     - 1.27
+     - 0.56
+     - model-noise
+
+The model holds only the front end's compression. Its out-of-band IIP3 is therefore the same for
+blockers at 160 and 200 MHz and is optimistic against the transistors (rx_iip3 gives -5.9 dBm at
+tt). Do not use it to judge the out-of-band IIP3. The model's droop agrees with rx_tran's within
+0.24 dB, but its 200 MHz rejection reads 0.8 to 1.6 dB above rx_tran's, because the TIA has poles
+above the band of the fit.
+

@@ -28,47 +28,54 @@ mixer's source resistance, into the TIA inputs while every switch is held off.
 
 Figures from `signoff sim signoff/midband_rx.toml BENCH --corner CORNER` with rx_core extracted
 from its layout (capacitance only) and every other block as its schematic (kit devices with
-junction areas, estimated wire loads, shunt inductor as a bench model). No figure here comes from
-the model yet. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs), ss_hot (ss, 1.08 V,
+junction areas, estimated wire loads, shunt inductor as a bench model). model_agreement compares
+the real-number model with these transistors, and the ctrl rows come from logic simulation and the
+flow. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same figures with the model's
+parameters, the plots and the test-mode timing. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs), ss_hot (ss, 1.08 V,
 85 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| conversion_gain (function_tt at tt) | ≥ 26 dB | 32.3 | 31.4 | 28.8 | 34.6 | rx_tran |
-| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.87 | 1.51 | 2.19 | 0.18 | rx_tran |
-| rejection_200m | ≥ 18 dB | 23.2 | 24.5 | 26.9 | 19.0 | rx_tran |
+| conversion_gain (function_tt at tt) | ≥ 26 dB | 32.5 | 31.6 | 29.1 | 34.7 | rx_tran |
+| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.83 | 1.57 | 2.40 | 0.03 | rx_tran |
+| rejection_200m | ≥ 18 dB | 22.6 | 23.5 | 26.0 | 18.8 | rx_tran |
 | function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.11 | 0.07 | 0.06 | 0.11 | rx_tran |
 | s11_6g0 | ≤ -7 dB | -29.5 | -40.4 | -25.6 | -20.8 | rx_s11 |
 | s11_5g2 | ≤ -6 dB at tt | -13.9 | -13.7 | -12.1 | -15.8 | rx_s11 |
 | s11_6g8 | ≤ -6 dB at tt | -15.8 | -15.9 | -17.9 | -13.3 | rx_s11 |
 | core_s11_6g0, drawn core alone | ≤ -7 dB | -27.9 | -33.5 | -22.4 | -23.6 | core_s11 (signoff/rx_core.toml) |
-| tia_pm_dm, worst source state | ≥ 55 deg | 64.0 | 60.9 | 59.9 | 64.4 | tia_loop |
-| tia_pm_cm, worst source state | ≥ 55 deg | 68.6 | 70.4 | 72.4 | 64.6 | tia_loop |
+| tia_pm_dm, worst source state | ≥ 55 deg | 64.5 | 62.2 | 60.3 | 65.2 | tia_loop |
+| tia_pm_cm, worst source state | ≥ 55 deg | 75.3 | 76.2 | 77.9 | 72.1 | tia_loop |
 | lnta_pm | ≥ 45 deg | 91.0 | 91.8 | 92.4 | 90.2 | lnta_loop |
 | startup, worse of ramp and forced start | ≤ 5 us | 1.06 | 1.09 | 1.11 | 1.04 | startup |
-| testmode_40m | ≤ 1.5 dB | 0.12 | 0.08 | 0.20 | 0.09 | rx_tran |
-| testmode_200m | ≤ 1.5 dB | 0.17 | 0.16 | 0.29 | 0.12 | rx_tran |
-| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.111 | | | | iq_match |
-| power, LO at 6.0 GHz | ≤ 45 mW at tt | 30.2 | 22.0 | 23.1 | 37.5 | rx_tran |
+| testmode_40m | ≤ 1.5 dB | 0.13 | 0.10 | 0.20 | 0.10 | rx_tran |
+| testmode_200m | ≤ 1.5 dB | 0.18 | 0.18 | 0.32 | 0.14 | rx_tran |
+| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.113 | | | | iq_match |
+| power, LO at 6.0 GHz | ≤ 45 mW at tt | 31.2 | 22.8 | 24.0 | 38.6 | rx_tran |
 | oob_iip3 (stretch) | ≥ 0 dBm at tt | -5.9 | | | | rx_iip3 |
-| tia_noise (stretch) | ≤ 6 nV/√Hz | 12.7 | 11.0 | 14.3 | 11.1 | tia_noise |
-| model_agreement | ≤ 0.5 dB | not built | | | | model_check |
-| ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route | see limits | not built | | | | ctrl_* |
+| tia_noise (stretch) | ≤ 6 nV/√Hz | 7.97 | 6.93 | 8.87 | 7.03 | tia_noise |
+| model_agreement | ≤ 0.5 dB | 0.18 | 0.23 | 0.23 | 0.10 | model_check |
+| ctrl_bench, failed checks | 0 | 0 | | | | ctrl_bench |
+| ctrl_reset, unknown outputs | 0 | 0 | | | | ctrl_reset |
+| ctrl_setup, worst of slow and fast | ≥ 0 ns | 18.70 | | | | ctrl_flow |
+| ctrl_hold, worst of slow and fast | ≥ 0 ns | 0.149 | | | | ctrl_flow |
+| ctrl_route, routing violations | 0 | 0 | | | | ctrl_flow |
 
 Figures outside a row's corners are printed for reading. On the schematic core the conversion
 gain was 2.0 dB higher at tt; the design notes say where it went. The untrimmed output
-offset in iq_match is 0.9 to 24.8 mV over the 20 samples. The switch gates swing from 0.33 to
+offset in iq_match is 2.3 to 18.7 mV over the 20 samples. The switch gates swing from 0.33 to
 1.45 V at tt (0.37 to 1.45 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
 locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner).
 
 The I/Q gain mismatch is the .ac sum of the specification: each transconductor's current into its
 mixer RF tap port (RFI, RFQ), held at AC ground at its DC level, at 6.02 GHz, plus the test-mode
-baseband at 20 MHz. The same 20 seeds read 0.114 dB worst on the schematic core, though seed k is not the same draw in
-both netlists (see the design notes).
+baseband at 20 MHz. Before the TIA input stage was doubled, the same 20 seeds read 0.114 dB worst
+on the schematic core, though seed k is not the same draw in both netlists (see the design
+notes).
 
 These readings are made by make targets outside the sign-off: `make poles` (tia_poles: the
 mixer's R_S with the LO running, 474 ohm at tt and 464 to 549 ohm over the corners, beside the
-test path's 483 ohm, and the TIA's fitted f0 and Q, 49.1 MHz and 0.80 at tt), `make currents`
+test path's 483 ohm, and the TIA's fitted f0 and Q, 49.3 MHz and 0.79 at tt), `make currents`
 (inverter currents, schematic only), `make iq-switch` (the transconductor currents with the
 mixers switching) and `make bench BENCH=lo_chain` (switch gate swing, duty cycle and overlap).
 
@@ -95,12 +102,15 @@ core passes the kit's DRC deck with no violation and matches its schematic in LV
 
 ### Planted faults
 
-Two faults are planted by `signoff run` in a copy of the project, each a patch in tests/faults/
-whose first lines say it is a deliberate test bug. fault-circuit-cmfb draws tia_ota's CM-sense
-capacitors at 2 um instead of 8 um, and tia_pm_cm catches it (26.7 to 40.3 deg over the corners).
-fault-layout stops the wire from the Q transconductor 0.5 um short of the DQ pin in
-layout/rx_core.tcl, which passes DRC, and the LVS of signoff/rx_core.toml catches it. The model
-and logic faults are not built yet.
+Four faults are planted by `signoff run` in a copy of the project, each a patch in tests/faults/
+whose first lines say it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault-circuit-cmfb | tia_ota's CM-sense capacitors drawn at 2 um instead of 8 um | tia_pm_cm (39.7 deg at tt, tia_loop on a patched copy) |
+| fault-circuit-model | tia_net's C1 drawn at the size of C2, so dC is zero and the TIA's Q rises (the model's test-path Q from 0.81 to 1.70 at tt, model_tia block run) | tia_pm_dm (36.9 deg at tt, tia_loop on a patched copy) |
+| fault-layout | the wire from the Q transconductor stops 0.5 um short of the DQ pin in layout/rx_core.tcl, which passes DRC | LVS of signoff/rx_core.toml |
+| fault-logic | rx_ctrl does not restart its dead-time count when TST_EN falls, so LO_EN rises 25 ns later instead of 100 ns | ctrl_bench (2 failed checks) |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 [signoff/pending](signoff/pending) with their worst figure and reason. The design review and its
@@ -117,13 +127,18 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make layout` | draws rx_core from layout/rx_core.tcl into build/layout/rx_core.gds |
 | `make extract` | runs LVS on the drawn core and writes build/extracted/rx_core.spice |
 | `make poles`, `make currents`, `make iq-switch` | readings outside the sign-off, described under Results |
-| `make plots` | renders doc/rx_core.png from the built layout with KLayout |
+| `make bench BENCH=lo_off CORNER=ss_cold` | the switch gates and VGB after LO_EN falls, which set rx_ctrl's dead time |
+| `make model-gain`, `make model-iip3`, `make model-noise` | the model's gain curve from 1 to 300 MHz, out-of-band IIP3 and 1 dB desensitisation with blockers at 160 and 200 MHz, and noise, at the four corners, each from the parameters of a model_check run at that corner (run first where missing); results in build/model/ |
+| `make ctrl-flow` | rx_ctrl through the stock OpenROAD flow into build/ctrl_flow, with its slack and routing figures |
+| `make plot-data` | runs the benches that the datasheet plots read (rx_tran, rx_s11, tia_loop) into build/plot_runs, two at a time |
+| `make plots` | renders doc/rx_core.png from the built layout with KLayout, then draws doc/gain_offset.png, doc/s11.png and doc/tia_loop.png with gnuplot from build/plot_runs and build/model |
 | `make unit` | runs the Tcl unit tests of the measurement scripts |
 | `make test` | draws the layout, runs the unit tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and ends with a plain `N passed, M failed` line |
 
-CI runs `.ci/run`, which installs Tcl and make and calls `make test`. The three configurations
-run at once. A whole run took 45 minutes on 8 cores, most of it rx_iip3's two 150 ns transients
-of the channel with rx_core extracted.
+CI runs `.ci/run`, which installs Tcl, make and gnuplot, checks the tools below, and calls
+`make test`. The three configurations run at once. The longest jobs are rx_iip3's two 150 ns
+transients of the channel and the four model_check runs (about 16 minutes each on one core); the
+last whole run before the model and rx_ctrl were added took 47 to 51 minutes on 8 cores.
 
 ## Tools
 
@@ -135,18 +150,25 @@ of the channel with rx_core extracted.
 | IHP SG13G2 kit under $PDK_ROOT | sg13_lv devices, rppd, cap_cmim, bondpad, Magic device generators |
 | Magic 8.3 | draws rx_core from its scripts |
 | KLayout | the layout picture (signoff runs the kit's DRC deck with it too) |
+| Verilator 5 | the real-number model in model_check and make model-*, and ctrl_bench |
+| Icarus Verilog 13 | ctrl_reset |
+| OpenROAD flow scripts in $FLOW_HOME, with Yosys and OpenROAD | ctrl_flow, rx_ctrl from RTL to a routed layout on ihp-sg13g2 |
+| gnuplot (gnuplot-nox) | the datasheet plots |
 
 ## Layout of the repository
 
 | Path | Content |
 |---|---|
 | spice/ | one block a file: midband_rx and tia (parents), rx_core with lnta_fb, lnta_gm, mixer_sb and lo_drv, lo_pre, tia_ota, tia_net, bias, test_path |
+| model/ | midband_rx.sv, the real-number channel model, and its Verilator testbench |
+| rtl/ | rx_ctrl.sv, the mode controller |
+| flow/ | rx_ctrl's configuration for the stock OpenROAD flow |
 | layout/ | rx_core.tcl, the drawn core's top script, and the scripts of its two cells, lnta.tcl and mixer_lo.tcl |
-| bench/ | plain ngspice testbenches, one per bench of the configurations in signoff/, and ports.inc with the RF, LO and baseband ports |
-| scripts/ | measurement scripts run as each bench's post (Fourier gains, S11, loop margins, settling, I/Q sum, IIP3, TIA poles, LO chain), check_all.tcl behind `make test`, and layout_view.rb for the layout picture |
+| bench/ | plain ngspice testbenches, one per bench of the configurations in signoff/, the block decks that model_check fills in, ports.inc with the RF, LO and baseband ports, and the SystemVerilog testbenches of rx_ctrl (ctrl_bench.sv, ctrl_reset.sv) |
+| scripts/ | measurement scripts run as each bench's post (Fourier gains, S11, loop margins, settling, I/Q sum, IIP3, TIA poles, LO chain), the command benches (model_check.tcl, ctrl_sim.tcl, ctrl_flow.tcl), model_runs.tcl behind the model targets, plots.tcl, check_all.tcl behind `make test`, and layout_view.rb for the layout picture |
 | tests/ | tcltest files of the measurement scripts, tests/all.tcl, and tests/faults/ with the planted faults |
 | signoff/ | the configurations (midband_rx, rx_core, crossed), the locked limits they include, and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes, and the plots and layout picture that the datasheet shows |
 
 ## Pins
 
@@ -157,9 +179,26 @@ of the channel with rx_core extracted.
 | LOQ_P, LOQ_N | in | 0 to VDD, a quarter period after LOI | differential Q LO |
 | BBI_P, BBI_N, BBQ_P, BBQ_N | out | CM 0.55 V | baseband outputs, for a load of 1 pF to VSS on each and 10 kΩ across the pair |
 | TST_P, TST_N | in | CM 0.25 V | tester baseband input |
-| LO_EN | in | CMOS | low holds every mixer switch off |
-| TST_EN | in | CMOS | high connects the test path |
 | IREF | in | 50 µA into the pin | bias reference |
+| TEST | in | CMOS, asynchronous | high asks for test mode |
+| CLK | in | CMOS, 40 MHz | clocks rx_ctrl |
+| RST_N | in | CMOS, active low | parks the channel |
 | VDD, VSS | supply | 1.2 V ±10% | |
 
-While LO_EN and TST_EN are both low, each TIA input is parked on VICM through its test resistor.
+rx_ctrl (rtl/rx_ctrl.sv) drives the channel's two mode inputs, LO_EN (high: mixers switching) and
+TST_EN (high: test path connected). While both are low, each TIA input is parked on VICM through
+its test resistor.
+
+| rx_ctrl port | Direction | Timing | Function |
+|---|---|---|---|
+| CLK | in | 40 MHz, rising edge | clocks the synchronisers and the sequencer |
+| RST_N | in | asserted asynchronously, released through a two-flop synchroniser | low drives LO_EN and TST_EN low at once; after release the mode that TEST asks for is entered after the dead time |
+| TEST | in | asynchronous, two-flop synchroniser | high asks for test mode; the sequencer acts on the third rising CLK edge after TEST changes (50 to 75 ns) |
+| LO_EN | out | registered | low in reset and in test mode |
+| TST_EN | out | registered | never high together with LO_EN |
+
+Both mode changes break before they make. One output falls, and the other rises exactly
+DEAD_CYCLES CLK edges later (parameter, 4 by default, which is 100 ns). A request that flips during
+the dead time does not shorten it. After LO_EN falls, VGB is below 50 mV within 6.2 ns and every
+switch gate is less than 0.2 V above VICM within 4.3 ns at ss_cold (lo_off, rx_core extracted), so
+the dead time holds a margin of 16.
