@@ -335,5 +335,4 @@ and a 50 ns window at a 2.5 ps step, rx_core extracted) takes about 7.5 minutes 
 mixer transient that sets MIX_GAIN, ZT_OHM, F0_HZ and Q, with the block runs and the model build,
 brings a whole run to about 16 minutes at each corner (model_check, signoff sim). The four
 corners run in parallel in ``signoff run``, so the cost is about one more hour of CPU, not of wall
-time. The channel transient cannot be shortened much, because the TIA needs about 30 ns to settle
-after the operating point.
+time. Shorter settling or a shorter window was not tried.
