@@ -27,9 +27,24 @@ test ctrl_sim-2.1 {rx_ctrl leaves no output unknown after reset} -constraints ic
     list $code [ctrl_sim::figure $output unknown_outputs]
 } -result {0 0}
 
+# Deliberate test bug: a copy of rx_ctrl with TST_EN left out of its reset branch
+proc unreset_copy {} {
+    set handle [open [file join $support::root rtl rx_ctrl.sv]]
+    set text [read $handle]
+    close $handle
+    set count [regsub {(\n\s+LO_EN <= 1'b0;)\n\s+TST_EN <= 1'b0;} $text {\1} text]
+    if {$count != 1} {
+        error "rx_ctrl.sv: reset branch not found"
+    }
+    set path [file join [support::scratch] rx_ctrl_unreset.sv]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 test ctrl_sim-2.2 {an output register left out of reset is counted} -constraints icarus -body {
-    lassign [support::run ctrl_sim reset -dir [support::scratch] \
-        -rtl [file join $cases rx_ctrl_unreset.sv]] code output
+    lassign [support::run ctrl_sim reset -dir [support::scratch] -rtl [unreset_copy]] code output
     list $code [expr {[ctrl_sim::figure $output unknown_outputs] > 0}] \
         [regexp {unknown output at [0-9.]+ ns \(reset, CLK and TEST unknown} $output]
 } -result {0 1 1}
