@@ -137,8 +137,9 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 
 CI runs `.ci/run`, which installs Tcl, make and gnuplot, checks the tools below, and calls
 `make test`. The three configurations run at once. The longest jobs are rx_iip3's two 150 ns
-transients of the channel and the four model_check runs (about 16 minutes each on one core); the
-last whole run before the model and rx_ctrl were added took 47 to 51 minutes on 8 cores.
+transients of the channel and the four model_check runs (about 16 minutes each on one core). A
+whole `.ci/run` in a fresh clone took 40 minutes on 8 cores and ended with all three
+configurations at SIGNOFF PASS (the two stretch rows are printed as missed notes).
 
 ## Tools
 
