@@ -78,29 +78,24 @@ module midband_rx #(
         return (real'(product >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
-    // Trapezoidal step of y'' + (w0/q) y' + w0^2 y = -w0^2 zt u from state {y, w}, with input u
+    // Trapezoidal step of y'' + (w0/q) y' + w0^2 y = -w0^2 zt u on the state {y, w}, with input u
     // now and u_last one step ago. The TIA's damping depends on its source, so the mode picks
     // the set of w0, q and zt.
-    function automatic real tia_y(input real y, input real w, input real u, input real u_last,
-                                  input real w0, input real q, input real zt);
-        real r0, r1;
+    function automatic void tia_step(inout real y, inout real w, input real u, input real u_last,
+                                     input real w0, input real q, input real zt);
+        real r0, r1, det;
         r0 = y + H * w;
         r1 = w - H * (w0 * w0 * y + (w0 / q) * w) - H * w0 * w0 * zt * (u + u_last);
-        return ((1.0 + H * w0 / q) * r0 + H * r1) / (1.0 + H * w0 / q + H * H * w0 * w0);
-    endfunction
-
-    function automatic real tia_w(input real y, input real w, input real u, input real u_last,
-                                  input real w0, input real q, input real zt);
-        real r0, r1;
-        r0 = y + H * w;
-        r1 = w - H * (w0 * w0 * y + (w0 / q) * w) - H * w0 * w0 * zt * (u + u_last);
-        return (-H * w0 * w0 * r0 + r1) / (1.0 + H * w0 / q + H * H * w0 * w0);
+        det = 1.0 + H * w0 / q + H * H * w0 * w0;
+        y = ((1.0 + H * w0 / q) * r0 + H * r1) / det;
+        w = (-H * w0 * w0 * r0 + r1) / det;
     endfunction
 
     always @(posedge clk) begin
         longint unsigned next_state;
         real vre, vim, magnitude, scale, radius, angle;
         real ire, iim, itest, ui, uq, w0, q, zt;
+        real yi_next, wi_next, yq_next, wq_next;
 
         // pin envelope with input-referred noise (Box-Muller)
         next_state = state;
@@ -124,11 +119,17 @@ module midband_rx #(
         w0 = 2.0 * PI * (tst_en ? TEST_F0_HZ : F0_HZ);
         q = tst_en ? TEST_Q : Q;
         zt = tst_en ? TEST_ZT_OHM : ZT_OHM;
+        yi_next = yi;
+        wi_next = wi;
+        yq_next = yq;
+        wq_next = wq;
+        tia_step(yi_next, wi_next, ui, ui_last, w0, q, zt);
+        tia_step(yq_next, wq_next, uq, uq_last, w0, q, zt);
         state <= next_state;
-        yi <= tia_y(yi, wi, ui, ui_last, w0, q, zt);
-        wi <= tia_w(yi, wi, ui, ui_last, w0, q, zt);
-        yq <= tia_y(yq, wq, uq, uq_last, w0, q, zt);
-        wq <= tia_w(yq, wq, uq, uq_last, w0, q, zt);
+        yi <= yi_next;
+        wi <= wi_next;
+        yq <= yq_next;
+        wq <= wq_next;
         ui_last <= ui;
         uq_last <= uq;
     end
