@@ -7,35 +7,44 @@ proc mixer_lo::draw {} {
     set switch_w 2.0
     set switch_l 0.13
     set driver_n_w 3.0
-    set driver_n_nf 2
+    set driver_n_nf 4
     set driver_p_w 3.5
-    set driver_p_nf 4
+    set driver_p_nf 8
     set bias_w 0.5
     set bias_l 40
     set couple_w 20
-    set gate_cap_w 8
+    set gate_cap_w 16
+    set gate_cap_l 8
+    set switches 16
 
     # floorplan, in um from the lower-left corner
-    set width 91.2
     set height 56.0
     set rail_w 5.0
     set axis 22.5
     set x_nmos 10.5
-    set x_pmos [expr {$x_nmos + 4.2}]
-    set x_dp [expr {$x_pmos + 2.6}]
-    set x_cg [expr {$x_dp + 5.1}]
-    set x_gp [expr {$x_cg + 5.6}]
+    set finger 0.51
+    set half_n [expr {$driver_n_nf / 2 * $finger}]
+    set half_p [expr {$driver_p_nf / 2 * $finger}]
+    set x_pmos [expr {$x_nmos + $half_n + $half_p + 2.67}]
+    set x_dp [expr {$x_pmos + $half_p + 1.58}]
+    set x_cg [expr {$x_dp + $gate_cap_w / 2.0 + 1.1}]
+    set x_gp [expr {$x_cg + $gate_cap_w / 2.0 + 1.6}]
     set x_row [expr {$x_gp + 1.95}]
     set pitch 1.1
-    set x_riser [expr {$x_row + 9 * $pitch + 1.95}]
+    set last [expr {$switches + 1}]
+    set x_riser [expr {$x_row + $last * $pitch + 1.95}]
     set x_bbp [expr {$x_riser + 1.6}]
     set x_bbn [expr {$x_bbp + 0.8}]
     set x_rf [expr {$x_bbn + 1.5}]
     set x_co [expr {$x_rf + 22.5}]
+    set width [expr {$x_co + 23.0}]
     set y_co [expr {$axis + 5.0}]
     set dy_driver 5.0
     set dy_gp 2.52
     set dy_bias 11.1
+
+    # gate bias resistors keep their place, so that their ends stay on the VSS spur and VGB
+    set x_bias_end 41.8
 
     # start from an empty cell
     file delete -force rx_mixlo.mag
@@ -53,7 +62,7 @@ proc mixer_lo::draw {} {
             guard 1 conn_gates 1 viagr 100]]
     set bias_def [generate rppd bias [list w $bias_w l $bias_l bar 0 viagl 100]]
     set couple_def [generate cap_cmim couple [list w $couple_w l $couple_w nx 2 ny 2]]
-    set gate_cap_def [generate cap_cmim gate_cap [list w $gate_cap_w l $gate_cap_w]]
+    set gate_cap_def [generate cap_cmim gate_cap [list w $gate_cap_w l $gate_cap_l]]
     puts "rx_mixlo: devices generated"
 
     # Magic writes rppd without EXTBlock, so the block is added as a mask hint over the poly body.
@@ -70,8 +79,8 @@ proc mixer_lo::draw {} {
 
     # Without a bottom gate contact the switch cell sits 0.095 um off centre, so P and N
     # copies are placed 0.19 um apart to line up their channels on the axis.
-    set kinds {dummy P N N P P N N P dummy}
-    for {set k 0} {$k < 10} {incr k} {
+    set kinds [concat dummy [lrepeat [expr {$switches / 4}] P N N P] dummy]
+    for {set k 0} {$k <= $last} {incr k} {
         set x [expr {$x_row + $k * $pitch}]
         switch [lindex $kinds $k] {
             P {
@@ -93,8 +102,8 @@ proc mixer_lo::draw {} {
     }
 
     # substrate ring around the switches
-    tap_ring $x_row-1.25 $axis-2.1 $x_row+9*$pitch+1.25 $axis+2.1
-    set x_tie [expr {$x_row + 4.5 * $pitch}]
+    tap_ring $x_row-1.25 $axis-2.1 $x_row+$last*$pitch+1.25 $axis+2.1
+    set x_tie [expr {$x_row + $last / 2.0 * $pitch}]
     stack $x_tie $axis-1.95 1 4
     rect metal4 $x_tie-0.5 0 $x_tie+0.5 $axis-1.8
 
@@ -120,37 +129,43 @@ proc mixer_lo::draw {} {
         # driver pair
         place $nmos_def $orient xdn$half $x_nmos $yd
         place $pmos_def $orient xdp$half $x_pmos $yd
-        foreach dx {-1.0 0.4} {
-            rect metal1 $x_nmos+$dx $yd-1.1 $x_nmos+$dx+0.6 $yd+1.1
-        }
-        foreach dx {-1.5 0.95} {
-            rect metal1 $x_pmos+$dx $yd-1.1 $x_pmos+$dx+0.55 $yd+1.1
+        foreach {x half strap inner} [list $x_nmos $half_n 0.6 0.11 $x_pmos $half_p 0.55 0.07] {
+            rect metal1 $x-$half-$strap+$inner $yd-1.1 $x-$half+$inner $yd+1.1
+            rect metal1 $x+$half-$inner $yd-1.1 $x+$half-$inner+$strap $yd+1.1
         }
 
-        # driver output to the bottom plate
-        rect metal3 $x_nmos-0.2 $yd-0.2 $x_dp+0.21 $yd+0.2
-        cut 2 $x_nmos $yd
-        cut 2 $x_pmos-0.51 $yd
-        cut 2 $x_pmos+0.51 $yd
+        # Diffusion columns alternate source and drain from the outer sources inwards.
+        rect metal3 $x_nmos-$half_n+0.31 $yd-0.2 $x_dp+0.21 $yd+0.2
+        foreach {x half fingers} [list $x_nmos $half_n $driver_n_nf $x_pmos $half_p $driver_p_nf] {
+            for {set column 1} {$column < $fingers} {incr column 2} {
+                cut 2 $x-$half+$column*$finger $yd
+            }
+        }
         stack $x_dp $yd 3 5
-        rect metal5 $x_dp-0.21 $yd-0.3 $x_cg-4.5 $yd+0.3
+        rect metal5 $x_dp-0.21 $yd-0.3 $x_cg-$gate_cap_w/2.0-0.5 $yd+0.3
 
         # driver input
-        rect metal2 $x_nmos+0.3 $yd+$sign*1.575 $x_pmos-1.33 $yd+$sign*2.07
-        rect metal2 $x_pmos-1.4 $yd+$sign*1.87 $x_pmos-0.9 $yd+$sign*2.07
+        rect metal2 $x_nmos+$half_n-0.21 $yd+$sign*1.575 $x_pmos-$half_p-0.31 $yd+$sign*2.07
+        rect metal2 $x_pmos-$half_p-0.38 $yd+$sign*1.87 $x_pmos-$half_p+0.12 $yd+$sign*2.07
         cut 2 $x_nmos-0.255 $yd+$sign*1.72
         pin $lo metal3 0 $yd+$sign*1.57 $x_nmos-0.11 $yd+$sign*1.87
 
-        # supply taps and the middle PMOS source
-        stack $x_nmos-1.02 $yd-$sign*1.2 2 4
-        stack $x_pmos+1.53 $yd-$sign*1.2 2 4
-        cut 2 $x_pmos $yd-$sign*1.2
-        rect metal3 $x_pmos-0.15 $yd-$sign*1.05 $x_pmos+1.53 $yd-$sign*1.35
+        # supply taps and the inner sources
+        foreach {x half fingers tap} [list $x_nmos $half_n $driver_n_nf -1 $x_pmos $half_p $driver_p_nf 1] {
+            set x_tap [expr {$x + $tap * ($half + 0.51)}]
+            stack $x_tap $yd-$sign*1.2 2 4
+            if {$fingers >= 4} {
+                for {set column 2} {$column < $fingers} {incr column 2} {
+                    cut 2 $x-$half+$column*$finger $yd-$sign*1.2
+                }
+                rect metal3 $x_tap $yd-$sign*1.05 $x-$tap*($half-2*$finger+0.15) $yd-$sign*1.35
+            }
+        }
 
         # TopMetal1 crosses a MIM edge square on, never along it, to keep MIM.e (0.6 um).
         place $gate_cap_def $orient xcg$half $x_cg $yd
         set yg [expr {$axis + $sign * $dy_gp}]
-        rect metal6 $x_cg+3.0 $yg-0.82 $x_gp+0.82 $yg+0.82
+        rect metal6 $x_cg+$gate_cap_w/2.0-1.0 $yg-0.82 $x_gp+0.82 $yg+0.82
         stack $x_gp $yg 2 6
 
         # gate bus
@@ -160,20 +175,20 @@ proc mixer_lo::draw {} {
 
         # gate bias resistor
         set yr [expr {$axis + $sign * $dy_bias}]
-        place $bias_def [expr {$sign > 0 ? "90" : "90v"}] xb$half $x_riser-20.28 $yr
-        rect metal2 $x_riser-0.15 $yb $x_riser+0.15 $yr
-        stack $x_nmos-1.02 $yr+$sign*0.81 2 4
+        place $bias_def [expr {$sign > 0 ? "90" : "90v"}] xb$half $x_bias_end-20.28 $yr
+        rect metal2 $x_bias_end-0.15 $yb $x_bias_end+0.15 $yr
+        stack $x_nmos-$half_n-0.51 $yr+$sign*0.81 2 4
     }
 
     # VGB
-    set x_vgb [expr {$x_riser - 40.56}]
+    set x_vgb [expr {$x_bias_end - 40.56}]
     rect metal2 $x_vgb-0.15 $axis-$dy_bias $x_vgb+0.15 $axis+$dy_bias
     cut 2 $x_vgb $axis-$dy_bias
     pin VGB metal3 $x_vgb-0.15 0 $x_vgb+0.15 $axis-$dy_bias+0.1
 
     # supply spurs
-    rect metal4 $x_nmos-1.52 0 $x_nmos-0.52 $axis+$dy_bias+1.02
-    rect metal4 $x_pmos+1.03 $axis-$dy_driver-2.0 $x_pmos+2.03 $height
+    rect metal4 $x_nmos-$half_n-1.01 0 $x_nmos-$half_n-0.01 $axis+$dy_bias+1.02
+    rect metal4 $x_pmos+$half_p+0.01 $axis-$dy_driver-2.0 $x_pmos+$half_p+1.01 $height
     puts "rx_mixlo: LO paths drawn"
 
     # coupling capacitor, columns joined
@@ -198,6 +213,10 @@ proc mixer_lo::draw {} {
     rect metal5 $x_co+21.0 $axis-0.5 $x_co+22.51 $axis+0.5
     stack $x_co+22.3 $axis 3 5
     pin D metal3 $x_co+22.15 $axis-0.3 $width $axis+0.3
+
+    # pin places that the core assembly labels again
+    variable frame [dict create width $width axis $axis lo [expr {$x_nmos - 0.11}] \
+            bbp $x_bbp bbn $x_bbn rf $x_tap d [expr {$x_co + 22.15}] vgb $x_vgb]
 }
 
 # coordinates are expressions, evaluated in the caller

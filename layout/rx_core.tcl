@@ -12,8 +12,8 @@ foreach script {lnta.tcl mixer_lo.tcl} {
 
 # floorplan (um): rx_lnta centred on x = 0, the mixer paths beside it with the Q path mirrored
 set lntaHalf 74.5
-set mixWidth 91.2
-set mixAxis 22.5
+set mixWidth [dict get $mixer_lo::frame width]
+set mixAxis [dict get $mixer_lo::frame axis]
 set gap 5.0
 set yDrive 10.5
 set yMix [expr {$yDrive - $mixAxis}]
@@ -51,8 +51,9 @@ identify xmixq
 puts "rx_core: cells placed"
 
 # join each transconductor output to its coupling capacitor on Metal3, both the same length
-core_rect metal3 [expr {$xMixI + 90.35}] [expr {$yDrive - 0.3}] -73.5 [expr {$yDrive + 0.3}]
-core_rect metal3 73.5 [expr {$yDrive - 0.3}] [expr {$xMixQ - 90.35}] [expr {$yDrive + 0.3}]
+set xD [dict get $mixer_lo::frame d]
+core_rect metal3 [expr {$xMixI + $xD}] [expr {$yDrive - 0.3}] -73.5 [expr {$yDrive + 0.3}]
+core_rect metal3 73.5 [expr {$yDrive - 0.3}] [expr {$xMixQ - $xD}] [expr {$yDrive + 0.3}]
 box -76.0um [expr {$yDrive - 0.3}]um -75.0um [expr {$yDrive + 0.3}]um
 label DI c metal3
 box 75.0um [expr {$yDrive - 0.3}]um 76.0um [expr {$yDrive + 0.3}]um
@@ -67,7 +68,8 @@ foreach side {-1 1} {
 }
 
 # VGB bus under the core on Metal2, fed from both mixer cells
-foreach x [list [expr {$xMixI + 1.24}] [expr {$xMixQ - 1.24}]] {
+set xVgb [dict get $mixer_lo::frame vgb]
+foreach x [list [expr {$xMixI + $xVgb}] [expr {$xMixQ - $xVgb}]] {
     core_rect metal3 [expr {$x - 0.15}] [expr {$yVgbBus - 0.3}] [expr {$x + 0.15}] $yMix
     core_rect via2 [expr {$x - 0.1}] [expr {$yVgbBus - 0.1}] [expr {$x + 0.1}] [expr {$yVgbBus + 0.1}]
 }
@@ -85,14 +87,17 @@ core_pin VSS metal4 -74.5 0.0 74.5 5.0
 core_pin VDD metal4 -74.5 72.0 74.5 77.0
 
 # label the ports of both mixer cells, the Q names on the mirrored copy
+foreach key {lo bbp bbn rf} {
+    set at($key) [dict get $mixer_lo::frame $key]
+}
 foreach {cell x0 sign lop lon bbp bbn rf} [list \
         I $xMixI 1 LOI_P LOI_N MXI_P MXI_N RFI \
         Q $xMixQ -1 LOQ_P LOQ_N MXQ_P MXQ_N RFQ] {
-    core_pin $lop metal3 $x0 [expr {$yMix + 29.07}] [expr {$x0 + $sign * 10.39}] [expr {$yMix + 29.37}]
-    core_pin $lon metal3 $x0 [expr {$yMix + 15.63}] [expr {$x0 + $sign * 10.39}] [expr {$yMix + 15.93}]
-    core_pin $bbp metal3 [expr {$x0 + $sign * 43.25}] $yMix [expr {$x0 + $sign * 43.55}] [expr {$yMix + 6.1}]
-    core_pin $bbn metal3 [expr {$x0 + $sign * 44.05}] $yMix [expr {$x0 + $sign * 44.35}] [expr {$yMix + 6.1}]
-    core_pin $rf metal3 [expr {$x0 + $sign * 57.15}] [expr {$yMix + 50.06}] [expr {$x0 + $sign * 57.45}] [expr {$yMix + 56.0}]
+    core_pin $lop metal3 $x0 [expr {$yMix + 29.07}] [expr {$x0 + $sign * $at(lo)}] [expr {$yMix + 29.37}]
+    core_pin $lon metal3 $x0 [expr {$yMix + 15.63}] [expr {$x0 + $sign * $at(lo)}] [expr {$yMix + 15.93}]
+    core_pin $bbp metal3 [expr {$x0 + $sign * ($at(bbp) - 0.15)}] $yMix [expr {$x0 + $sign * ($at(bbp) + 0.15)}] [expr {$yMix + 6.1}]
+    core_pin $bbn metal3 [expr {$x0 + $sign * ($at(bbn) - 0.15)}] $yMix [expr {$x0 + $sign * ($at(bbn) + 0.15)}] [expr {$yMix + 6.1}]
+    core_pin $rf metal3 [expr {$x0 + $sign * ($at(rf) - 0.15)}] [expr {$yMix + 50.06}] [expr {$x0 + $sign * ($at(rf) + 0.15)}] [expr {$yMix + 56.0}]
 }
 puts "rx_core: ports labelled"
 

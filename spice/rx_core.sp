@@ -27,10 +27,10 @@ xdqp LOQ_P DQP VDD VSS lo_drv
 xdqn LOQ_N DQN VDD VSS lo_drv
 
 * gate coupling
-xcgip GIP DIP cap_cmim w=8u l=8u                              ; 97 fF, six times the gate; bottom plate on the driver
-xcgin GIN DIN cap_cmim w=8u l=8u                              ; as above
-xcgqp GQP DQP cap_cmim w=8u l=8u                              ; as above
-xcgqn GQN DQN cap_cmim w=8u l=8u                              ; as above
+xcgip GIP DIP cap_cmim w=16u l=8u                             ; 0.19 pF, six times the gates; bottom plate on the driver
+xcgin GIN DIN cap_cmim w=16u l=8u                             ; as above
+xcgqp GQP DQP cap_cmim w=16u l=8u                             ; as above
+xcgqn GQN DQN cap_cmim w=16u l=8u                             ; as above
 
 * gate bias
 xbip VGB GIP VSS rppd w=0.5u l=40u b=0                        ; 21 kohm, 2 ns against the gate node
