@@ -8,35 +8,37 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/rx_core.gds
+MERGED := build/merged/rx_core.spice
+RX_CORE_SCHEMATIC := spice/rx_core.sp spice/lnta_fb.sp spice/lnta_gm.sp spice/mixer_sb.sp spice/lo_drv.sp
 PLOT_RUNS := build/plot_runs
 PLOT_TRAN := $(CORNERS:%=$(PLOT_RUNS)/rx_tran_%.log)
 PLOT_S11 := $(CORNERS:%=$(PLOT_RUNS)/rx_s11_%.log)
 PLOT_LOOP := $(PLOT_RUNS)/tia_loop_tt.log $(PLOT_RUNS)/tia_loop_ss_hot.log
-PLOT_INPUTS := $(LAYOUT) $(CONFIG) $(wildcard spice/*.sp) bench/ports.inc
+PLOT_INPUTS := $(MERGED) $(CONFIG) $(wildcard spice/*.sp) bench/ports.inc
 
-.PHONY: all tran bench iip3 poles iq-switch currents model-gain model-iip3 model-noise layout extract plot-data plots ctrl-flow unit test lock clean
+.PHONY: all tran bench iip3 poles iq-switch currents model-gain model-iip3 model-noise layout extract merged plot-data plots ctrl-flow unit test lock clean
 
 all: tran
 
 # main job: the channel transient at one corner
-tran: $(LAYOUT)
+tran: $(MERGED)
 	signoff sim $(CONFIG) rx_tran --corner $(CORNER)
 
 # any one bench, for example make bench BENCH=tia_loop CORNER=ss_cold
-bench: $(LAYOUT)
+bench: $(MERGED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # out-of-band IIP3 at typical
-iip3: $(LAYOUT)
+iip3: $(MERGED)
 	signoff sim $(CONFIG) rx_iip3 --corner tt
 
 # readings outside the sign-off: TIA poles with the mixer R_S, switching I/Q currents
-poles: $(LAYOUT)
+poles: $(MERGED)
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) tia_poles --corner $$corner --out build/poles_$$corner || exit 1; \
 	done
 
-iq-switch: $(LAYOUT)
+iq-switch: $(MERGED)
 	signoff sim $(CONFIG) iq_switch --corner tt --samples 20
 
 # inverter currents read by device name, which only the schematic has
@@ -49,7 +51,7 @@ currents:
 # A corner without them gets its model_check run first.
 MODEL_PARAMS = build/model_check_$(1)/spec/model_check/$(1)/model.params
 
-model-gain model-iip3 model-noise: $(LAYOUT)
+model-gain model-iip3 model-noise: $(MERGED)
 	for corner in $(CORNERS); do \
 	    params=$(call MODEL_PARAMS,$$corner); \
 	    test -s $$params || signoff sim $(CONFIG) model_check --corner $$corner --out build/model_check_$$corner; \
@@ -67,6 +69,14 @@ $(LAYOUT): layout/rx_core.tcl layout/lnta.tcl layout/mixer_lo.tcl
 
 extract: $(LAYOUT)
 	signoff extract signoff/rx_core.toml rx_core
+
+# Simulate rx_core from Magic's extraction with each parallel set of fingers
+# merged back into its schematic device. Matched one-finger instances stay apart.
+merged: $(MERGED)
+
+$(MERGED): $(LAYOUT) scripts/merge_fingers.tcl $(RX_CORE_SCHEMATIC)
+	signoff extract signoff/rx_core.toml rx_core
+	tclsh scripts/merge_fingers.tcl -extracted build/extracted/rx_core.spice -out $@ $(RX_CORE_SCHEMATIC)
 
 # runs the datasheet plots read, two at a time whatever -j was given
 plot-data:
@@ -105,7 +115,7 @@ unit:
 	tclsh tests/all.tcl
 
 # unit tests, then the whole sign-off on every configuration
-test: $(LAYOUT)
+test: $(LAYOUT) $(MERGED)
 	tclsh scripts/check_all.tcl $(CONFIGS)
 
 lock:
