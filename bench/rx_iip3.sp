@@ -5,17 +5,17 @@
 
 * -50 dBm reference tone, -25 dBm blockers (available power)
 .param aref=2m ablk=35.6m
-.param blk=0
 
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* RF tones
-Vt20 e1 0 dc 0 sin(0 {aref*(1-blk)} {flo+20e6})
-Vt180 e2 e1 dc 0 sin(0 {ablk*blk} {flo+180e6})
-Vt340 e3 e2 dc 0 sin(0 {ablk*blk} {flo+340e6})
+* RF tones. The reference sits at the image, LO - 20 MHz, so that I + jQ
+* separates it from the IM3 product at LO + 20 MHz in the same run.
+Vt20 e1 0 dc 0 sin(0 {aref} {flo-20e6})
+Vt180 e2 e1 dc 0 sin(0 {ablk} {flo+180e6})
+Vt340 e3 e2 dc 0 sin(0 {ablk} {flo+340e6})
 Xrf e3 rf 0 rf_port
 
 * LO at 6.0 GHz and normal mode
@@ -39,19 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* in-band reference gain
-tran 2.5p 150n 100n
-linearize
-let rf = v(rf)
-let bbi_p = v(bbi_p)
-let bbi_n = v(bbi_n)
-let bbq_p = v(bbq_p)
-let bbq_n = v(bbq_n)
-wrdata ref.dat rf bbi_p bbi_n bbq_p bbq_n
-
-* two blockers
-alterparam blk=1
-reset
+* reference and both blockers
 tran 2.5p 150n 100n
 linearize
 let rf = v(rf)

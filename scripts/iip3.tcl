@@ -14,19 +14,12 @@ proc iip3::dbm {amplitude} {
     expr {10.0*log10($amplitude*$amplitude/(2.0*50.0)/1e-3)}
 }
 
-# Read a transient record and return the pin tone amplitudes at LO+offset
-# for each RF offset, then the differential I and Q phasors at baseband.
-proc iip3::tones {path lo rfOffsets bbFreq extra} {
-    set data [wrdata::load $path]
-    lassign [wrdata::require $data {time rf bbi_p bbi_n bbq_p bbq_n} real] \
-        time rf bbiP bbiN bbqP bbqN
-    set rfFreqs [lmap offset $rfOffsets {expr {$lo + $offset}}]
-    set record [wrdata::periodic $data $time [concat $rfFreqs $bbFreq $extra] \
-        [tcl::mathfunc::max {*}$rfFreqs]]
-    set pins [lmap frequency $rfFreqs {wrdata::cabs [wrdata::phasor $record $rf $frequency]}]
-    set outputs [wrdata::phasors $record \
-        [list [wrdata::difference $bbiP $bbiN] [wrdata::difference $bbqP $bbqN]] $bbFreq]
-    return [list $pins [lmap output $outputs {wrdata::cabs $output}]]
+# Split the complex baseband I + jQ at f into its two senses of rotation.
+# Q leads I for RF above the LO (the Q LO is a quarter period late), so the
+# upper sideband turns I + jQ backwards and the image turns it forwards.
+proc iip3::sidebands {i q} {
+    set jq [wrdata::cmul {0.0 1.0} $q]
+    list [expr {[wrdata::cabs [wrdata::csub $i $jq]]/2.0}] [expr {[wrdata::cabs [wrdata::cadd $i $jq]]/2.0}]
 }
 
 proc iip3::measure {dir lo offsets available} {
@@ -39,32 +32,44 @@ proc iip3::measure {dir lo offsets available} {
         wrdata::usage_error "2*F1-F2 must be a positive offset"
     }
 
-    # Take the in-band voltage gain from the pin at the IM3 frequency
-    lassign [tones [file join $dir ref.dat] $lo [list $fim] $fim {}] pins outputs
-    set pinRef [lindex $pins 0]
-    set gains [lmap output $outputs {expr {$output/$pinRef}}]
+    # Read the reference at the image and the blockers from one record
+    set data [wrdata::load [file join $dir iip3.dat]]
+    lassign [wrdata::require $data {time rf bbi_p bbi_n bbq_p bbq_n} real] \
+        time rf bbiP bbiN bbqP bbqN
+    set rfFreqs [list [expr {$lo - $fim}] [expr {$lo + $f1}] [expr {$lo + $f2}]]
+    set record [wrdata::periodic $data $time [concat $rfFreqs $fim] [tcl::mathfunc::max {*}$rfFreqs]]
+    lassign [lmap frequency $rfFreqs {wrdata::cabs [wrdata::phasor $record $rf $frequency]}] \
+        pinRef pin1 pin2
+    lassign [wrdata::phasors $record \
+        [list [wrdata::difference $bbiP $bbiN] [wrdata::difference $bbqP $bbqN]] $fim] i q
+    lassign [sidebands $i $q] im3Out refOut
 
-    # Refer the IM3 product to the pin and extrapolate at 3:1
-    lassign [tones [file join $dir iip3.dat] $lo [list $f1 $f2] $fim [list $f1 $f2]] pins outputs
-    set input [expr {([lindex $pins 0] + [lindex $pins 1])/2.0}]
-    set results [list]
-    foreach channel {I Q} gain $gains output $outputs {
-        if {!($gain > 0.0)} {
-            wrdata::fail "ref.dat: no $channel output at [format %g $fim] Hz"
-        }
-        if {!($output > 0.0)} {
-            wrdata::fail "iip3.dat: no $channel IM3 product at [format %g $fim] Hz"
-        }
-        set im3 [expr {$output/$gain}]
-        set intercept [expr {$input*sqrt($input/$im3)}]
-        lappend results [dbm $intercept]
-        wrdata::note [format "iip3: %s gain %.4f dB, blockers %.4f dBm at the pin, IM3 %.4f dBm at the pin, IIP3 %.3f dBm" \
-            $channel [wrdata::db $gain] [dbm $input] [dbm $im3] [lindex $results end]]
+    # Treat a tone more than 120 dB under its reference as missing
+    set input [expr {($pin1 + $pin2)/2.0}]
+    if {!($pinRef > 1e-6*$input)} {
+        wrdata::fail "iip3.dat: no reference tone at the pin at [format %g [lindex $rfFreqs 0]] Hz"
     }
+    if {!($refOut > 1e-6*$pinRef)} {
+        wrdata::fail "iip3.dat: no image output at [format %g $fim] Hz"
+    }
+    if {!($im3Out > 1e-6*$refOut)} {
+        wrdata::fail "iip3.dat: no IM3 product at [format %g $fim] Hz"
+    }
+
+    # Refer the IM3 product to the pin through the image gain, extrapolate at 3:1
+    set gain [expr {$refOut/$pinRef}]
+    set im3 [expr {$im3Out/$gain}]
+    if {!($im3 < $input)} {
+        wrdata::fail [format "iip3.dat: IM3 product %.2f dBm at the pin is not below the blockers' %.2f dBm (I and Q swapped?)" \
+            [dbm $im3] [dbm $input]]
+    }
+    set intercept [dbm [expr {$input*sqrt($input/$im3)}]]
+    wrdata::note [format "iip3: gain %.4f dB at the image, blockers %.4f dBm at the pin, IM3 %.4f dBm at the pin, IIP3 %.3f dBm" \
+        [wrdata::db $gain] [dbm $input] [dbm $im3] $intercept]
     if {$available ne ""} {
         wrdata::note [format "iip3: %.2f dBm available per blocker, %.2f dBm measured at the pin" $available [dbm $input]]
     }
-    return [list iip3_dbm [tcl::mathfunc::min {*}$results]]
+    return [list iip3_dbm $intercept]
 }
 
 proc iip3::main {arguments} {
