@@ -68,7 +68,7 @@ proc merge::is_mos {model nets} {
     expr {[regexp $mosModel $model] && [llength $nets] == 4}
 }
 
-# Group key: model, gate, bulk, drain and source in either order, l
+# Key a group by model, gate, bulk, the channel nets in either order, and l
 proc merge::key {model nets length} {
     lassign $nets drain gate source bulk
     list $model $gate $bulk [lsort [list $drain $source]] [format %.5g [expr {$length*1e6}]]
@@ -163,7 +163,7 @@ proc merge::flatten {cells cell prefix netMap devicesName modelsName} {
     }
 }
 
-# Parse the extracted netlist: every line kept, MOS fingers grouped
+# Parse the extracted netlist, keeping every line and grouping the MOS fingers
 proc merge::extracted {path models} {
     set lines [list]
     set groups [dict create]
@@ -232,7 +232,7 @@ proc merge::format_value {value scale suffix} {
     return "[format %.6g [expr {$value/$scale}]]$suffix"
 }
 
-# One device for a run of fingers, oriented as the schematic instance
+# Write one device for a run of fingers, oriented as the schematic instance
 proc merge::combine {fingers instance} {
     set first [lindex $fingers 0]
     set drain [dict get $instance drain]
@@ -323,7 +323,7 @@ proc merge::run {extractedPath outPath cell schematicPaths} {
     flatten $cells $cell "" $topMap schematic models
     lassign [extracted $extractedPath $models] lines groups dummies
 
-    # Every drawn group must be in the schematic, and every schematic group drawn
+    # Match the drawn groups and the schematic's both ways
     dict for {key fingers} $groups {
         if {![dict exists $schematic $key]} {
             set first [lindex $fingers 0]
