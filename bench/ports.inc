@@ -2,7 +2,7 @@
 
 * RF port: 50 ohm source, bondpad, shunt inductor of Q 15 at 6 GHz. L_sh resonates the pad, the
 * wiring and the bottom plates of the drawn core at the input.
-.param lsh=0.8n
+.param lsh=0.9n
 .subckt rf_port EMF RF VSS
 Rsrc EMF RF 50
 Xpad RF bondpad
