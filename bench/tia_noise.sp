@@ -2,7 +2,7 @@
 .include ../spice/tia.sp
 
 * mixer R_S at tt with rx_core extracted (tia_poles)
-.param rs=474
+.param rs=340
 
 * supply and the bias block
 Vdd vdd 0 {vdd}
