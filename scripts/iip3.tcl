@@ -44,8 +44,13 @@ proc iip3::measure {dir lo offsets available} {
         [list [wrdata::difference $bbiP $bbiN] [wrdata::difference $bbqP $bbqN]] $fim] i q
     lassign [sidebands $i $q] im3Out refOut
 
-    # Treat a tone more than 120 dB under its reference as missing
+    # Check the tones, treating one more than 120 dB under its reference as missing
     set input [expr {($pin1 + $pin2)/2.0}]
+    foreach pin [list $pin1 $pin2] frequency [lrange $rfFreqs 1 2] {
+        if {!($pin > $pinRef)} {
+            wrdata::fail "iip3.dat: the blocker at [format %g $frequency] Hz is not above the reference tone at the pin"
+        }
+    }
     if {!($pinRef > 1e-6*$input)} {
         wrdata::fail "iip3.dat: no reference tone at the pin at [format %g [lindex $rfFreqs 0]] Hz"
     }

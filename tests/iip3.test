@@ -146,6 +146,13 @@ test iip3-2.9 {non-numeric field} -body {
     iip3::measure $dir $lo {180e6 340e6} {}
 } -returnCodes error -result {iip3.dat: line 20: '-' is not a number}
 
+test iip3-2.10 {no second blocker at the pin} -body {
+    set dir [case 30.0 30.0 3.0]
+    write_record [file join $dir iip3.dat] [list [list [expr {$lo - 20e6}] 2e-3 0] \
+        [list [expr {$lo + 180e6}] 0.03 0]] {{20e6 0.06 0}} {{20e6 0.06 -90}}
+    iip3::measure $dir $lo {180e6 340e6} {}
+} -returnCodes error -result {iip3.dat: the blocker at 6.34e+09 Hz is not above the reference tone at the pin}
+
 # Command line
 
 test iip3-3.1 {run as a program} -body {
