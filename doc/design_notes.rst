@@ -327,6 +327,125 @@ The switch on-resistance, with the transconductor's output swinging into it, lim
 Reaching 0 dBm would also need a lower LNTA voltage gain ahead of the transconductors, with more
 transconductance to keep the conversion gain.
 
+Mixer switches doubled
+----------------------
+
+The doubled-switch trial of the IIP3 attempts above is now the drawn core. Each switch is eight
+one-finger devices interleaved P N N P four times between two dummies, each LO driver is 12/28
+um (ng 4 and 8), and each gate coupling capacitor is 16 x 8 um (0.19 pF, twice the area), so
+that the gate capacitor keeps the height of the old one. rx_mixlo grows from 91.2 to 110.6 um
+and rx_core from 341 to 380 um. The larger RF-node capacitance lowered the mixer R_S from 474 to
+340 ohm at tt (360, 375 and 341 ohm at ss_cold, ss_hot and ff_cold, tia_poles). dC was
+re-centred for Q at that R_S: C2 went from 1.21 to 1.54 pF (32 um), which brings R_F dC back
+to the value that gave Q 0.8 with the old R_S. R_T went from 419 to 276 ohm (four 2 x 8.3 um
+units), so the test path reads 339 ohm at tt. The table compares the release before this change
+(Magic's netlist, single switches) with the doubled switches (merged netlist, L_sh 0.9 nH), from
+rx_tran at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - gain at 20 MHz, dB, before
+     - 32.5
+     - 31.6
+     - 29.1
+     - 34.7
+   * - gain at 20 MHz, dB, doubled
+     - 35.0
+     - 34.1
+     - 31.8
+     - 37.2
+   * - droop at 40 MHz, dB, before
+     - 0.83
+     - 1.57
+     - 2.40
+     - 0.03
+   * - droop at 40 MHz, dB, doubled
+     - 0.67
+     - 1.32
+     - 2.30
+     - -0.19
+   * - rejection at 200 MHz, dB, before
+     - 22.6
+     - 23.5
+     - 26.0
+     - 18.8
+   * - rejection at 200 MHz, dB, doubled
+     - 22.8
+     - 23.7
+     - 26.2
+     - 18.9
+   * - test-mode match at 40 / 200 MHz, dB, before
+     - 0.13 / 0.18
+     - 0.10 / 0.18
+     - 0.20 / 0.32
+     - 0.10 / 0.14
+   * - test-mode match at 40 / 200 MHz, dB, doubled
+     - 0.41 / 0.32
+     - 0.31 / 0.27
+     - 0.40 / 0.45
+     - 0.39 / 0.24
+   * - power, mW, before
+     - 31.2
+     - 22.8
+     - 24.0
+     - 38.6
+   * - power, mW, doubled
+     - 32.9
+     - 23.9
+     - 25.0
+     - 40.8
+
+About 0.8 dB of the 2.5 dB gain step comes from the merged netlist (see the note above) and the
+rest from the switches. Out-of-band IIP3 rose from -6.8 to -3.7 dBm (rx_iip3 at tt, one
+transient, merged netlist). The differential loop margins rose to 66.5, 62.1, 63.4 and 65.3 deg
+at the four corners and 61.5 deg at the ss_bcs_hot crossing (tia_loop), because the lower R_S
+lowers the loop's feedback factor and with it the crossover. At the ss_bcs_hot crossing rx_tran
+gives 29.8 dB of gain, 0.03 dB of droop and 22.9 dB of rejection. The I/Q mismatch run gives
+0.177 dB at worst over 20 samples (iq_match at tt). On the single-switch core three sets of 20
+seeds had given 0.113, 0.174 and 0.148 dB on Magic's netlist and 0.171, 0.158 and 0.116 dB on the
+merged one, so the step is within the spread of the seed sets. Every row holds at every locked
+corner, so the change is kept.
+
+The test-mode match grew, because the doubled mixer is a less resistive source than the test
+resistor. At tt the RF path droops 0.67 dB at 40 MHz and the test path 1.08 dB (rx_tran), which
+is the Q that the test path would give with about 400 ohm, while the step response in tia_poles
+reads 340 ohm. R_T is kept at the measured R_S, and the match stays within 0.46 dB at the locked
+corners and 0.68 dB at ss_bcs_hot against 1.5 dB.
+
+The untrimmed output offset in iq_match grew from 2.3 to 18.7 mV to 3.4 to 38.6 mV. That run
+holds the LO static, so every gate sits at VGB and the DC resistance across each TIA input is
+that of the partly-on switches, which the doubled switches halve. The OTA offset therefore sees
+a larger gain (1 + R_F/R_dc) in this state.
+
+Merged fingers simulate with less gate capacitance
+--------------------------------------------------
+
+Magic extracts one device per finger, so rx_core's lnta_fb ran as 90 devices and each LO driver
+as 12. scripts/merge_fingers.tcl now merges every parallel set of fingers back into the one
+device that the schematic writes (w summed, ng the finger count, drawn junction areas and
+perimeters summed) and keeps the matched one-finger instances apart. The channel's benches run
+from that netlist (build/merged/rx_core.spice). rx_tran at tt took 899 s on Magic's netlist and
+725 s on the merged one, both on a machine loaded with six to eight other jobs, so the merge buys
+only about 20%. The devices of the channel fall from about 308 to about 204, but its nodes and
+the 238 wiring capacitors stay.
+
+The merge also moved the figures. On the single-switch core at tt the gain rose from 32.46 to
+33.30 dB, and S11 at 5.2, 6.0 and 6.8 GHz went from -13.9, -29.5 and -15.8 dB to -9.3, -15.9
+and -22.4 dB (rx_tran and rx_s11, tt). The kit's model gives each device an outer fringe
+capacitance (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib), so a device written with ng fingers
+carries it once while the same fingers written as separate devices carry it once each. A
+standalone ngspice run of lnta_fb's NMOS gave 122 fF of gate capacitance as one ng=30 device
+against 180 fF as 30 one-finger devices, and 6 um of NMOS as one ng=6 device 26 fF against 36
+fF as six devices (0.55 V on the gate, 6 GHz). The merged form is the device that the schematic
+writes, so it is kept, and the shunt inductor was retuned from 0.8 to 0.9 nH for the lower input
+capacitance. The schematic does not settle which of the two forms is closer to silicon.
+
 model_check over its CPU budget
 -------------------------------
 
