@@ -17,6 +17,10 @@ module ctrl_bench;
     localparam real RF_PEAK = 5.0e-3;
     localparam real TEST_PEAK = 10.0e-3;
     localparam real LEVEL_TOLERANCE_DB = 0.2;
+    // The conversion is more than 0.5 dB short until LO_RECOVERY_S after LO_EN rises. Over the
+    // first 50 ns window the model's default 50 ns recovery leaves it about 3 dB short.
+    localparam real RECOVERY_TOLERANCE_DB = 0.5;
+    localparam real EARLY_WINDOW_PS = 50.0e3;
     localparam real MATCH_TOLERANCE_DB = 1.5;
     localparam real RF_FLOOR_DB = 0.0;
     localparam real TEST_FLOOR_DB = -20.0;
@@ -26,6 +30,8 @@ module ctrl_bench;
     localparam int CHANNEL = 0;
     localparam int RF_REFERENCE = 1;
     localparam int TEST_REFERENCE = 2;
+    localparam int PROMPT_REFERENCE = 3;
+    localparam int INSTANCES = 4;
     localparam int OUT_I = 0;
     localparam int OUT_Q = 1;
     localparam int TONE_20M = 0;
@@ -45,8 +51,8 @@ module ctrl_bench;
     real rf_re = 0.0;
     real rf_im = 0.0;
     real tst_v = 0.0;
-    real bbi [3];
-    real bbq [3];
+    real bbi [INSTANCES];
+    real bbq [INSTANCES];
 
     int failures = 0;
 
@@ -76,6 +82,13 @@ module ctrl_bench;
         .clk(step_clk), .lo_en(1'b0), .tst_en(1'b1),
         .rf_re(rf_re), .rf_im(rf_im), .tst_v(tst_v),
         .bbi(bbi[TEST_REFERENCE]), .bbq(bbq[TEST_REFERENCE])
+    );
+
+    // the channel as it would be with no LO recovery time
+    midband_rx #(.LO_RECOVERY_S(0.0)) prompt_reference (
+        .clk(step_clk), .lo_en(lo_en), .tst_en(tst_en),
+        .rf_re(rf_re), .rf_im(rf_im), .tst_v(tst_v),
+        .bbi(bbi[PROMPT_REFERENCE]), .bbq(bbq[PROMPT_REFERENCE])
     );
 
     // run the reference and the model step clocks
@@ -232,9 +245,9 @@ module ctrl_bench;
 
     bit measuring = 1'b0;
     int samples = 0;
-    real sum_re [3][2][2];
-    real sum_im [3][2][2];
-    real amplitude [3][2][2];
+    real sum_re [INSTANCES][2][2];
+    real sum_im [INSTANCES][2][2];
+    real amplitude [INSTANCES][2][2];
 
     always @(negedge step_clk) begin
         real seconds;
@@ -242,7 +255,7 @@ module ctrl_bench;
         real value;
         if (measuring) begin
             seconds = $realtime * 1.0e-12;
-            for (int instance_index = 0; instance_index < 3; instance_index++) begin
+            for (int instance_index = 0; instance_index < INSTANCES; instance_index++) begin
                 for (int output_index = 0; output_index < 2; output_index++) begin
                     value = output_index == OUT_I ? bbi[instance_index] : bbq[instance_index];
                     for (int tone = 0; tone < 2; tone++) begin
@@ -256,11 +269,11 @@ module ctrl_bench;
         end
     end
 
-    task automatic measure();
+    task automatic measure(real window_ps = WINDOW_PS);
         int count;
-        count = int'(WINDOW_PS / (2.0 * step_half_ps));
+        count = int'(window_ps / (2.0 * step_half_ps));
         @(posedge step_clk);
-        for (int i = 0; i < 3; i++)
+        for (int i = 0; i < INSTANCES; i++)
             for (int o = 0; o < 2; o++)
                 for (int t = 0; t < 2; t++) begin
                     sum_re[i][o][t] = 0.0;
@@ -270,7 +283,7 @@ module ctrl_bench;
         measuring = 1'b1;
         wait (samples == count);
         measuring = 1'b0;
-        for (int i = 0; i < 3; i++)
+        for (int i = 0; i < INSTANCES; i++)
             for (int o = 0; o < 2; o++)
                 for (int t = 0; t < 2; t++)
                     amplitude[i][o][t] = 2.0 / count
@@ -412,6 +425,8 @@ module ctrl_bench;
     int tst_rises_before;
     real worst_match;
     real worst_return;
+    real least_shortfall;
+    real lo_rise_ps;
     real error;
 
     initial begin
@@ -462,20 +477,37 @@ module ctrl_bench;
                         test_gain[OUT_I][TONE_40M] - test_gain[OUT_I][TONE_20M],
                         worst_match, MATCH_TOLERANCE_DB));
 
-        // leave test mode
+        // leave test mode, first window right after LO_EN rises
         $display("phase: leave test mode");
         after_clock_edge(19.3e3);
         test = 1'b0;
-        settle_and_measure();
+        await(LO_HIGH);
+        lo_rise_ps = $realtime;
+        measure(EARLY_WINDOW_PS);
+        least_shortfall = 1.0e3;
+        for (int o = 0; o < 2; o++) begin
+            error = gain_db(PROMPT_REFERENCE, o, TONE_20M, RF_PEAK) - gain_db(CHANNEL, o, TONE_20M, RF_PEAK);
+            if (error < least_shortfall)
+                least_shortfall = error;
+        end
+        check(least_shortfall > RECOVERY_TOLERANCE_DB, "gain short after LO_EN rises",
+              $sformatf("20 MHz gain %0.3f dB below a channel without LO recovery over the first %0.0f ns (at least %0.1f dB)",
+                        least_shortfall, EARLY_WINDOW_PS / 1000.0, RECOVERY_TOLERANCE_DB));
+
+        // Wait out the recovery time, then measure at once
+        if ($realtime < lo_rise_ps + channel.LO_RECOVERY_S * 1.0e12)
+            #(lo_rise_ps + channel.LO_RECOVERY_S * 1.0e12 - $realtime);
+        measure();
         worst_return = 0.0;
         for (int o = 0; o < 2; o++) begin
             error = abs_real(gain_db(CHANNEL, o, TONE_20M, RF_PEAK) - rf_gain_before[o]);
             if (error > worst_return)
                 worst_return = error;
         end
-        check(worst_return <= LEVEL_TOLERANCE_DB, "normal gain back",
-              $sformatf("20 MHz gain within %0.4f dB of its value before test mode (limit %0.1f dB)",
-                        worst_return, LEVEL_TOLERANCE_DB));
+        check(worst_return <= RECOVERY_TOLERANCE_DB, "normal gain back",
+              $sformatf("20 MHz gain within %0.4f dB of its value before test mode from %0.1f ns after LO_EN rose (limit %0.1f dB)",
+                        worst_return, channel.LO_RECOVERY_S * 1.0e9, RECOVERY_TOLERANCE_DB));
+        settle_and_measure();
         check_level("RF level after test mode", RF_REFERENCE);
 
         // pulses shorter than the synchroniser

@@ -28,6 +28,9 @@ module midband_rx #(
     // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
     // output carries the gain times this density; an estimate from .noise (model_check, tt)
     parameter real VN_V_RTHZ = 0.813e-9,
+    // time from LO_EN rising until the conversion gain is within 0.5 dB of its final value, while
+    // VGB and the switch gates charge to their bias
+    parameter real LO_RECOVERY_S = 50e-9,
     // noise generator seed
     parameter longint unsigned SEED = 64'h2545F4914F6CDD1D
 ) (
@@ -51,12 +54,18 @@ module midband_rx #(
     // noise per sample and envelope component for a one-sided density VN_V_RTHZ
     localparam real NOISE_SIGMA = VN_V_RTHZ * $sqrt(0.5 / STEP_S);
 
+    // The gain recovers as 1 - exp(-t/tau), which is 0.5 dB short at t = LO_RECOVERY_S
+    localparam real RECOVERY_TAU_S = LO_RECOVERY_S / $ln(1.0 / (1.0 - 10.0 ** (-0.5 / 20.0)));
+    localparam real RECOVERY_STEP = LO_RECOVERY_S > 0.0 ? 1.0 - $exp(-STEP_S / RECOVERY_TAU_S) : 1.0;
+
     longint unsigned state;
+    real recovery;
     real ui_last, uq_last;
     real yi, wi, yq, wq;
 
     initial begin
         state = SEED;
+        recovery = 0.0;
         ui_last = 0.0;
         uq_last = 0.0;
         yi = 0.0;
@@ -94,7 +103,7 @@ module midband_rx #(
     always @(posedge clk) begin
         longint unsigned next_state;
         real vre, vim, magnitude, scale, radius, angle;
-        real ire, iim, itest, ui, uq, w0, q, zt;
+        real ire, iim, itest, ui, uq, w0, q, zt, conversion;
         real yi_next, wi_next, yq_next, wq_next;
 
         // pin envelope with input-referred noise (Box-Muller)
@@ -107,8 +116,11 @@ module midband_rx #(
         // front end, envelope tanh compression
         magnitude = $sqrt(vre * vre + vim * vim);
         scale = magnitude > 1e-12 * VSAT ? VSAT * tanh(magnitude / VSAT) / magnitude : 1.0;
-        ire = lo_en ? GM_S * scale * vre : 0.0;
-        iim = lo_en ? GM_S * scale * vim : 0.0;
+
+        // conversion, cut while LO_EN is low and recovering after it rises
+        conversion = lo_en ? recovery + (1.0 - recovery) * RECOVERY_STEP : 0.0;
+        ire = GM_S * conversion * scale * vre;
+        iim = GM_S * conversion * scale * vim;
 
         // commutation, Q taking -Im so that Q leads I for RF above the LO, and the test path
         itest = tst_en ? tst_v / RT_OHM : 0.0;
@@ -126,6 +138,7 @@ module midband_rx #(
         tia_step(yi_next, wi_next, ui, ui_last, w0, q, zt);
         tia_step(yq_next, wq_next, uq, uq_last, w0, q, zt);
         state <= next_state;
+        recovery <= conversion;
         yi <= yi_next;
         wi <= wi_next;
         yq <= yq_next;

@@ -55,5 +55,30 @@ test ctrl_sim-2.3 {a missing design fails the run} -body {
     list $code [string match "*missing source*" $errors]
 } -result {1 1}
 
+testConstraint verilator [expr {[auto_execok verilator] ne ""}]
+
+# A copy of the model with no LO recovery time
+proc prompt_model {} {
+    set handle [open [file join $support::root model midband_rx.sv]]
+    set text [read $handle]
+    close $handle
+    set count [regsub {(parameter real LO_RECOVERY_S = )[^,]+,} $text {\10.0,} text]
+    if {$count != 1} {
+        error "midband_rx.sv: LO_RECOVERY_S not found"
+    }
+    set path [file join [support::scratch] midband_rx_prompt.sv]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test ctrl_sim-3.1 {a model whose gain returns at once fails the check after LO_EN rises} -constraints verilator -body {
+    puts "running ctrl_bench around a model without LO recovery"
+    lassign [support::run ctrl_sim bench -dir [support::scratch] -model [prompt_model]] code output
+    list $code [ctrl_sim::figure $output failures] \
+        [regexp {FAIL  gain short after LO_EN rises: 20 MHz gain 0.000 dB below} $output]
+} -result {0 1 1}
+
 support::cleanup
 cleanupTests
