@@ -1,4 +1,4 @@
-* model_channel: channel conversion gain at 20 MHz
+* model_channel: channel conversion gain at 20, 40 and 200 MHz
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/midband_rx.sp
@@ -10,9 +10,11 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* one -50 dBm tone 20 MHz above the LO
-Vrf e1 0 dc 0 sin(0 2m {flo+20e6})
-Xrf e1 rf 0 rf_port
+* RF tones at +20, +40 and +200 MHz, -50 dBm available each, as in rx_tran
+Vt20 e1 0 dc 0 sin(0 2m {flo+20e6})
+Vt40 e2 e1 dc 0 sin(0 2m {flo+40e6})
+Vt200 e3 e2 dc 0 sin(0 2m {flo+200e6})
+Xrf e3 rf 0 rf_port
 
 * LO at 6.0 GHz, normal mode, tester parked at VICM through 50 ohm
 Xlo loi_p loi_n loq_p loq_n 0 lo_port
@@ -35,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* settle, then a 50 ns window (one period of 20 MHz)
+* settle, then a 50 ns window (whole periods of every tone)
 tran 2.5p @STOP@ @SETTLE@
 linearize
 let rf = v(rf)

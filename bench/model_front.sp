@@ -59,8 +59,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* tap currents per volt at the pin at 6.02 GHz
-ac lin 3 6.01e9 6.03e9
+* tap currents per volt at the pin from 6.01 to 6.2 GHz
+ac lin 20 6.01e9 6.2e9
 let rf = v(rf)
 let ii = i(vsi)
 let iq = i(vsq)

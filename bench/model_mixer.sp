@@ -40,11 +40,12 @@ Cw_oqn bbq_n 0 40f
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 
-* differential current into the Q TIA inputs at 20, 40 and 60 MHz, its source the switching Q mixer
+* differential current into the Q TIA inputs at 20, 40, 60 and 200 MHz, its source the switching Q mixer
 Vsinj qinj bbq_inp 0
 Iinj20 bbq_inn qinj dc 0 sin(0 {ainj} 20e6)
 Iinj40 bbq_inn qinj dc 0 sin(0 {ainj} 40e6)
 Iinj60 bbq_inn qinj dc 0 sin(0 {ainj} 60e6)
+Iinj200 bbq_inn qinj dc 0 sin(0 {ainj} 200e6)
 
 .option method=gear reltol=1e-4
 .save v(rf) i(vsip) i(vsin) i(vsinj) v(bbq_p) v(bbq_n)

@@ -7,6 +7,9 @@ module midband_rx #(
     // transconductor current into the mixer tap held at AC ground, per RF pin volt, S
     // (model_check front-end .ac at 6.02 GHz, tt)
     parameter real GM_S = 69.54e-3,
+    // the transconductance falls with the RF offset above the LO as a first-order lowpass of the
+    // envelope with this corner (model_check front-end .ac from +20 to +200 MHz, tt)
+    parameter real FG_HZ = 900.0e6,
     // mixer Norton current at baseband over the tap current; 2/pi for an ideal 50% single-balanced
     // mixer, lower with finite LO edges and the RF node load (model_check mixer transient, tt)
     parameter real MIX_GAIN = 0.4230,
@@ -14,10 +17,14 @@ module midband_rx #(
     // transient, tt)
     parameter real V1DB_V = 0.1185,
     // TIA with the switching mixer as its source: passband transimpedance in ohm, natural
-    // frequency and quality factor (model_check mixer transient, tt)
+    // frequency and quality factor, and the pair of real zeros above the passband where the
+    // OTA's loop gain runs out, a negative frequency for a zero in the right half plane
+    // (model_check mixer transient, tt)
     parameter real ZT_OHM = 1399.0,
     parameter real F0_HZ = 51.28e6,
     parameter real Q = 0.7616,
+    parameter real FZ1_HZ = 398.0e6,
+    parameter real FZ2_HZ = -436.5e6,
     // the same TIA through the test path (model_check test-path .ac fit, tt)
     parameter real TEST_ZT_OHM = 1424.0,
     parameter real TEST_F0_HZ = 48.91e6,
@@ -58,24 +65,38 @@ module midband_rx #(
     localparam real RECOVERY_TAU_S = LO_RECOVERY_S / $ln(1.0 / (1.0 - 10.0 ** (-0.5 / 20.0)));
     localparam real RECOVERY_STEP = LO_RECOVERY_S > 0.0 ? 1.0 - $exp(-STEP_S / RECOVERY_TAU_S) : 1.0;
 
+    // numerator 1 + B1 s + B2 s^2 of the zeros
+    localparam real B1 = 1.0 / (2.0 * PI * FZ1_HZ) + 1.0 / (2.0 * PI * FZ2_HZ);
+    localparam real B2 = 1.0 / (4.0 * PI * PI * FZ1_HZ * FZ2_HZ);
+
+    localparam real WG = 2.0 * PI * FG_HZ;
+
     longint unsigned state;
     real recovery;
+    real ire_last, iim_last, gre, gim;
     real ui_last, uq_last;
     real yi, wi, yq, wq;
+    real out_i, out_q;
 
     initial begin
         state = SEED;
         recovery = 0.0;
+        ire_last = 0.0;
+        iim_last = 0.0;
+        gre = 0.0;
+        gim = 0.0;
         ui_last = 0.0;
         uq_last = 0.0;
         yi = 0.0;
         wi = 0.0;
         yq = 0.0;
         wq = 0.0;
+        out_i = 0.0;
+        out_q = 0.0;
     end
 
-    assign bbi = yi;
-    assign bbq = yq;
+    assign bbi = out_i;
+    assign bbq = out_q;
 
     // uniform deviate in (0, 1) from xorshift64*
     function automatic real uniform(inout longint unsigned s);
@@ -100,10 +121,17 @@ module midband_rx #(
         w = (-H * w0 * w0 * r0 + r1) / det;
     endfunction
 
+    // Output y + b1 y' + b2 y'' of the state, with y'' taken from the TIA's equation
+    function automatic real zeros_out(input real y, input real w, input real u, input real w0,
+                                      input real q, input real zt, input real b1, input real b2);
+        return y + b1 * w + b2 * (-w0 * w0 * zt * u - (w0 / q) * w - w0 * w0 * y);
+    endfunction
+
     always @(posedge clk) begin
         longint unsigned next_state;
         real vre, vim, magnitude, scale, radius, angle;
         real ire, iim, itest, ui, uq, w0, q, zt, conversion;
+        real b1, b2, gre_next, gim_next;
         real yi_next, wi_next, yq_next, wq_next;
 
         // pin envelope with input-referred noise (Box-Muller)
@@ -122,15 +150,21 @@ module midband_rx #(
         ire = GM_S * conversion * scale * vre;
         iim = GM_S * conversion * scale * vim;
 
+        // transconductance falling with the offset, trapezoidal step of g' = wg (i - g)
+        gre_next = ((1.0 - H * WG) * gre + H * WG * (ire + ire_last)) / (1.0 + H * WG);
+        gim_next = ((1.0 - H * WG) * gim + H * WG * (iim + iim_last)) / (1.0 + H * WG);
+
         // commutation, Q taking -Im so that Q leads I for RF above the LO, and the test path
         itest = tst_en ? tst_v / RT_OHM : 0.0;
-        ui = MIX_GAIN * ire + itest;
-        uq = -MIX_GAIN * iim + itest;
+        ui = MIX_GAIN * gre_next + itest;
+        uq = -MIX_GAIN * gim_next + itest;
 
         // TIA update
         w0 = 2.0 * PI * (tst_en ? TEST_F0_HZ : F0_HZ);
         q = tst_en ? TEST_Q : Q;
         zt = tst_en ? TEST_ZT_OHM : ZT_OHM;
+        b1 = tst_en ? 0.0 : B1;
+        b2 = tst_en ? 0.0 : B2;
         yi_next = yi;
         wi_next = wi;
         yq_next = yq;
@@ -139,6 +173,12 @@ module midband_rx #(
         tia_step(yq_next, wq_next, uq, uq_last, w0, q, zt);
         state <= next_state;
         recovery <= conversion;
+        ire_last <= ire;
+        iim_last <= iim;
+        gre <= gre_next;
+        gim <= gim_next;
+        out_i <= zeros_out(yi_next, wi_next, ui, w0, q, zt, b1, b2);
+        out_q <= zeros_out(yq_next, wq_next, uq, w0, q, zt, b1, b2);
         yi <= yi_next;
         wi <= wi_next;
         yq <= yq_next;

@@ -15,12 +15,19 @@ namespace eval model_check {
     variable fit_band {1e6 6e7}
 
     # order of the parameters in model.params and in the printout
-    variable parameters {GM_S MIX_GAIN V1DB_V ZT_OHM F0_HZ Q TEST_ZT_OHM TEST_F0_HZ TEST_Q RT_OHM VN_V_RTHZ}
+    variable parameters {GM_S FG_HZ MIX_GAIN V1DB_V ZT_OHM F0_HZ Q FZ1_HZ FZ2_HZ TEST_ZT_OHM TEST_F0_HZ TEST_Q RT_OHM VN_V_RTHZ}
 
     # frequencies injected into the TIA with the switching mixer as its source, and the RF offset
-    # whose Norton current the mixer run reads; a 50 ns window holds whole periods of each
-    variable injected {20e6 40e6 60e6}
+    # whose Norton current the mixer run reads; a 50 ns window holds whole periods of each. The
+    # second-order products of these tones fall on the same 20 MHz grid, and 120 MHz would
+    # collect the most of them (60 + 60, 80 + 40), so it is not injected.
+    variable injected {20e6 40e6 60e6 200e6}
+    variable passband {20e6 60e6}
     variable mixer_offset 80e6
+
+    # RF offsets of the channel run, as in rx_tran, and the names of their figures
+    variable offsets {20e6 40e6 200e6}
+    variable names {20m 40m 200m}
 }
 
 # Decks
@@ -115,6 +122,24 @@ proc model_check::transconductance {path frequency} {
     dict create i $gmI q $gmQ pin [wrdata::cabs $pin]
 }
 
+# Corner of a first-order lowpass of the envelope, |1/(1 + j offset/fg)|, that takes the tap
+# current per pin volt from its value at the lowest offset to its value at the highest, I and Q
+# averaged. The transconductors fall with the RF frequency above the LO.
+proc model_check::front_pole {path lo offsets} {
+    set low [tcl::mathfunc::min {*}$offsets]
+    set high [tcl::mathfunc::max {*}$offsets]
+    set near [transconductance $path [expr {$lo + $low}]]
+    set far [transconductance $path [expr {$lo + $high}]]
+    set ratio [expr {([dict get $far i] + [dict get $far q])/([dict get $near i] + [dict get $near q])}]
+    set rise [expr {1.0/($ratio*$ratio)}]
+    set numerator [expr {$high*$high - $rise*$low*$low}]
+    if {!($ratio < 1.0) || !($numerator > 0.0)} {
+        wrdata::fail [format "%s: tap current at +%g Hz is %.4f of its value at +%g Hz, no lowpass" \
+            [file tail $path] $high $ratio $low]
+    }
+    expr {sqrt($numerator/($rise - 1.0))}
+}
+
 # Mixer run: the I mixer's Norton current per pin volt at offset, and the Q TIA's
 # transimpedance vod/(i_p - i_n) at each injected frequency with the Q mixer as its source
 proc model_check::mixer {path lo offset injected} {
@@ -199,69 +224,225 @@ proc model_check::compression_point {path frequency} {
 
 # TIA
 
-# Fit K/(1 + s/(Q w0) + (s/w0)^2) to a complex response over a band. The inverse
-# response is linear in its coefficients, and each point is weighted by the
-# response itself so that every point counts by its relative error.
-proc model_check::lowpass {freqs response band {minimum 5}} {
+# Least-squares fit of the inverse response 1/H = c0 + c1 s' + ... + cN s'^N over a band, with
+# s' = s/w_ref and w_ref the band's upper edge, so that the normal equations stay well scaled.
+# The rows are H (c0 + c1 s' + ...) = 1, so each point counts by its relative error. Returns
+# {w_ref c0 c1 ... cN}.
+proc model_check::inverse_fit {freqs response band order minimum} {
     variable pi
     lassign $band low high
-    foreach name {a00 a01 a02 a11 a12 a22 b0 b1 b2} {
-        set $name 0.0
-    }
+    set size [expr {$order + 1}]
+    set reference [expr {2.0*$pi*$high}]
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
     set count 0
     foreach f $freqs h $response {
         if {$f < $low || $f > $high} {
             continue
         }
-        lassign $h re im
-        set w [expr {2.0*$pi*$f}]
-        # rows of H (c0 + j w c1 - w^2 c2) = 1, split into real and imaginary parts
-        foreach row [list [list $re [expr {-$im*$w}] [expr {-$re*$w*$w}] 1.0] \
-                         [list $im [expr {$re*$w}] [expr {-$im*$w*$w}] 0.0]] {
-            lassign $row x0 x1 x2 y
-            set a00 [expr {$a00 + $x0*$x0}]
-            set a01 [expr {$a01 + $x0*$x1}]
-            set a02 [expr {$a02 + $x0*$x2}]
-            set a11 [expr {$a11 + $x1*$x1}]
-            set a12 [expr {$a12 + $x1*$x2}]
-            set a22 [expr {$a22 + $x2*$x2}]
-            set b0 [expr {$b0 + $x0*$y}]
-            set b1 [expr {$b1 + $x1*$y}]
-            set b2 [expr {$b2 + $x2*$y}]
+        set x [expr {double($f)/$high}]
+
+        # rows split into real and imaginary parts; j^n cycles through 1, j, -1, -j
+        set rowRe [list]
+        set rowIm [list]
+        for {set n 0} {$n < $size} {incr n} {
+            lassign [wrdata::cmul $h [lindex {{1.0 0.0} {0.0 1.0} {-1.0 0.0} {0.0 -1.0}} [expr {$n % 4}]]] a b
+            set power [expr {pow($x, $n)}]
+            lappend rowRe [expr {$a*$power}]
+            lappend rowIm [expr {$b*$power}]
+        }
+        foreach row [list $rowRe $rowIm] y {1.0 0.0} {
+            for {set i 0} {$i < $size} {incr i} {
+                for {set j 0} {$j < $size} {incr j} {
+                    lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i]*[lindex $row $j]}]
+                }
+                lset right $i [expr {[lindex $right $i] + [lindex $row $i]*$y}]
+            }
         }
         incr count
     }
     if {$count < $minimum} {
         wrdata::fail "lowpass fit: $count points between [format %g $low] and [format %g $high] Hz, at least $minimum needed"
     }
+    concat [list $reference] [solve $normal $right]
+}
 
-    # Solve the normal equations by Cramer's rule
-    set det [expr {$a00*($a11*$a22 - $a12*$a12) - $a01*($a01*$a22 - $a12*$a02) + $a02*($a01*$a12 - $a11*$a02)}]
-    if {$det == 0.0} {
-        wrdata::fail "lowpass fit: singular normal equations"
+# Solve a small linear system by Gaussian elimination with partial pivoting
+proc model_check::solve {matrix right} {
+    set size [llength $right]
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
     }
-    set c0 [expr {($b0*($a11*$a22 - $a12*$a12) - $a01*($b1*$a22 - $a12*$b2) + $a02*($b1*$a12 - $a11*$b2))/$det}]
-    set c1 [expr {($a00*($b1*$a22 - $a12*$b2) - $b0*($a01*$a22 - $a12*$a02) + $a02*($a01*$b2 - $b1*$a02))/$det}]
-    set c2 [expr {($a00*($a11*$b2 - $b1*$a12) - $a01*($a01*$b2 - $b1*$a02) + $b0*($a01*$a12 - $a11*$a02))/$det}]
-    if {!($c0*$c2 > 0.0) || !($c0*$c1 > 0.0)} {
-        wrdata::fail "lowpass fit: no stable second-order lowpass (coefficients [format {%g %g %g} $c0 $c1 $c2])"
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {!(abs([lindex $matrix $pivot $column]) > 1e-13*$scale)} {
+            wrdata::fail "lowpass fit: singular normal equations"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column]/[lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor*[lindex $matrix $column $k]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor*[lindex $right $column]}]
+        }
     }
-    set w0 [expr {sqrt($c0/$c2)}]
-    set k [expr {1.0/$c0}]
-    set f0 [expr {$w0/(2.0*$pi)}]
-    set q [expr {$c0/($c1*$w0)}]
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k]*[lindex $solution $k]}]
+        }
+        lset solution $row [expr {$sum/[lindex $matrix $row $row]}]
+    }
+    return $solution
+}
 
-    # Reject a fit that misses any point of the band by more than 1 dB
-    foreach f $freqs h $response {
+# Reject a fit that misses any point of the band by more than 1 dB
+proc model_check::check_fit {freqs response band fitted} {
+    lassign $band low high
+    foreach f $freqs h $response gain $fitted {
         if {$f < $low || $f > $high} {
             continue
         }
-        set miss [expr {abs(20.0*log10([lowpass_gain $f $k $f0 $q]/[wrdata::cabs $h]))}]
+        set miss [expr {abs(20.0*log10($gain/[wrdata::cabs $h]))}]
         if {$miss > 1.0} {
             wrdata::fail [format "lowpass fit: misses the response by %.2f dB at %g Hz" $miss $f]
         }
     }
+}
+
+# Fit K/(1 + s/(Q w0) + (s/w0)^2) to a complex response over a band
+proc model_check::lowpass {freqs response band {minimum 5}} {
+    variable pi
+    lassign [inverse_fit $freqs $response $band 2 $minimum] reference c0 c1 c2
+    if {!($c0*$c2 > 0.0) || !($c0*$c1 > 0.0)} {
+        wrdata::fail "lowpass fit: no stable second-order lowpass (coefficients [format {%g %g %g} $c0 $c1 $c2])"
+    }
+    set w0 [expr {$reference*sqrt($c0/$c2)}]
+    set k [expr {1.0/$c0}]
+    set f0 [expr {$w0/(2.0*$pi)}]
+    set q [expr {sqrt($c0*$c2)/abs($c1)}]
+    check_fit $freqs $response $band [lmap f $freqs {lowpass_gain $f $k $f0 $q}]
     list $k $f0 $q
+}
+
+# Fit K (1 + s/wz1)(1 + s/wz2)/(1 + s/(Q w0) + (s/w0)^2) to a complex response at a few points.
+# Above the passband the OTA's loop gain runs out and the response falls more slowly than a
+# second-order lowpass, with little change of phase, which a pair of real zeros describes. The
+# fit starts from the second-order lowpass of the passband with one zero in each half plane,
+# then minimises the complex log error of every point (Levenberg-Marquardt, a fixed number of
+# rounds). A negative zero frequency is a zero in the right half plane. fz1 is the zero with
+# the larger 1/fz, so a left-half-plane zero comes before a right-half-plane one.
+proc model_check::shaped_lowpass {freqs response passband {minimum 3}} {
+    if {[llength $freqs] < 4} {
+        wrdata::fail "lowpass fit: [llength $freqs] points, at least 4 needed for the zeros"
+    }
+    set high [tcl::mathfunc::max {*}$freqs]
+    lassign [lowpass $freqs $response $passband $minimum] k f0 q
+
+    # parameters: ln|K|, ln f0, ln Q, high/fz1, high/fz2
+    set sign [expr {$k < 0.0 ? -1.0 : 1.0}]
+    set theta [list [expr {log(abs($k))}] [expr {log($f0)}] [expr {log($q)}] 0.5 -0.5]
+    set residual [shape_residual $freqs $response $sign $high $theta]
+    set cost [dot $residual $residual]
+    set damping 1e-3
+    for {set round 0} {$round < 100} {incr round} {
+        # Jacobian by forward differences
+        set columns [list]
+        foreach index {0 1 2 3 4} {
+            set moved [lreplace $theta $index $index [expr {[lindex $theta $index] + 1e-6}]]
+            lappend columns [lmap a [shape_residual $freqs $response $sign $high $moved] b $residual {
+                expr {($a - $b)/1e-6}
+            }]
+        }
+        set normal [lmap u $columns {lmap v $columns {dot $u $v}}]
+        set gradient [lmap u $columns {expr {-[dot $u $residual]}}]
+
+        # Raise the damping until a step lowers the error
+        set improved 0
+        for {set attempt 0} {$attempt < 12} {incr attempt} {
+            set damped $normal
+            foreach index {0 1 2 3 4} {
+                lset damped $index $index [expr {[lindex $normal $index $index]*(1.0 + $damping) + 1e-12}]
+            }
+            set trial [lmap t $theta d [solve $damped $gradient] {expr {$t + $d}}]
+            set trialResidual [shape_residual $freqs $response $sign $high $trial]
+            set trialCost [dot $trialResidual $trialResidual]
+            if {$trialCost < $cost} {
+                set theta $trial
+                set residual $trialResidual
+                set cost $trialCost
+                set damping [expr {max($damping/10.0, 1e-9)}]
+                set improved 1
+                break
+            }
+            set damping [expr {$damping*10.0}]
+        }
+        if {!$improved} {
+            break
+        }
+    }
+    lassign $theta lnK lnF0 lnQ zeta1 zeta2
+    if {$zeta1 == 0.0 || $zeta2 == 0.0} {
+        wrdata::fail "lowpass fit: a zero at infinity"
+    }
+    set k [expr {$sign*exp($lnK)}]
+    set f0 [expr {exp($lnF0)}]
+    set q [expr {exp($lnQ)}]
+    lassign [lsort -real -decreasing [list $zeta1 $zeta2]] zeta1 zeta2
+    set fz1 [expr {$high/$zeta1}]
+    set fz2 [expr {$high/$zeta2}]
+    check_fit $freqs $response [list [tcl::mathfunc::min {*}$freqs] $high] \
+        [lmap f $freqs {shaped_gain $f $k $f0 $q $fz1 $fz2}]
+    list $k $f0 $q $fz1 $fz2
+}
+
+# Real and imaginary parts of ln(H_fit/H) at every point, for shaped_lowpass's parameters
+proc model_check::shape_residual {freqs response sign high theta} {
+    lassign $theta lnK lnF0 lnQ zeta1 zeta2
+    set f0 [expr {exp($lnF0)}]
+    set q [expr {exp($lnQ)}]
+    set k [expr {$sign*exp($lnK)}]
+    set result [list]
+    foreach f $freqs h $response {
+        set x [expr {double($f)/$f0}]
+        set y [expr {double($f)/$high}]
+        set zeros [wrdata::cmul [list 1.0 [expr {$zeta1*$y}]] [list 1.0 [expr {$zeta2*$y}]]]
+        set fit [wrdata::cdiv [wrdata::cscale $zeros $k] [list [expr {1.0 - $x*$x}] [expr {$x/$q}]]]
+        set ratio [wrdata::cdiv $fit $h]
+        lappend result [expr {log([wrdata::cabs $ratio])}] [expr {atan2([lindex $ratio 1], [lindex $ratio 0])}]
+    }
+    return $result
+}
+
+# Scalar product of two lists
+proc model_check::dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x*$y}]
+    }
+    return $sum
+}
+
+# |K (1 + s/wz1)(1 + s/wz2)/(1 + s/(Q w0) + (s/w0)^2)| at f
+proc model_check::shaped_gain {f k f0 q fz1 fz2} {
+    expr {[lowpass_gain $f $k $f0 $q]*hypot(1.0, double($f)/$fz1)*hypot(1.0, double($f)/$fz2)}
 }
 
 # |K/(1 + s/(Q w0) + (s/w0)^2)| at f
@@ -348,7 +529,10 @@ proc model_check::build {dir parameters} {
     if {[program verilator] eq ""} {
         wrdata::fail "verilator is not on PATH"
     }
-    set defines [join [lmap {name value} $parameters {format ".%s(%.10g)" $name $value}] ,]
+    # Write exponents without their plus sign, which would end Verilator's +define+ argument
+    set defines [join [lmap {name value} $parameters {
+        format ".%s(%s)" $name [string map {e+ e} [format %.10g $value]]
+    }] ,]
     set objects [file join $dir model_obj]
     file delete -force $objects
     wrdata::note "verilator: building the model in $objects"
@@ -434,11 +618,32 @@ proc model_check::read_params {path} {
 
 # Whole check
 
+# Pin amplitude at each RF tone of the channel record
+proc model_check::channel_pins {path lo offsets} {
+    set tones [wrdata::load $path]
+    lassign [wrdata::require $tones {time rf} real] time rf
+    set rfFreqs [lmap offset $offsets {expr {$lo + $offset}}]
+    set record [wrdata::periodic $tones $time [concat $offsets $rfFreqs] [tcl::mathfunc::max {*}$rfFreqs]]
+    set pins [lmap rfFreq $rfFreqs {wrdata::cabs [wrdata::phasor $record $rf $rfFreq]}]
+
+    # The tones are equal at the source, so one far below the others is missing
+    set largest [tcl::mathfunc::max {*}$pins]
+    foreach pin $pins rfFreq $rfFreqs {
+        if {!($pin > 0.01*$largest)} {
+            wrdata::fail "[dict get $tones label]: no tone at the pin at [format %g $rfFreq] Hz"
+        }
+    }
+    return $pins
+}
+
 proc model_check::measure {dir settle} {
     variable amplitudes
     variable fit_band
     variable injected
+    variable passband
     variable mixer_offset
+    variable offsets
+    variable names
     if {![info exists ::env(SIGNOFF_HEADER)] || ![info exists ::env(SIGNOFF_NETLIST)]} {
         wrdata::usage_error "SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's header and netlist"
     }
@@ -450,7 +655,8 @@ proc model_check::measure {dir settle} {
         # front end: tap current, its noise, compression
         spice $dir [fill $dir model_front [concat $tokens [list @AMPLITUDES@ $amplitudes]]]
         set gm [transconductance [file join $dir gm.dat] 6.02e9]
-        set gmS [expr {([dict get $gm i] + [dict get $gm q])/2.0}]
+        set fg [front_pole [file join $dir gm.dat] 6e9 $offsets]
+        set gmS [expr {([dict get $gm i] + [dict get $gm q])/2.0*hypot(1.0, 20e6/$fg)}]
         set pinPerEmf [dict get $gm pin]
         set pairsI [list]
         set pairsQ [list]
@@ -461,19 +667,18 @@ proc model_check::measure {dir settle} {
         }
         set v1db [expr {min([compression $pairsI], [compression $pairsQ])}]
         set tapNoise [spot [file join $dir tap_noise.dat] in_tap]
-        wrdata::note [format "front end: G_m I %.3f mS, Q %.3f mS, pin %.4f V per EMF volt, V1dB %.4f V, tap noise %.3g A/rtHz" \
-            [expr {[dict get $gm i]*1e3}] [expr {[dict get $gm q]*1e3}] $pinPerEmf $v1db $tapNoise]
+        wrdata::note [format "front end: G_m I %.3f mS, Q %.3f mS, falling with the RF offset as a %.0f MHz lowpass, pin %.4f V per EMF volt, V1dB %.4f V, tap noise %.3g A/rtHz" \
+            [expr {[dict get $gm i]*1e3}] [expr {[dict get $gm q]*1e3}] [expr {$fg/1e6}] $pinPerEmf $v1db $tapNoise]
 
         # mixer with the LO running: Norton current, and the TIA with the mixer as its source
         spice $dir [fill $dir model_mixer $tokens]
         set mixer [mixer [file join $dir mixer.dat] 6e9 $mixer_offset $injected]
         set gc [dict get $mixer gc]
-        set mixGain [expr {$gc/$gmS}]
-        lassign [lowpass $injected [dict get $mixer response] [list [lindex $injected 0] [lindex $injected end]] 3] \
-            k f0 q
+        set mixGain [expr {$gc/$gmS*hypot(1.0, $mixer_offset/$fg)}]
+        lassign [shaped_lowpass $injected [dict get $mixer response] $passband] k f0 q fz1 fz2
         set zt [expr {abs($k)}]
-        wrdata::note [format "mixer: G_c %.3f mS, commutation factor %.4f, TIA with the mixer: Z_T %.1f ohm, f0 %.3f MHz, Q %.4f" \
-            [expr {$gc*1e3}] $mixGain $zt [expr {$f0/1e6}] $q]
+        wrdata::note [format "mixer: G_c %.3f mS, commutation factor %.4f, TIA with the mixer: Z_T %.1f ohm, f0 %.3f MHz, Q %.4f, zeros %.1f and %.1f MHz" \
+            [expr {$gc*1e3}] $mixGain $zt [expr {$f0/1e6}] $q [expr {$fz1/1e6}] [expr {$fz2/1e6}]]
 
         # TIA through the test path, then its noise behind the same source resistance
         spice $dir [fill $dir model_tia $tokens]
@@ -485,36 +690,41 @@ proc model_check::measure {dir settle} {
         }
         spice $dir [fill $dir model_noise [concat $tokens [list @RS@ [format %.1f $test_rt]]]]
         set tiaNoise [spot [file join $dir tia_noise.dat] vn_out]
-        set vn [input_noise $tapNoise $gmS $tiaNoise $gc [lowpass_gain 1e7 $zt $f0 $q]]
+        set vn [input_noise $tapNoise $gmS $tiaNoise $gc [shaped_gain 1e7 $zt $f0 $q $fz1 $fz2]]
         wrdata::note [format "noise estimate from .noise: tap %.3g A/rtHz at 6.01 GHz, TIA output %.3g V/rtHz at 10 MHz" \
             $tapNoise $tiaNoise]
 
-        set values [list GM_S $gmS MIX_GAIN $mixGain V1DB_V $v1db ZT_OHM $zt F0_HZ $f0 Q $q \
+        set values [list GM_S $gmS FG_HZ $fg MIX_GAIN $mixGain V1DB_V $v1db ZT_OHM $zt F0_HZ $f0 Q $q FZ1_HZ $fz1 FZ2_HZ $fz2 \
             TEST_ZT_OHM $test_zt TEST_F0_HZ $test_f0 TEST_Q $test_q RT_OHM $test_rt VN_V_RTHZ $vn]
         write_params [file join $dir model.params] [concat $values [list PIN_PER_EMF $pinPerEmf]]
 
-        # transistor channel at 20 MHz
+        # transistor channel at every offset
         spice $dir [fill $dir model_channel [concat $tokens [list @SETTLE@ [format %g $settle] \
             @STOP@ [format %g [expr {$settle + 50e-9}]]]]]
-        lassign [dict get [rx_tones::conversion $dir 6e9 {20e6}] 20e6] gainI - gainQ -
-        set tones [wrdata::load [file join $dir tones.dat]]
-        lassign [wrdata::require $tones {time rf} real] time rf
-        set record [wrdata::periodic $tones $time {20e6 6.02e9} 6.02e9]
-        set pin [wrdata::cabs [wrdata::phasor $record $rf 6.02e9]]
+        set gains [rx_tones::conversion $dir 6e9 $offsets]
+        set pins [channel_pins [file join $dir tones.dat] 6e9 $offsets]
 
-        # model at the same tone
+        # model at the same tones, one run each
         set binary [build $dir $values]
-        set path [simulate $binary $dir model_20m [dict create mode rf f1 20e6 a1 $pin settle 200e-9 window 1e-6]]
-        lassign [model_gain $path rf_re 20e6] modelI modelQ
-        set modelGain [expr {min($modelI, $modelQ)}]
-        wrdata::note [format "20 MHz gain: transistors I %.3f dB, Q %.3f dB, model %.3f dB" $gainI $gainQ $modelGain]
+        set errors [dict create]
+        foreach offset $offsets pin $pins name $names {
+            lassign [dict get $gains $offset] gainI - gainQ -
+            set path [simulate $binary $dir model_$name [dict create mode rf f1 $offset a1 $pin settle 200e-9 window 1e-6]]
+            lassign [model_gain $path rf_re $offset] modelI modelQ
+            set modelGain [expr {min($modelI, $modelQ)}]
+            dict set errors $name [list [gain_error $modelGain $gainI $gainQ] $gainI $gainQ $modelGain]
+            wrdata::note [format "%g MHz gain: transistors I %.3f dB, Q %.3f dB, model %.3f dB" \
+                [expr {$offset/1e6}] $gainI $gainQ $modelGain]
+        }
     } message options]
     cd $here
     if {$status} {
         return -options $options $message
     }
 
-    set result [list gain_err_db [gain_error $modelGain $gainI $gainQ] \
+    lassign [dict get $errors 20m] error20 gainI gainQ modelGain
+    set result [list gain_err_db $error20 gain_err_40m_db [lindex [dict get $errors 40m] 0] \
+        gain_err_200m_db [lindex [dict get $errors 200m] 0] \
         gain_tran_i_db $gainI gain_tran_q_db $gainQ gain_model_db $modelGain]
     foreach {name value} $values {
         lappend result [string tolower $name] $value

@@ -77,6 +77,48 @@ test model_check-1.5 {lowpass gain at f0 is K times Q} -body {
     support::near [model_check::lowpass_gain 49e6 -2.0 49e6 0.8] 1.6 1e-12
 } -result ok
 
+# k (1 + s/wz1)(1 + s/wz2)/(1 + s/(q w0) + (s/w0)^2)
+proc shaped_point {f k f0 q fz1 fz2} {
+    wrdata::cmul [lowpass_point $f $k $f0 $q] \
+        [wrdata::cmul [list 1.0 [expr {double($f)/$fz1}]] [list 1.0 [expr {double($f)/$fz2}]]]
+}
+
+set injected {20e6 40e6 60e6 200e6}
+
+test model_check-1.6 {shaped fit recovers the lowpass and a zero in each half plane from four points} -body {
+    set response [lmap f $injected {shaped_point $f -1400.0 51e6 0.77 400e6 -450e6}]
+    lassign [model_check::shaped_lowpass $injected $response {20e6 60e6}] k f0 q fz1 fz2
+    list [support::near $k -1400.0 0.01] [support::near $f0 51e6 100.0] [support::near $q 0.77 1e-5] \
+        [support::near $fz1 400e6 4e3] [support::near $fz2 -450e6 4e3]
+} -result {ok ok ok ok ok}
+
+test model_check-1.7 {shaped fit tells two left-half-plane zeros from a pair across the axis} -body {
+    set response [lmap f $injected {shaped_point $f 1500.0 45e6 0.85 300e6 600e6}]
+    lassign [model_check::shaped_lowpass $injected $response {20e6 60e6}] k f0 q fz1 fz2
+    list [support::near $k 1500.0 0.01] [support::near $f0 45e6 100.0] [support::near $q 0.85 1e-5] \
+        [support::near $fz1 300e6 3e3] [support::near $fz2 600e6 6e3]
+} -result {ok ok ok ok ok}
+
+test model_check-1.8 {shaped gain: each zero lifts the lowpass by its own frequency} -body {
+    set lowpass [model_check::lowpass_gain 200e6 1400.0 50e6 0.8]
+    list [support::near [model_check::shaped_gain 200e6 1400.0 50e6 0.8 200e6 -400e6] [expr {$lowpass*sqrt(2.0)*hypot(1.0, 0.5)}] 1e-9] \
+        [support::near [model_check::shaped_gain 20e6 1400.0 50e6 0.8 200e6 -400e6] \
+            [expr {[model_check::lowpass_gain 20e6 1400.0 50e6 0.8]*hypot(1.0, 0.1)*hypot(1.0, 0.05)}] 1e-9]
+} -result {ok ok}
+
+test model_check-1.9 {three points cannot set the zeros} -body {
+    set points {20e6 40e6 60e6}
+    model_check::shaped_lowpass $points [lmap f $points {shaped_point $f -1400.0 51e6 0.77 400e6 -450e6}] {20e6 60e6}
+} -returnCodes error -match glob -result {lowpass fit: 3 points, at least 4 needed*}
+
+test model_check-1.10 {a response that rises like a highpass is no shaped lowpass} -body {
+    set response [lmap f $injected {
+        set x [expr {$f/49e6}]
+        wrdata::cdiv [list [expr {-$x*$x}] 0.0] [list [expr {1.0 - $x*$x}] [expr {$x/0.8}]]
+    }]
+    model_check::shaped_lowpass $injected $response {20e6 60e6}
+} -returnCodes error -match glob -result {lowpass fit: *}
+
 # TIA through the test path
 
 test model_check-2.1 {test-path resistance and transimpedance of a known TIA} -body {
@@ -111,6 +153,36 @@ test model_check-3.1 {tap current per pin volt, I and Q kept apart} -body {
     list [support::near [dict get $gm i] 0.07 1e-9] [support::near [dict get $gm q] 0.065 1e-9] \
         [support::near [dict get $gm pin] 0.4 1e-9]
 } -result {ok ok ok}
+
+# Tap record from 6.01 to 6.2 GHz of a transconductance that falls as a lowpass of the offset
+proc write_gm_sweep {path fg} {
+    set freqs [support::range 6.01e9 10e6 20]
+    set falling [lmap f $freqs {expr {1.0/hypot(1.0, ($f - 6e9)/$fg)}}]
+    support::write $path [list frequency $freqs rf [lrepeat 20 {0.4 0.0}] \
+        ii [lmap g $falling {support::polar [expr {0.028*$g}] -70}] \
+        iq [lmap g $falling {support::polar [expr {0.026*$g}] -71}]]
+}
+
+test model_check-3.11 {corner of the transconductance's fall with the RF offset} -body {
+    set path [file join [support::scratch] gm.dat]
+    write_gm_sweep $path 850e6
+    support::near [model_check::front_pole $path 6e9 {20e6 40e6 200e6}] 850e6 1e5
+} -result ok
+
+test model_check-3.12 {a transconductance that rises with the offset has no corner} -body {
+    set path [file join [support::scratch] gm.dat]
+    support::write $path [list frequency [support::range 6.01e9 10e6 20] rf [lrepeat 20 {0.4 0.0}] \
+        ii [lmap k [support::range 0 1 20] {list [expr {0.028*(1.0 + 0.001*$k)}] 0.0}] \
+        iq [lmap k [support::range 0 1 20] {list [expr {0.026*(1.0 + 0.001*$k)}] 0.0}]]
+    model_check::front_pole $path 6e9 {20e6 40e6 200e6}
+} -returnCodes error -match glob -result {gm.dat: tap current at +2e+08 Hz is 1.0* of its value at +2e+07 Hz, no lowpass}
+
+test model_check-3.13 {a tap record that stops short of the highest offset fails} -body {
+    set path [file join [support::scratch] gm.dat]
+    support::write $path [list frequency {6.01e9 6.02e9 6.03e9} rf [lrepeat 3 {0.4 0.0}] \
+        ii [lrepeat 3 {0.028 0.0}] iq [lrepeat 3 {0.026 0.0}]]
+    model_check::front_pole $path 6e9 {20e6 40e6 200e6}
+} -returnCodes error -match glob -result {gm.dat: 6.2e+09 lies outside the data range*}
 
 test model_check-3.2 {a garbled value in the tap record fails} -body {
     set dir [support::scratch]
@@ -186,6 +258,29 @@ test model_check-4.5 {pin and tap amplitudes of a compression record} -body {
     list [support::near $pin 0.05 1e-9] [support::near $currentI 3e-3 1e-9] [support::near $currentQ 2.9e-3 1e-9]
 } -result {ok ok ok}
 
+# Channel run
+
+test model_check-4.6 {pin amplitude at each RF tone of the channel record} -body {
+    set path [file join [support::scratch] tones.dat]
+    write_record $path 2.5e-12 20000 [list rf {{6.02e9 0.9e-3 10} {6.04e9 0.8e-3 -30} {6.2e9 0.5e-3 60}} \
+        bbi_p {{20e6 0.01 0}} bbi_n {{20e6 0.01 180}} bbq_p {{20e6 0.01 90}} bbq_n {{20e6 0.01 270}}]
+    lmap pin [model_check::channel_pins $path 6e9 {20e6 40e6 200e6}] expected {0.9e-3 0.8e-3 0.5e-3} {
+        support::near $pin $expected 1e-9
+    }
+} -result {ok ok ok}
+
+test model_check-4.7 {a channel record without a tone at the pin fails} -body {
+    set path [file join [support::scratch] tones.dat]
+    write_record $path 2.5e-12 20000 [list rf {{6.02e9 0.9e-3 10} {6.2e9 0.5e-3 60}}]
+    model_check::channel_pins $path 6e9 {20e6 40e6 200e6}
+} -returnCodes error -match glob -result {*no tone at the pin at 6.04e+09 Hz}
+
+test model_check-4.8 {a channel record without the pin column fails} -body {
+    set path [file join [support::scratch] tones.dat]
+    write_record $path 2.5e-12 20000 [list bbi_p {{20e6 0.01 0}}]
+    model_check::channel_pins $path 6e9 {20e6 40e6 200e6}
+} -returnCodes error -match glob -result {*no column rf*}
+
 # Noise, gain error, logs, decks and parameter files
 
 test model_check-5.1 {input noise adds the folded tap noise and the referred TIA noise} -body {
@@ -225,12 +320,12 @@ test model_check-5.4 {a template token left unfilled fails} -body {
 
 test model_check-5.5 {parameter file round trip} -body {
     set path [file join [support::scratch] model.params]
-    set values {GM_S 0.07 MIX_GAIN 0.5 V1DB_V 0.13 ZT_OHM 1420 F0_HZ 4.9e7 Q 0.81 TEST_ZT_OHM 1430
-        TEST_F0_HZ 4.8e7 TEST_Q 0.8 RT_OHM 537 VN_V_RTHZ 1e-9 PIN_PER_EMF 0.43}
+    set values {GM_S 0.07 FG_HZ 9e8 MIX_GAIN 0.5 V1DB_V 0.13 ZT_OHM 1420 F0_HZ 4.9e7 Q 0.81 FZ1_HZ 4e8 FZ2_HZ -4.5e8
+        TEST_ZT_OHM 1430 TEST_F0_HZ 4.8e7 TEST_Q 0.8 RT_OHM 537 VN_V_RTHZ 1e-9 PIN_PER_EMF 0.43}
     model_check::write_params $path $values
     set read [model_check::read_params $path]
     expr {[dict get $read ZT_OHM] == 1420 && [dict get $read TEST_Q] == 0.8 && [dict get $read VN_V_RTHZ] == 1e-9
-        && [dict size $read] == 12}
+        && [dict get $read FZ2_HZ] == -4.5e8 && [dict get $read FG_HZ] == 9e8 && [dict size $read] == 15}
 } -result 1
 
 test model_check-5.6 {a garbled parameter line fails} -body {
@@ -241,7 +336,7 @@ test model_check-5.6 {a garbled parameter line fails} -body {
 
 test model_check-5.7 {a parameter file without a parameter fails} -body {
     set path [file join [support::scratch] model.params]
-    model_check::write_params $path {GM_S 0.07 MIX_GAIN 0.5}
+    model_check::write_params $path {GM_S 0.07 FG_HZ 9e8 MIX_GAIN 0.5}
     model_check::read_params $path
 } -returnCodes error -match glob -result {model.params: no V1DB_V}
 
@@ -259,8 +354,8 @@ test model_check-5.9 {the command refuses to run without the run's netlist} -bod
 
 # The model in Verilator
 
-set params {GM_S 0.06 MIX_GAIN 0.6 V1DB_V 0.1 ZT_OHM 1400 F0_HZ 50e6 Q 0.8 TEST_ZT_OHM 1500 TEST_F0_HZ 40e6 TEST_Q 0.7
-    RT_OHM 500 VN_V_RTHZ 0.0}
+set params {GM_S 0.06 FG_HZ 900e6 MIX_GAIN 0.6 V1DB_V 0.1 ZT_OHM 1400 F0_HZ 50e6 Q 0.8 FZ1_HZ 400e6 FZ2_HZ -450e6
+    TEST_ZT_OHM 1500 TEST_F0_HZ 40e6 TEST_Q 0.7 RT_OHM 500 VN_V_RTHZ 0.0}
 set modelDir [support::scratch]
 
 test model_check-6.1 {a missing verilator fails the build} -body {
@@ -277,6 +372,12 @@ test model_check-6.2 {the model builds in Verilator} -body {
     file executable $binary
 } -result 1
 
+test model_check-6.21 {a parameter written with an exponent builds} -body {
+    puts "building the model with zeros at 1e12 Hz"
+    set binary [model_check::build [support::scratch] [dict replace $params FZ1_HZ 1e12 FZ2_HZ -1e12]]
+    file executable $binary
+} -result 1
+
 # Model gain in dB against the input column, worse of I and Q
 proc model_run {name options input frequency} {
     set path [model_check::simulate [file join $::modelDir model_obj Vmidband_rx_tb] $::modelDir $name $options]
@@ -285,14 +386,20 @@ proc model_run {name options input frequency} {
 
 test model_check-6.3 {low-frequency gain is the commutation factor times G_m times Z_T} -body {
     lassign [model_run low {mode rf f1 1e6 a1 1e-3 settle 200e-9 window 1e-6} rf_re 1e6] gainI gainQ
-    set expected [wrdata::db [expr {0.6*0.06*1400.0/hypot(1.0 - 0.0004, 0.02/0.8)}]]
+    set expected [wrdata::db [expr {0.6*0.06*[model_check::shaped_gain 1e6 1400.0 50e6 0.8 400e6 -450e6]/hypot(1.0, 1.0/900.0)}]]
     list [support::near $gainI $expected 0.002] [support::near $gainQ $expected 0.002]
 } -result {ok ok}
 
-test model_check-6.4 {gain at f0 is Q above the low-frequency gain} -body {
+test model_check-6.4 {gain at f0 is Q above the low-frequency gain, with the zeros} -body {
     lassign [model_run corner {mode rf f1 50e6 a1 1e-3 settle 400e-9 window 1e-6} rf_re 50e6] gainI -
-    support::near $gainI [wrdata::db [expr {0.6*0.06*1400.0*0.8}]] 0.01
+    support::near $gainI [wrdata::db [expr {0.6*0.06*1400.0*0.8*hypot(1.0, 0.125)*hypot(1.0, 1.0/9.0)/hypot(1.0, 1.0/18.0)}]] 0.01
 } -result ok
+
+test model_check-6.11 {gain at 200 MHz follows the zeros and the transconductance's corner} -body {
+    lassign [model_run far {mode rf f1 200e6 a1 1e-3 settle 400e-9 window 1e-6} rf_re 200e6] gainI gainQ
+    set expected [wrdata::db [expr {0.6*0.06*[model_check::shaped_gain 200e6 1400.0 50e6 0.8 400e6 -450e6]/hypot(1.0, 2.0/9.0)}]]
+    list [support::near $gainI $expected 0.02] [support::near $gainQ $expected 0.02]
+} -result {ok ok}
 
 test model_check-6.5 {Q leads I by 90 degrees for RF above the LO} -body {
     set path [model_check::simulate [file join $modelDir model_obj Vmidband_rx_tb] $modelDir phase \
