@@ -55,8 +55,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 10 ns settles the gate coupling; the 50 ns window holds whole periods of every tone
-tran 2.5p 60n 10n
+* 30 ns settles the gate coupling and the TIA, as in model_channel; the 50 ns window holds whole
+* periods of every tone
+tran 2.5p 80n 30n
 linearize
 let rf = v(rf)
 let ibi = i(vsip) - i(vsin)

@@ -122,6 +122,31 @@ proc model_check::transconductance {path frequency} {
     dict create i $gmI q $gmQ pin [wrdata::cabs $pin]
 }
 
+# Phasors of a column at each frequency, with the column's linear drift over the record taken
+# out first. The record must hold whole periods of every frequency and the column no other
+# tone of note. A TIA still settling after the operating point drifts by tens of millivolts over
+# the window, and a drift leaks into every bin as 1/f. The drift is fitted jointly with the tones:
+# with r the centred ramp, b = (<r,y> - n/2 sum P(y).P(r))/(<r,r> - n/2 sum |P(r)|^2).
+proc model_check::steady_phasors {record column freqs} {
+    set n [dict get $record n]
+    set ramp [list]
+    for {set k 0} {$k < $n} {incr k} {
+        lappend ramp [expr {($k - 0.5*($n - 1))/$n}]
+    }
+    set values [lrange $column 0 [expr {$n - 1}]]
+    set numerator [dot $ramp $values]
+    set denominator [dot $ramp $ramp]
+    set pairs [list]
+    foreach frequency $freqs {
+        lassign [wrdata::phasors $record [list $values $ramp] $frequency] p r
+        set numerator [expr {$numerator - 0.5*$n*([lindex $p 0]*[lindex $r 0] + [lindex $p 1]*[lindex $r 1])}]
+        set denominator [expr {$denominator - 0.5*$n*([lindex $r 0]*[lindex $r 0] + [lindex $r 1]*[lindex $r 1])}]
+        lappend pairs $p $r
+    }
+    set drift [expr {$numerator/$denominator}]
+    lmap {p r} $pairs {wrdata::csub $p [wrdata::cscale $r $drift]}
+}
+
 # Corner of a first-order lowpass of the envelope, |1/(1 + j offset/fg)|, that takes the tap
 # current per pin volt from its value at the lowest offset to its value at the highest, I and Q
 # averaged. The transconductors fall with the RF frequency above the LO.
@@ -152,10 +177,13 @@ proc model_check::mixer {path lo offset injected} {
     if {!($pin > 0.0)} {
         wrdata::fail "$label: no tone at the pin"
     }
-    set gc [expr {[wrdata::cabs [wrdata::phasor $record $ibi $offset]]/$pin}]
+    set gc [expr {[wrdata::cabs [lindex [steady_phasors $record $ibi [list $offset]] 0]]/$pin}]
+
+    # The Q output also carries the offset tone through the Q mixer
+    set outputs [steady_phasors $record $vodq [concat $injected [list $offset]]]
     set response [list]
-    foreach frequency $injected {
-        lassign [wrdata::phasors $record [list $vodq $iinj] $frequency] out in
+    foreach frequency $injected out [lrange $outputs 0 end-1] {
+        set in [wrdata::phasor $record $iinj $frequency]
         if {!([wrdata::cabs $in] > 0.0)} {
             wrdata::fail "$label: no injected current at [format %g $frequency] Hz"
         }

@@ -204,11 +204,46 @@ test model_check-3.3 {mixer run: Norton current per pin volt and the TIA respons
         vodq {{20e6 0.084 90} {40e6 0.042 180} {60e6 0.030 90} {80e6 0.05 10} {6.0e9 1e-3 0}}]
     set result [model_check::mixer $path 6e9 80e6 {20e6 40e6 60e6}]
     lassign [dict get $result response] z20 z40 z60
-    list [support::near [dict get $result gc] 0.040 1e-6] \
-        [support::near [lindex $z20 0] -1400.0 0.01] [support::near [lindex $z20 1] 0.0 0.01] \
-        [support::near [lindex $z40 0] 0.0 0.01] [support::near [lindex $z40 1] -700.0 0.01] \
-        [support::near [lindex $z60 0] -500.0 0.01]
+    # the 6 GHz feedthrough, 25 times the Norton current, leaks a little through the drift fit
+    list [support::near [dict get $result gc] 0.040 1e-5] \
+        [support::near [lindex $z20 0] -1400.0 0.1] [support::near [lindex $z20 1] 0.0 0.1] \
+        [support::near [lindex $z40 0] 0.0 0.1] [support::near [lindex $z40 1] -700.0 0.1] \
+        [support::near [lindex $z60 0] -500.0 0.1]
 } -result {ok ok ok ok ok ok}
+
+test model_check-3.31 {tones under a linear drift read as without it} -body {
+    set times [support::range 0.0 2.5e-12 20000]
+    set tones {{20e6 0.084 90} {40e6 0.042 180} {200e6 0.006 -30} {80e6 0.016 10}}
+    set clean [support::cosines $times $tones 0.3]
+    set drifting [lmap value $clean time $times {expr {$value + 0.02*$time/50e-9}}]
+    set path [file join [support::scratch] drift.dat]
+    support::write $path [list time $times clean $clean drifting $drifting]
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data {time clean drifting} real] time clean drifting
+    set record [wrdata::periodic $data $time {20e6} 200e6]
+    set freqs {20e6 40e6 200e6 80e6}
+    set steady [model_check::steady_phasors $record $drifting $freqs]
+    set plain [lmap f $freqs {wrdata::phasor $record $drifting $f}]
+    set result [list]
+    foreach tone $tones p $steady q $plain {
+        lassign $tone f amplitude degrees
+        lappend result [support::near [wrdata::cabs $p] $amplitude [expr {1e-6*$amplitude}]] \
+            [support::near [wrdata::wrap [expr {[wrdata::carg $p] - $degrees}]] 0.0 1e-3]
+    }
+    # the plain transform reads the 20 MHz tone several percent off under the same drift
+    lappend result [expr {abs([wrdata::cabs [lindex $plain 0]]/0.084 - 1.0) > 0.02}]
+} -result {ok ok ok ok ok ok ok ok 1}
+
+test model_check-3.32 {without a drift the steady phasors are the plain ones} -body {
+    set times [support::range 0.0 2.5e-12 20000]
+    set path [file join [support::scratch] flat.dat]
+    support::write $path [list time $times v [support::cosines $times {{20e6 0.05 30} {60e6 0.02 -60}} 0.55]]
+    set data [wrdata::load $path]
+    lassign [wrdata::require $data {time v} real] time v
+    set record [wrdata::periodic $data $time {20e6} 60e6]
+    lassign [model_check::steady_phasors $record $v {20e6 60e6}] p20 p60
+    list [support::near [wrdata::cabs $p20] 0.05 1e-9] [support::near [wrdata::cabs $p60] 0.02 1e-9]
+} -result {ok ok}
 
 test model_check-3.4 {a mixer record that is not whole periods fails} -body {
     set dir [support::scratch]
