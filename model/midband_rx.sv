@@ -6,10 +6,10 @@ module midband_rx #(
     parameter real STEP_S = 100e-12,
     // transconductor current into the mixer tap held at AC ground, per RF pin volt, S
     // (model_check front-end .ac at 6.02 GHz, tt)
-    parameter real GM_S = 69.54e-3,
+    parameter real GM_S = 69.56e-3,
     // the transconductance falls with the RF offset above the LO as a first-order lowpass of the
     // envelope with this corner (model_check front-end .ac from +20 to +200 MHz, tt)
-    parameter real FG_HZ = 900.0e6,
+    parameter real FG_HZ = 885.3e6,
     // mixer Norton current at baseband over the tap current; 2/pi for an ideal 50% single-balanced
     // mixer, lower with finite LO edges and the RF node load (model_check mixer transient, tt)
     parameter real MIX_GAIN = 0.4230,
@@ -20,13 +20,13 @@ module midband_rx #(
     // frequency and quality factor, and the pair of real zeros above the passband where the
     // OTA's loop gain runs out, a negative frequency for a zero in the right half plane
     // (model_check mixer transient, tt)
-    parameter real ZT_OHM = 1399.0,
-    parameter real F0_HZ = 51.28e6,
-    parameter real Q = 0.7616,
-    parameter real FZ1_HZ = 398.0e6,
-    parameter real FZ2_HZ = -436.5e6,
+    parameter real ZT_OHM = 1423.3,
+    parameter real F0_HZ = 48.40e6,
+    parameter real Q = 0.7946,
+    parameter real FZ1_HZ = 319.5e6,
+    parameter real FZ2_HZ = -413.6e6,
     // the same TIA through the test path (model_check test-path .ac fit, tt)
-    parameter real TEST_ZT_OHM = 1424.0,
+    parameter real TEST_ZT_OHM = 1423.9,
     parameter real TEST_F0_HZ = 48.91e6,
     parameter real TEST_Q = 0.8320,
     // test path from the tester EMF to the TIA input per side, ohm, with both paths on the tester
@@ -34,7 +34,7 @@ module midband_rx #(
     parameter real RT_OHM = 537.8,
     // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
     // output carries the gain times this density; an estimate from .noise (model_check, tt)
-    parameter real VN_V_RTHZ = 0.813e-9,
+    parameter real VN_V_RTHZ = 0.806e-9,
     // time from LO_EN rising until the conversion gain is within 0.5 dB of its final value, while
     // VGB and the switch gates charge to their bias
     parameter real LO_RECOVERY_S = 50e-9,
