@@ -85,23 +85,49 @@ proc model_check::log_error {text} {
     return ""
 }
 
-# Run one deck in batch mode and reject a run that reported an error
-proc model_check::spice {dir deck} {
+# Start one deck in batch mode, its log beside it
+proc model_check::spice_start {deck} {
     set log [file rootname $deck].log
     wrdata::note "ngspice [file tail $deck]"
-    set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
-    if {$status && ![file exists $log]} {
-        wrdata::fail "ngspice could not run [file tail $deck]: $message"
+    if {[catch {open [list |ngspice -b [file tail $deck] >& $log] w} channel]} {
+        wrdata::fail "ngspice could not run [file tail $deck]: $channel"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    return $channel
+}
+
+# Wait for a started deck and reject a run that reported an error
+proc model_check::spice_finish {deck channel} {
+    set log [file rootname $deck].log
+    set status [catch {close $channel} message]
+    if {![file exists $log]} {
+        wrdata::fail "ngspice left no log for [file tail $deck]: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
     set line [log_error $text]
     if {$line ne ""} {
         wrdata::fail "[file tail $deck]: $line (see [file tail $log])"
     }
     if {$status} {
         wrdata::fail "ngspice exited with an error on [file tail $deck] (see [file tail $log])"
+    }
+}
+
+proc model_check::spice {dir deck} {
+    spice_finish $deck [spice_start $deck]
+}
+
+# Wait for every started deck, then report the first failure, so that no run is left behind
+proc model_check::finish_all {started} {
+    set failures [list]
+    foreach {deck channel} $started {
+        if {[catch {spice_finish $deck $channel} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures] > 0} {
+        wrdata::fail [lindex $failures 0]
     }
 }
 
@@ -664,6 +690,21 @@ proc model_check::channel_pins {path lo offsets} {
     return $pins
 }
 
+# TIA through the test path, then its noise behind the same source resistance
+proc model_check::test_path {dir tokens} {
+    variable fit_band
+    spice $dir [fill $dir model_tia $tokens]
+    levels [file join $dir levels.txt]
+    set tiaI [tia [file join $dir tia_i.dat] $fit_band]
+    set tiaQ [tia [file join $dir tia_q.dat] $fit_band]
+    foreach key {zt f0 q rt} {
+        dict set result test_$key [expr {([dict get $tiaI $key] + [dict get $tiaQ $key])/2.0}]
+    }
+    spice $dir [fill $dir model_noise [concat $tokens [list @RS@ [format %.1f [dict get $result test_rt]]]]]
+    dict set result tiaNoise [spot [file join $dir tia_noise.dat] vn_out]
+    return $result
+}
+
 proc model_check::measure {dir settle} {
     variable amplitudes
     variable fit_band
@@ -680,8 +721,28 @@ proc model_check::measure {dir settle} {
     set here [pwd]
     cd $dir
     set status [catch {
+        # The two transients and the front end share no results, so they run side by side
+        # while the test-path decks run here.
+        set frontDeck [fill $dir model_front [concat $tokens [list @AMPLITUDES@ $amplitudes]]]
+        set mixerDeck [fill $dir model_mixer $tokens]
+        set channelDeck [fill $dir model_channel [concat $tokens [list @SETTLE@ [format %g $settle] \
+            @STOP@ [format %g [expr {$settle + 50e-9}]]]]]
+        set background [list]
+        foreach deck [list $channelDeck $mixerDeck $frontDeck] {
+            if {[catch {spice_start $deck} channel startOptions]} {
+                catch {finish_all $background}
+                return -options $startOptions $channel
+            }
+            lappend background $deck $channel
+        }
+        if {[catch {test_path $dir $tokens} testPath testOptions]} {
+            catch {finish_all $background}
+            return -options $testOptions $testPath
+        }
+        finish_all $background
+        dict with testPath {}
+
         # front end: tap current, its noise, compression
-        spice $dir [fill $dir model_front [concat $tokens [list @AMPLITUDES@ $amplitudes]]]
         set gm [transconductance [file join $dir gm.dat] 6.02e9]
         set fg [front_pole [file join $dir gm.dat] 6e9 $offsets]
         set gmS [expr {([dict get $gm i] + [dict get $gm q])/2.0*hypot(1.0, 20e6/$fg)}]
@@ -699,7 +760,6 @@ proc model_check::measure {dir settle} {
             [expr {[dict get $gm i]*1e3}] [expr {[dict get $gm q]*1e3}] [expr {$fg/1e6}] $pinPerEmf $v1db $tapNoise]
 
         # mixer with the LO running: Norton current, and the TIA with the mixer as its source
-        spice $dir [fill $dir model_mixer $tokens]
         set mixer [mixer [file join $dir mixer.dat] 6e9 $mixer_offset $injected]
         set gc [dict get $mixer gc]
         set mixGain [expr {$gc/$gmS*hypot(1.0, $mixer_offset/$fg)}]
@@ -708,16 +768,6 @@ proc model_check::measure {dir settle} {
         wrdata::note [format "mixer: G_c %.3f mS, commutation factor %.4f, TIA with the mixer: Z_T %.1f ohm, f0 %.3f MHz, Q %.4f, zeros %.1f and %.1f MHz" \
             [expr {$gc*1e3}] $mixGain $zt [expr {$f0/1e6}] $q [expr {$fz1/1e6}] [expr {$fz2/1e6}]]
 
-        # TIA through the test path, then its noise behind the same source resistance
-        spice $dir [fill $dir model_tia $tokens]
-        levels [file join $dir levels.txt]
-        set tiaI [tia [file join $dir tia_i.dat] $fit_band]
-        set tiaQ [tia [file join $dir tia_q.dat] $fit_band]
-        foreach key {zt f0 q rt} {
-            set test_$key [expr {([dict get $tiaI $key] + [dict get $tiaQ $key])/2.0}]
-        }
-        spice $dir [fill $dir model_noise [concat $tokens [list @RS@ [format %.1f $test_rt]]]]
-        set tiaNoise [spot [file join $dir tia_noise.dat] vn_out]
         set vn [input_noise $tapNoise $gmS $tiaNoise $gc [shaped_gain 1e7 $zt $f0 $q $fz1 $fz2]]
         wrdata::note [format "noise estimate from .noise: tap %.3g A/rtHz at 6.01 GHz, TIA output %.3g V/rtHz at 10 MHz" \
             $tapNoise $tiaNoise]
@@ -727,8 +777,6 @@ proc model_check::measure {dir settle} {
         write_params [file join $dir model.params] [concat $values [list PIN_PER_EMF $pinPerEmf]]
 
         # transistor channel at every offset
-        spice $dir [fill $dir model_channel [concat $tokens [list @SETTLE@ [format %g $settle] \
-            @STOP@ [format %g [expr {$settle + 50e-9}]]]]]
         set gains [rx_tones::conversion $dir 6e9 $offsets]
         set pins [channel_pins [file join $dir tones.dat] 6e9 $offsets]
 

@@ -379,6 +379,43 @@ test model_check-5.8 {a missing parameter file fails} -body {
     model_check::read_params [file join [support::scratch] model.params]
 } -returnCodes error -match glob -result {missing parameter file*}
 
+# Write a deck into a scratch folder and return its path
+proc write_deck {dir name body} {
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts $channel "* $name\n$body\n.end"
+    close $channel
+    return $path
+}
+
+test model_check-5.10 {decks started side by side all finish, each with its own log} -body {
+    set dir [support::scratch]
+    set here [pwd]
+    cd $dir
+    set started [list]
+    foreach name {one two} value {1k 2k} {
+        set deck [write_deck $dir $name "V1 a 0 1\nR1 a 0 $value\n.control\nop\nwrdata $name.dat i(v1)\n.endc"]
+        lappend started $deck [model_check::spice_start $deck]
+    }
+    model_check::finish_all $started
+    cd $here
+    list [file exists [file join $dir one.dat]] [file exists [file join $dir two.dat]] \
+        [file exists [file join $dir one.log]] [file exists [file join $dir two.log]]
+} -result {1 1 1 1}
+
+test model_check-5.11 {a failing deck among others fails the run after every deck has ended} -body {
+    set dir [support::scratch]
+    set here [pwd]
+    cd $dir
+    set started [list]
+    set good [write_deck $dir good "V1 a 0 1\nR1 a 0 1k\n.control\nop\nwrdata good.dat i(v1)\n.endc"]
+    set bad [write_deck $dir bad "V1 a 0 1\nX1 a 0 nosuchcell\n.control\nop\n.endc"]
+    lappend started $bad [model_check::spice_start $bad] $good [model_check::spice_start $good]
+    set status [catch {model_check::finish_all $started} message]
+    cd $here
+    list $status [string match {*bad.sp*} $message] [file exists [file join $dir good.dat]]
+} -result {1 1 1}
+
 test model_check-5.9 {the command refuses to run without the run's netlist} -body {
     set saved [array get ::env]
     array unset ::env SIGNOFF_NETLIST
