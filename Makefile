@@ -14,7 +14,7 @@ PLOT_S11 := $(CORNERS:%=$(PLOT_RUNS)/rx_s11_%.log)
 PLOT_LOOP := $(PLOT_RUNS)/tia_loop_tt.log $(PLOT_RUNS)/tia_loop_ss_hot.log
 PLOT_INPUTS := $(LAYOUT) $(CONFIG) $(wildcard spice/*.sp) bench/ports.inc
 
-.PHONY: all tran bench iip3 poles iq-switch currents model-gain model-iip3 model-noise layout extract plot-data plots ctrl-flow unit test lock clean
+.PHONY: all tran bench iip3 recovery poles iq-switch currents model-gain model-iip3 model-noise layout extract plot-data plots ctrl-flow unit test lock clean
 
 all: tran
 
@@ -29,6 +29,10 @@ bench: $(LAYOUT)
 # out-of-band IIP3 at typical
 iip3: $(LAYOUT)
 	signoff sim $(CONFIG) rx_iip3 --corner tt
+
+# gain recovery after LO_EN rises, slowest and fastest corners side by side
+recovery: $(LAYOUT)
+	signoff sim $(CONFIG) lo_on --corner ss_cold,ff_cold -j 2 --out build/recovery
 
 # readings outside the sign-off: TIA poles with the mixer R_S, switching I/Q currents
 poles: $(LAYOUT)
