@@ -171,7 +171,7 @@ proc recovery::measure {dir lo offset band finalSpan atTimes} {
     set early [mean [lrange $final 0 [expr {$halves - 1}]]]
     set late [mean [lrange $final $halves end]]
     set drift [expr {20.0*log10($late/$early)}]
-    if {abs($drift) > 0.5*$band} {
+    if {abs($drift) > 0.2*$band} {
         wrdata::fail [format "%s: the envelope still moves by %.3f dB across the final window, not settled" $label $drift]
     }
 

@@ -72,6 +72,11 @@ proc ramp {after} {
     expr {0.01 + 0.02*$after/55e-9}
 }
 
+# Approach still 0.2 dB short across the final window
+proc unfinished {after} {
+    expr {0.03*(1.0 - exp(-$after/20e-9))}
+}
+
 # 6 dB step at 12 ns
 proc step {after} {
     expr {$after < 12e-9 ? 0.015 : 0.03}
@@ -135,19 +140,23 @@ test recovery-2.2 {a gain that never settles} -body {
     recovery::measure [run_case ramp] $lo $offset 0.5 10e-9 {10}
 } -returnCodes error -match glob -result {*not settled}
 
-test recovery-2.3 {a missing output column} -body {
+test recovery-2.3 {a gain still creeping up through the final window} -body {
+    recovery::measure [run_case unfinished] $lo $offset 0.5 10e-9 {10}
+} -returnCodes error -match glob -result {recovery.dat: the envelope still moves by 0.1* dB across the final window, not settled}
+
+test recovery-2.4 {a missing output column} -body {
     recovery::measure [run_case exponential skip bbq_n] $lo $offset 0.5 10e-9 {10}
 } -returnCodes error -match glob -result {recovery.dat: no column bbq_n *}
 
-test recovery-2.4 {a missing gate column} -body {
+test recovery-2.5 {a missing gate column} -body {
     recovery::measure [run_case exponential skip gqp] $lo $offset 0.5 10e-9 {10}
 } -returnCodes error -match glob -result {recovery.dat: no column gqp *}
 
-test recovery-2.5 {no record} -body {
+test recovery-2.6 {no record} -body {
     recovery::measure [support::scratch] $lo $offset 0.5 10e-9 {10}
 } -returnCodes error -match glob -result {missing file */recovery.dat}
 
-test recovery-2.6 {LO_EN that never rises} -body {
+test recovery-2.7 {LO_EN that never rises} -body {
     set dir [run_case exponential]
     set path [file join $dir recovery.dat]
     set data [wrdata::load $path]
@@ -163,15 +172,15 @@ test recovery-2.6 {LO_EN that never rises} -body {
     recovery::measure $dir $lo $offset 0.5 10e-9 {10}
 } -returnCodes error -result {recovery.dat: lo_en never rises}
 
-test recovery-2.7 {a time after the edge beyond the record} -body {
+test recovery-2.8 {a time after the edge beyond the record} -body {
     recovery::measure [run_case exponential] $lo $offset 0.5 10e-9 {10 80}
 } -returnCodes error -result {recovery.dat: the record ends before 80 ns after LO_EN rises}
 
-test recovery-2.8 {a final window reaching back before the edge} -body {
+test recovery-2.9 {a final window reaching back before the edge} -body {
     recovery::measure [run_case exponential] $lo $offset 0.5 58e-9 {10}
 } -returnCodes error -match glob -result {recovery.dat: the final window of 5.8e-08 s starts before LO_EN rises}
 
-test recovery-2.9 {a garbled line} -body {
+test recovery-2.10 {a garbled line} -body {
     set dir [run_case exponential]
     support::edit_line [file join $dir recovery.dat] 100 " 1.0e-9 x"
     recovery::measure $dir $lo $offset 0.5 10e-9 {10}
