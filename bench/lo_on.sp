@@ -21,6 +21,8 @@ Xrf e1 rf 0 rf_port
 Xlo loi_p loi_n loq_p loq_n 0 lo_port
 
 * LO_EN low from the operating point, rising at ton through 1 kohm with a 50 ps edge
+* The operating point with LO_EN low converges only through ngspice's transient op. The outputs
+* then move by less than 10 uV in the first nanosecond, so a short hold is enough.
 Vloen loen 0 pwl(0 0 {ton} 0 {ton+50p} {vdd})
 Rloen loen lo_en 1k
 Rtsten 0 tst_en 1k

@@ -41,6 +41,32 @@ XRS rsrc VSS VSS rppd w=0.5u l=19.4u              ; 10 kohm, puts the replica so
 XMOFF VGB lo_en_b VSS VSS sg13_lv_nmos w=2u l=0.13u ; pulls VGB to VSS while LO_EN is low
 XCG VGB VSS cap_cmim w=37u l=37u                  ; 2 pF, holds VGB against LO kickback
 
+* reference copy of the gate bias leg
+* vref carries only its gate loads, so it reaches the replica level long before VGB does.
+XMPR pgr pref VDD VDD sg13_lv_pmos w=4u l=1u      ; as XMPG, so vref sees the same triode edge at 1.08 V
+XMER vref lo_en_b pgr VDD sg13_lv_pmos w=2u l=0.13u ; as XMPE, off with LO_EN low
+XMRR vref vref rref VSS sg13_lv_nmos w=1u l=0.13u ; as XMRS
+XRR rref VSS VSS rppd w=0.5u l=19.4u              ; as XRS
+
+* VGB below vref comparator
+XMCT ctail IREF VSS VSS sg13_lv_nmos w=2u l=1u    ; 25 uA tail, carries nothing while VGB and vref are low
+XMCR cmir vref ctail VSS sg13_lv_nmos w=4u l=0.5u ; wide for a low VGS, which leaves the pair drain headroom at 1.08 V
+XMCG cout VGB ctail VSS sg13_lv_nmos w=5.6u l=0.5u ; 1.4 times XMCR, trips 11 to 28 mV below vref
+XMLD cmir cmir VDD VDD sg13_lv_pmos w=8u l=0.5u    ; wide for a low VSG, same reason
+XMLO cout cmir VDD VDD sg13_lv_pmos w=8u l=0.5u    ; as XMLD
+
+* charge enable, cout high and LO_EN high
+XMBA boost_b cout VDD VDD sg13_lv_pmos w=1u l=0.13u ; minimum, drives only the XMBE gate
+XMBB boost_b LO_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; as XMBA
+XMBC boost_b cout nb VSS sg13_lv_nmos w=1u l=0.13u  ; as XMBA
+XMBD nb LO_EN VSS VSS sg13_lv_nmos w=1u l=0.13u     ; as XMBA
+
+* fast charge
+* The trip lies below every corner's settled VGB, so the charge is off once VGB has settled and
+* the settled level stays that of the replica leg.
+XMBS bsrc pref VDD VDD sg13_lv_pmos w=24u l=1u    ; 150 uA, six units, VGB within 10 mV 21 ns after LO_EN at ss_cold
+XMBE VGB boost_b bsrc VDD sg13_lv_pmos w=4u l=0.13u ; switch, wide enough that XMBS sets the current
+
 * LO_EN inverter
 XMIP lo_en_b LO_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMIN lo_en_b LO_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
