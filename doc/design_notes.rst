@@ -452,6 +452,70 @@ model_check over its CPU budget
 The plan gave model_check up to 5 CPU minutes a corner. Its channel transient (30 ns to settle
 and a 50 ns window at a 2.5 ps step, rx_core extracted) takes about 7.5 minutes alone, and the
 mixer transient that sets MIX_GAIN, ZT_OHM, F0_HZ and Q, with the block runs and the model build,
-brings a whole run to about 16 minutes at each corner (model_check, signoff sim). The four
-corners run in parallel in ``signoff run``, so the cost is about one more hour of CPU, not of wall
-time. Shorter settling or a shorter window was not tried.
+brought a whole run to about 16 minutes at each corner (model_check, signoff sim). The mixer's
+parameters already came from one transient, so there was no second run to drop. Folding the six
+compression transients of the front end into one stepped run saved about 3 minutes but moved
+V1DB_V at tt from 0.1185 to 0.1289 V with 1.5 ns of settling a level and to 0.1222 V with 6 ns,
+because the slower part of the compression does not settle, so it was not kept. The mixer run
+now settles for 30 ns instead of 10 ns (see the next note), which adds about 2 minutes. The
+channel transient, the mixer transient and the front end share no results, so model_check now
+runs them side by side, one ngspice each, while the test-path decks run, and a run takes about
+as long as its channel transient.
+
+Model rejection 0.8 to 1.6 dB above the transistors
+---------------------------------------------------
+
+The model's TIA was a second-order lowpass fitted from 20 to 60 MHz, and its 200 MHz gain read
+1.3 dB above rx_tran's at tt (model_check). A third pole cannot fit the transistors, because
+their response falls more slowly than the second-order fit above the passband with almost no
+extra phase. A pair of real zeros, one in each half plane, does fit:
+
+.. math::
+
+   Z(s) = Z_T\,\frac{(1 + s/\omega_{z1})(1 + s/\omega_{z2})}{1 + s/(Q\omega_0) + (s/\omega_0)^2}
+
+It is fitted to current injected into the Q TIA at 20, 40, 60 and 200 MHz with the switching
+mixer as its source (120 MHz is left out, because products of the other tones fall there). Two
+more effects had to be modelled to bring every offset within 0.5 dB. The transconductors' gain
+falls by 0.21 dB from 6.02 to 6.2 GHz at every corner, which is now a lowpass of corner FG_HZ
+(885 MHz at tt) fitted from the front end's .ac from 6.01 to 6.2 GHz. The mixer run was also not
+settled: 10 ns after the start the TIA still drifted, and the drift distorted every phasor, so
+the 200 MHz error stayed at 0.46 dB at tt and 0.93 dB at ss_hot with the zeros alone. The run
+now settles for 30 ns, and a linear drift is fitted out of each reading. At tt the errors are
+0.08, 0.16 and 0.06 dB at 20, 40 and 200 MHz, and at ss_hot 0.04, 0.04 and 0.03 dB (model_check,
+single-switch core); the old model gave 0.22, 0.15 and 1.32 dB from the same tt channel run.
+
+Return to full gain after LO_EN rises
+-------------------------------------
+
+When LO_EN rises, VGB was charged only by its 25 uA replica leg into 2 pF, and the 20 MHz gain
+came within 0.5 dB of its final value 113.7 ns later at ss_cold (lo_on, rx_core extracted), after
+rx_ctrl's 100 ns dead time had already passed. bias now holds a charger: a copy of the replica
+leg makes a reference (vref) that carries only gate loads and so settles fast, an NMOS pair
+compares VGB with it, and a NAND of the comparator and LO_EN switches 150 uA into VGB until VGB
+is within 11 to 28 mV of vref (DC sweep of the bias block at the locked and crossed corners). The
+charger is off whenever LO_EN is low, so the off state that lo_off checks is unchanged (at
+ss_cold VGB below 50 mV 6.30 ns and every gate below VICM + 0.2 V 4.34 ns after LO_EN falls,
+against 6.22 and 4.27 ns before). It adds 42 to 67 uA while LO_EN is high.
+
+A first charger tripped at a fixed fraction of the replica current. At ss_cold at 1.08 V the
+replica leg's PMOS source works near its triode edge and carries about 19 uA instead of 25 uA,
+so that charger stayed on and pushed VGB to 0.934 V. The reference leg copies that edge, and the
+comparator pair is 4 and 5.6 um wide at L = 0.5 um, because narrower devices left the pair
+without drain headroom at 1.08 V and moved the trip point by 30 to 40 mV over the corners.
+
+With the charger the gain is within 0.5 dB 33.6 ns after LO_EN rises at ss_cold and 16.0 ns at
+ff_cold (lo_on, single-switch core). At ss_cold the gates are within 30 mV of their final level
+from about 24 ns, and the rest is the baseband filter settling after the switches turn on.
+
+IIP3 from one transient
+-----------------------
+
+rx_iip3 ran two 150 ns transients: a reference tone alone, then the two blockers whose IM3
+product falls at LO + 20 MHz. It now runs one. The reference tone sits at the image, LO - 20
+MHz, and scripts/iip3.tcl separates it from the IM3 product by the sense of rotation of the
+complex baseband I + jQ. On the single-switch core with the merged netlist the two methods read
+-6.61 and -6.81 dBm (rx_iip3 at tt). The one-run figure is lower, because the reference gain is
+taken with the blockers present, which compress it by 0.65 dB (32.87 against 33.51 dB for the
+image tone alone). The image leaks into the IM3 side 60 dB down. The bench took 1309 s with two
+transients and 564 s with one.
