@@ -27,7 +27,8 @@ mixer's source resistance, into the TIA inputs while every switch is held off.
 ## Results
 
 Figures from `signoff sim signoff/midband_rx.toml BENCH --corner CORNER` with rx_core extracted
-from its layout (capacitance only) and every other block as its schematic (kit devices with
+from its layout (capacitance only, each parallel set of fingers merged back into the device that
+the schematic writes) and every other block as its schematic (kit devices with
 junction areas, estimated wire loads, shunt inductor as a bench model). model_agreement compares
 the real-number model with these transistors, and the ctrl rows come from logic simulation and the
 flow. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same figures with the model's
@@ -61,23 +62,23 @@ parameters, the plots and the test-mode timing. Corners: tt (1.2 V, 27 C), ss_co
 | ctrl_hold, worst of slow and fast | ≥ 0 ns | 0.149 | | | | ctrl_flow |
 | ctrl_route, routing violations | 0 | 0 | | | | ctrl_flow |
 
-Figures outside a row's corners are printed for reading. On the schematic core the conversion
-gain was 2.0 dB higher at tt; the design notes say where it went. The untrimmed output
-offset in iq_match is 2.3 to 18.7 mV over the 20 samples. The switch gates swing from 0.33 to
-1.45 V at tt (0.37 to 1.45 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
+Figures outside a row's corners are printed for reading. The untrimmed output offset in iq_match
+is 3.4 to 38.6 mV over the 20 samples, with the LO static. The switch gates swing from 0.33 to
+1.45 V at tt (0.38 to 1.44 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
 locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner).
 
 The I/Q gain mismatch is the .ac sum of the specification: each transconductor's current into its
 mixer RF tap port (RFI, RFQ), held at AC ground at its DC level, at 6.02 GHz, plus the test-mode
-baseband at 20 MHz. Before the TIA input stage was doubled, the same 20 seeds read 0.114 dB worst
-on the schematic core, though seed k is not the same draw in both netlists (see the design
-notes).
+baseband at 20 MHz. Three sets of 20 seeds on the single-switch core read 0.113 to 0.174 dB at
+worst, so the figure moves by about 0.06 dB with the draw (see the design notes).
 
 These readings are made by make targets outside the sign-off: `make poles` (tia_poles: the
-mixer's R_S with the LO running, 474 ohm at tt and 464 to 549 ohm over the corners, beside the
-test path's 483 ohm, and the TIA's fitted f0 and Q, 49.3 MHz and 0.79 at tt), `make currents`
-(inverter currents, schematic only), `make iq-switch` (the transconductor currents with the
-mixers switching) and `make bench BENCH=lo_chain` (switch gate swing, duty cycle and overlap).
+mixer's R_S with the LO running, 340 ohm at tt and 340 to 375 ohm over the corners, beside the
+test path's 339 ohm, and the TIA's fitted f0 and Q, 49.2 MHz and 0.80 at tt), `make recovery`
+(lo_on: the time from LO_EN rising to the 20 MHz gain within 0.5 dB of its final value, at
+ss_cold and ff_cold), `make currents` (inverter currents, schematic only), `make iq-switch` (the
+transconductor currents with the mixers switching) and `make bench BENCH=lo_chain` (switch gate
+swing, duty cycle and overlap).
 
 ### Crossed corners
 
@@ -91,10 +92,11 @@ failed there. The results, with the cases that came closest, are in
 
 ![rx_core layout](doc/rx_core.png)
 
-rx_core (341 x 258 um) is drawn by layout/rx_core.tcl, which places rx_lnta (layout/lnta.tcl)
+rx_core (380 x 259 um) is drawn by layout/rx_core.tcl, which places rx_lnta (layout/lnta.tcl)
 between two copies of rx_mixlo (layout/mixer_lo.tcl), the Q copy mirrored. The I and Q
 transconductor units are interleaved in common-centroid rows with dummies at the row ends, the
-switches of each mixer alternate P N N P P N N P between dummies, and the two LO paths of each
+switches of each mixer are 16 one-finger devices that alternate P N N P four times between
+dummies, and the two LO paths of each
 mixer are mirror images with equal driver-to-gate lengths (17.1 um). `make layout` builds
 build/layout/rx_core.gds from the scripts, and `make plots` renders this picture from it. The
 core passes the kit's DRC deck with no violation and matches its schematic in LVS (100 devices,
@@ -126,6 +128,8 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make iip3` | runs the out-of-band IIP3 transient at typical |
 | `make layout` | draws rx_core from layout/rx_core.tcl into build/layout/rx_core.gds |
 | `make extract` | runs LVS on the drawn core and writes build/extracted/rx_core.spice |
+| `make merged` | builds build/merged/rx_core.spice, Magic's extraction with each parallel set of fingers merged back into its schematic device, which every bench simulates |
+| `make recovery` | runs lo_on at ss_cold and ff_cold: the channel's gain envelope after LO_EN rises, and the recovery time |
 | `make poles`, `make currents`, `make iq-switch` | readings outside the sign-off, described under Results |
 | `make bench BENCH=lo_off CORNER=ss_cold` | the switch gates and VGB after LO_EN falls, which set rx_ctrl's dead time |
 | `make model-gain`, `make model-iip3`, `make model-noise` | the model's gain curve from 1 to 300 MHz, out-of-band IIP3 and 1 dB desensitisation with blockers at 160 and 200 MHz, and noise, at the four corners, each from the parameters of a model_check run at that corner (run first where missing); results in build/model/ |
@@ -166,7 +170,7 @@ configurations at SIGNOFF PASS (the two stretch rows are printed as missed notes
 | flow/ | rx_ctrl's configuration for the stock OpenROAD flow |
 | layout/ | rx_core.tcl, the drawn core's top script, and the scripts of its two cells, lnta.tcl and mixer_lo.tcl |
 | bench/ | plain ngspice testbenches, one per bench of the configurations in signoff/, the block decks that model_check fills in, ports.inc with the RF, LO and baseband ports, and the SystemVerilog testbenches of rx_ctrl (ctrl_bench.sv, ctrl_reset.sv) |
-| scripts/ | measurement scripts run as each bench's post (Fourier gains, S11, loop margins, settling, I/Q sum, IIP3, TIA poles, LO chain), the command benches (model_check.tcl, ctrl_sim.tcl, ctrl_flow.tcl), model_runs.tcl behind the model targets, plots.tcl, check_all.tcl behind `make test`, and layout_view.rb for the layout picture |
+| scripts/ | measurement scripts run as each bench's post (Fourier gains, S11, loop margins, settling, I/Q sum, IIP3, TIA poles, LO chain), the recovery time (recovery.tcl), the command benches (model_check.tcl, ctrl_sim.tcl, ctrl_flow.tcl), merge_fingers.tcl behind the merged extraction, model_runs.tcl behind the model targets, plots.tcl, check_all.tcl behind `make test`, and layout_view.rb for the layout picture |
 | tests/ | tcltest files of the measurement scripts, tests/all.tcl, and tests/faults/ with the planted faults |
 | signoff/ | the configurations (midband_rx, rx_core, crossed), the locked limits they include, and the pending list |
 | doc/ | datasheet, design review, design notes, and the plots and layout picture that the datasheet shows |
