@@ -349,8 +349,10 @@ built yet. Rows R6 to R8 are repairs made with this step.
      - signoff times out on the channel transients once the TIA is drawn
      - scripts/merge_fingers.tcl merges each parallel set of fingers back into the device that
        the schematic writes and keeps the matched one-finger instances apart. The Makefile
-       builds build/merged/rx_core.spice from the layout, and every configuration names it as
-       rx_core's ``extracted`` netlist, which signoff matches against the schematic.
+       builds build/merged/rx_core.spice from the layout, and the channel's configurations
+       (midband_rx, crossed) name it as rx_core's ``extracted`` netlist, which signoff matches
+       against the schematic. signoff/rx_core.toml keeps Magic's own extraction, from which
+       the merged netlist is built.
      - tests/merge_fingers.test; one rx_tran at tt before and after
      - 899 s before and 725 s after on the single-switch core (rx_tran at tt, loaded machine),
        so the merge buys about 20%. The kit's model gives each device one outer fringe
