@@ -15,7 +15,9 @@ from IREF through a mirror, so that the match and the gain hold at the slow cold
 output drives two inverter transconductors (lnta_gm), one for I and one for Q. Each is
 AC-coupled to its own single-balanced passive mixer, so both mixers run from a 50% LO without
 loading each other. The mixer switch gates are AC-coupled from inverter LO drivers and biased at
-VGB, a replica of the switch threshold above the TIA input level.
+VGB, a replica of the switch threshold above the TIA input level. When LO_EN rises, a charger
+brings VGB to its replica level within about 20 ns, so the full gain returns soon after rx_ctrl's
+dead time.
 
 Each mixer commutates its RF current into a filtering TIA: one fully differential two-stage Miller
 OTA with common-mode feedback, and per side R_F with C1 from its own output, C2 from the opposite
@@ -37,10 +39,11 @@ channel between its normal and test modes.
 .. image:: rx_core.png
    :width: 600
 
-The drawn core (rx_core, 341 x 258 um) holds the LNTA, the coupling capacitors, both mixers, the
+The drawn core (rx_core, 380 x 259 um) holds the LNTA, the coupling capacitors, both mixers, the
 four final LO drivers and the gate coupling and bias resistors. The I and Q transconductor units
-are interleaved in common-centroid rows with dummies, the switches of each mixer alternate
-P N N P P N N P, and the four driver-to-gate lines are 17.1 um long. The picture is drawn from
+are interleaved in common-centroid rows with dummies, each switch is eight one-finger devices and
+the switches of each mixer alternate P N N P four times between dummies, and the two LO paths of
+each mixer are mirror images. The picture is drawn from
 the GDS that ``make layout`` builds (``make plots``).
 
 Pins
@@ -109,7 +112,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - RF source
-     - 50 ohm, through the pad, with a shunt inductor of 0.8 nH and Q 15 at the pin
+     - 50 ohm, through the pad, with a shunt inductor of 0.9 nH and Q 15 at the pin
    * - LO
      - 6.0 GHz for the figures below, square, 0 to VDD
    * - Baseband load
