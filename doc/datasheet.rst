@@ -372,8 +372,41 @@ the channel. After RST_N rises, the mode that TEST asks for is entered through t
      - never high together with LO_EN
 
 The dead time is the parameter DEAD_CYCLES of rtl/rx_ctrl.sv. After LO_EN falls, VGB is below 50
-mV within 6.2 ns and every switch gate is less than 0.2 V above VICM within 4.3 ns at ss_cold
-(lo_off, rx_core extracted), so four cycles leave a margin of 16.
+mV within 6.7 ns and every switch gate is less than 0.2 V above VICM within 5.4 ns at ss_cold
+(lo_off, rx_core extracted), so four cycles leave a margin of 15.
+
+After LO_EN rises, at the end of test mode or reset, the gain takes a short time to return. The
+table gives the time from LO_EN rising to the 20 MHz conversion gain staying within 0.5 dB of its
+final value, and how far the gain is short on the way (lo_on, ``make recovery``, rx_core
+extracted). The gain is read from the magnitude of I + jQ for a tone 20 MHz above the LO,
+averaged over one LO period, against its mean over the last 10 ns of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - Corner
+     - Recovery
+     - Short at 10 ns
+     - Short at 20 ns
+     - Short at 30 ns
+     - Short at 50 ns
+   * - ss_cold
+     - 33.2 ns
+     - 32.3 dB
+     - 7.36 dB
+     - 0.93 dB
+     - 0.02 dB
+   * - ff_cold
+     - 15.2 ns
+     - 1.67 dB
+     - -0.12 dB
+     - 0.01 dB
+     - 0.00 dB
+
+Without the VGB charger the same run at ss_cold gave 113.7 ns on the single-switch core. At
+ss_cold the gates are within 30 mV of their bias after about 24 ns, and the rest is the settling
+of the baseband filter. The model holds the same recovery (LO_RECOVERY_S, below).
 
 rx_ctrl is checked in three ways. ctrl_bench runs it in Verilator around the model and checks
 that LO_EN and TST_EN are never high together, that every dead time lasts at least four cycles,
