@@ -6,38 +6,38 @@ module midband_rx #(
     parameter real STEP_S = 100e-12,
     // transconductor current into the mixer tap held at AC ground, per RF pin volt, S
     // (model_check front-end .ac at 6.02 GHz, tt)
-    parameter real GM_S = 69.56e-3,
+    parameter real GM_S = 77.61e-3,
     // the transconductance falls with the RF offset above the LO as a first-order lowpass of the
     // envelope with this corner (model_check front-end .ac from +20 to +200 MHz, tt)
-    parameter real FG_HZ = 885.3e6,
+    parameter real FG_HZ = 885.4e6,
     // mixer Norton current at baseband over the tap current; 2/pi for an ideal 50% single-balanced
     // mixer, lower with finite LO edges and the RF node load (model_check mixer transient, tt)
-    parameter real MIX_GAIN = 0.4230,
+    parameter real MIX_GAIN = 0.5093,
     // input 1 dB compression amplitude of the front end, V peak at the pin (model_check front-end
     // transient, tt)
-    parameter real V1DB_V = 0.1185,
+    parameter real V1DB_V = 0.1034,
     // TIA with the switching mixer as its source: passband transimpedance in ohm, natural
     // frequency and quality factor, and the pair of real zeros above the passband where the
     // OTA's loop gain runs out, a negative frequency for a zero in the right half plane
     // (model_check mixer transient, tt)
-    parameter real ZT_OHM = 1423.3,
-    parameter real F0_HZ = 48.40e6,
-    parameter real Q = 0.7946,
-    parameter real FZ1_HZ = 319.5e6,
-    parameter real FZ2_HZ = -413.6e6,
+    parameter real ZT_OHM = 1412.8,
+    parameter real F0_HZ = 48.50e6,
+    parameter real Q = 0.8161,
+    parameter real FZ1_HZ = 352.2e6,
+    parameter real FZ2_HZ = -419.6e6,
     // the same TIA through the test path (model_check test-path .ac fit, tt)
-    parameter real TEST_ZT_OHM = 1423.9,
-    parameter real TEST_F0_HZ = 48.91e6,
-    parameter real TEST_Q = 0.8320,
+    parameter real TEST_ZT_OHM = 1409.7,
+    parameter real TEST_F0_HZ = 48.67e6,
+    parameter real TEST_Q = 0.8620,
     // test path from the tester EMF to the TIA input per side, ohm, with both paths on the tester
     // pins (model_check test-path .ac, tt)
-    parameter real RT_OHM = 537.8,
+    parameter real RT_OHM = 395.6,
     // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
     // output carries the gain times this density; an estimate from .noise (model_check, tt)
-    parameter real VN_V_RTHZ = 0.806e-9,
+    parameter real VN_V_RTHZ = 0.762e-9,
     // time from LO_EN rising until the conversion gain is within 0.5 dB of its final value, while
-    // VGB and the switch gates charge to their bias
-    parameter real LO_RECOVERY_S = 50e-9,
+    // VGB and the switch gates charge to their bias (lo_on, ss_cold, the slower of its two corners)
+    parameter real LO_RECOVERY_S = 33.2e-9,
     // noise generator seed
     parameter longint unsigned SEED = 64'h2545F4914F6CDD1D
 ) (
