@@ -434,15 +434,26 @@ baseband time step. Each path forms
    i_{bb} = k_{mix}\,G_m\,V_{sat}\tanh\left(\frac{|v|}{V_{sat}}\right)\frac{v}{|v|},
    \qquad V_{sat} = V_{1dB}/0.612
 
-(I from the real part, Q from the negated imaginary part, so Q leads I for RF above the LO), and
-feeds it into a second-order TIA, y'' + (w0/Q) y' + w0^2 y = -w0^2 Z_T i, updated by the
-trapezoidal rule. In test mode the same TIA is fed with tst_v / R_T and takes its test-path
-Z_T, f0 and Q. Input-referred noise comes from a seeded Gaussian generator. With LO_EN and TST_EN
-both low the inputs are cut and the TIA state decays.
+(I from the real part, Q from the negated imaginary part, so Q leads I for RF above the LO). The
+transconductance falls with the RF offset as a first-order lowpass of the envelope with corner
+FG_HZ. The current feeds a TIA with a pair of real zeros above the passband,
+
+.. math::
+
+   Z(s) = -Z_T\,\frac{(1 + s/\omega_{z1})(1 + s/\omega_{z2})}{1 + s/(Q\omega_0) + (s/\omega_0)^2}
+
+updated by the trapezoidal rule. The zeros stand for the OTA's loop gain running out above the
+passband, where the response falls more slowly than a second-order lowpass. In test mode the same
+TIA is fed with tst_v / R_T and takes its test-path Z_T, f0 and Q without the zeros.
+Input-referred noise comes from a seeded Gaussian generator. With LO_EN and TST_EN both low the
+inputs are cut and the TIA state decays. When LO_EN rises, the conversion recovers as
+1 - exp(-t/tau), with tau chosen so that the gain is 0.5 dB short at LO_RECOVERY_S, as VGB and
+the switch gates do in the transistors.
 
 The bench model_check sets every parameter at each corner from block runs of the transistors with
-rx_core extracted, builds the model with them, and compares its 20 MHz gain with a short channel
-transient (model_agreement). The model's 20 MHz gain lies within 0.18, 0.23, 0.23 and 0.10 dB of
+rx_core extracted, builds the model with them, and compares its gain at 20, 40 and 200 MHz with a
+short channel transient (model_agreement at 20 MHz, and the project's rows model_agreement_40m and
+model_agreement_200m). Its two transients and its front end run side by side. The model's 20 MHz gain lies within 0.18, 0.23, 0.23 and 0.10 dB of
 the transistors' at tt, ss_cold, ss_hot and ff_cold (model_check, rx_core extracted, worse of I
 and Q). Each model_check run takes about 16 minutes on one core. The parameters below come from
 those runs.
