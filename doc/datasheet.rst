@@ -128,16 +128,17 @@ Performance
 
 The table gives each row of the specification at the four locked corners: tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_cold (ff, 1.32
-V, -40 C, bcs). Every figure comes from ``signoff sim signoff/midband_rx.toml BENCH --corner
-CORNER`` (core_s11 from signoff/rx_core.toml) with rx_core extracted from its layout (capacitance
-only) and every other block as its schematic, with junction areas and estimated wire loads. The
-shunt inductor is a bench model. ``signoff run`` makes the same runs and writes them to
-build/signoff/midband_rx/spec/table.md. model_agreement compares the model with the transistors,
+V, -40 C, bcs). Every figure comes from the ``signoff run`` of a whole CI run, which makes the
+same runs as ``signoff sim signoff/midband_rx.toml BENCH --corner CORNER`` (core_s11 from
+signoff/rx_core.toml), with rx_core extracted from its layout (capacitance only, each parallel set of fingers merged back
+into the device that the schematic writes; core_s11 on Magic's own extraction) and every other
+block as its schematic, with junction areas and estimated wire loads. The shunt inductor is a
+bench model. ``signoff run`` writes the table to build/signoff/midband_rx/spec/table.md. model_agreement compares the model with the transistors,
 and tia_noise is an estimate from .noise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 9 9 9 9 20
+   :widths: 28 13 8 8 8 8 11 16
 
    * - Row
      - Limit
@@ -145,145 +146,182 @@ and tia_noise is an estimate from .noise.
      - ss_cold
      - ss_hot
      - ff_cold
+     - Margin
      - Bench
    * - conversion_gain, 20 MHz
      - ≥ 26 dB
-     - 32.5
-     - 31.6
-     - 29.1
-     - 34.7
+     - 35.0
+     - 34.1
+     - 31.8
+     - 37.2
+     - 5.8 dB
      - rx_tran
    * - passband_40m, droop at 40 MHz
      - ≤ 3 dB
-     - 0.83
-     - 1.57
-     - 2.40
-     - 0.03
+     - 0.67
+     - 1.32
+     - 2.30
+     - -0.19
+     - 0.70 dB
      - rx_tran
    * - rejection_200m
      - ≥ 18 dB
-     - 22.6
-     - 23.5
-     - 26.0
-     - 18.8
+     - 22.8
+     - 23.7
+     - 26.2
+     - 18.9
+     - 0.90 dB
      - rx_tran
    * - I/Q phase error at 20 MHz
      - ≤ 3 deg
-     - 0.11
-     - 0.07
-     - 0.06
-     - 0.11
+     - 0.02
+     - 0.05
+     - 0.02
+     - 0.13
+     - 2.87 deg
      - rx_tran
    * - s11_6g0
      - ≤ -7 dB
-     - -29.5
-     - -40.4
-     - -25.6
-     - -20.8
+     - -22.1
+     - -19.4
+     - -16.0
+     - -37.3
+     - 9.0 dB
      - rx_s11
    * - s11_5g2
      - ≤ -6 dB at tt
-     - -13.9
-     - -13.7
-     - -12.1
-     - -15.8
+     - -12.2
+     - -11.6
+     - -10.2
+     - -14.7
+     - 6.2 dB
      - rx_s11
    * - s11_6g8
      - ≤ -6 dB at tt
-     - -15.8
-     - -15.9
-     - -17.9
-     - -13.3
+     - -19.0
+     - -17.4
+     - -16.8
+     - -17.1
+     - 13.0 dB
      - rx_s11
    * - core_s11_6g0, drawn core alone
      - ≤ -7 dB
-     - -27.9
-     - -33.5
-     - -22.4
      - -23.6
+     - -23.9
+     - -43.2
+     - -18.1
+     - 11.1 dB
      - core_s11
    * - tia_pm_dm, worst source state
      - ≥ 55 deg
-     - 64.5
-     - 62.2
-     - 60.3
-     - 65.2
+     - 66.5
+     - 62.1
+     - 63.4
+     - 65.3
+     - 7.1 deg
      - tia_loop
    * - tia_pm_cm, worst source state
      - ≥ 55 deg
-     - 75.3
-     - 76.2
-     - 77.9
-     - 72.1
+     - 74.7
+     - 75.7
+     - 77.4
+     - 71.6
+     - 16.6 deg
      - tia_loop
    * - lnta_pm
      - ≥ 45 deg
      - 91.0
      - 91.8
      - 92.4
-     - 90.2
+     - 90.0
+     - 45.0 deg
      - lnta_loop
    * - startup
      - ≤ 5 us
-     - 1.06
-     - 1.09
+     - 1.07
+     - 1.10
      - 1.11
      - 1.04
+     - 3.89 us
      - startup
    * - testmode_40m
      - ≤ 1.5 dB
-     - 0.13
-     - 0.10
-     - 0.20
-     - 0.10
+     - 0.41
+     - 0.31
+     - 0.40
+     - 0.39
+     - 1.09 dB
      - rx_tran
    * - testmode_200m
      - ≤ 1.5 dB
-     - 0.18
-     - 0.18
      - 0.32
-     - 0.14
+     - 0.27
+     - 0.46
+     - 0.24
+     - 1.04 dB
      - rx_tran
    * - iq_gain_mismatch, worst of 20
      - ≤ 0.3 dB at tt
-     - 0.113
+     - 0.185
      -
      -
      -
+     - 0.115 dB
      - iq_match
    * - power, LO at 6.0 GHz
      - ≤ 45 mW at tt
-     - 31.2
-     - 22.8
-     - 24.0
-     - 38.6
+     - 33.0
+     - 23.9
+     - 25.1
+     - 40.9
+     - 12.0 mW
      - rx_tran
-   * - model_agreement
+   * - model_agreement, 20 MHz
      - ≤ 0.5 dB
-     - 0.18
-     - 0.23
-     - 0.23
-     - 0.10
+     - 0.09
+     - 0.02
+     - 0.01
+     - 0.05
+     - 0.41 dB
+     - model_check
+   * - model_agreement_40m (project row)
+     - ≤ 0.5 dB
+     - 0.25
+     - 0.15
+     - 0.06
+     - 0.15
+     - 0.25 dB
+     - model_check
+   * - model_agreement_200m (project row)
+     - ≤ 0.5 dB
+     - 0.07
+     - 0.03
+     - 0.09
+     - 0.07
+     - 0.41 dB
      - model_check
    * - oob_iip3 (stretch)
      - ≥ 0 dBm at tt
-     - -5.9
+     - -3.7
      -
      -
      -
+     - unmet
      - rx_iip3
    * - tia_noise (stretch), estimate
      - ≤ 6 nV/√Hz
-     - 7.97
-     - 6.93
-     - 8.87
-     - 7.03
+     - 6.69
+     - 5.77
+     - 7.56
+     - 5.79
+     - unmet
      - tia_noise
 
-The channel draws 31.2 mW at tt with the LO at 6.0 GHz, 26 mA from the supply. The untrimmed
-output offset is 2.3 to 18.7 mV over the 20 mismatch samples of iq_match, and the I/Q gain
-mismatch there is 0.113 dB at worst (sigma 0.031 dB), the sum of the transconductors' part (0.101
-dB at worst) and the test-mode baseband part (0.036 dB at worst).
+The margin column gives the distance to the limit at the worst corner of the row. The channel
+draws 33.0 mW at tt with the LO at 6.0 GHz, 27.5 mA from the supply. The untrimmed output offset
+is 3.6 to 29.6 mV over the 20 mismatch samples of iq_match, with the LO static, and the I/Q gain
+mismatch there is 0.185 dB at worst (sigma 0.056 dB), the sum of the transconductors' part (0.174
+dB at worst) and the test-mode baseband part (0.035 dB at worst).
 
 .. image:: gain_offset.png
 
@@ -309,17 +347,19 @@ Limits not met
 Two stretch rows of the specification are not met. They gate nothing, and signoff/pending lists
 them with their best figures.
 
-- Out-of-band IIP3 at 160 MHz offset is -5.9 dBm at tt against 0 dBm (rx_iip3, blockers at +180
-  and +340 MHz, rx_core extracted). The limit is the blocker swing at the mixer RF nodes, set by
-  the switch on-resistance. Doubled switches gave -2.8 dBm on a drawn and extracted trial
-  core that is not part of this release (design notes).
-- TIA input-referred noise at 10 MHz is 8.87 nV/rtHz at worst (ss_hot) against 6 nV/rtHz
-  (tia_noise, an estimate from .noise with the mixer's R_S of 474 ohm as a noiseless source).
-  The input pair, its loads and the input level-shift sinks share it about equally. The design
-  notes record three attempts.
+- Out-of-band IIP3 at 160 MHz offset is -3.7 dBm at tt against 0 dBm (rx_iip3, blockers at +180
+  and +340 MHz, reference tone at the image, rx_core extracted). The limit is the blocker swing
+  at the mixer RF nodes, set by the switch on-resistance, and next the transconductor input. The
+  switches were doubled for it. Four times the switches gave -2.4 dBm on the schematic core
+  (design notes).
+- TIA input-referred noise at 10 MHz is 7.56 nV/rtHz at worst (ss_hot) against 6 nV/rtHz
+  (tia_noise, an estimate from .noise with the mixer's R_S of 340 ohm as a noiseless source). The
+  input pair, its loads and the input level-shift sinks share it about equally. The design notes
+  record three attempts.
 
-Margins at the worst locked corner are 3.1 dB on gain, 0.6 dB on droop and 5.3 deg on the TIA
-phase margin (ss_hot), and 0.8 dB on rejection (ff_cold).
+Margins at the worst locked corner are 5.8 dB on gain, 0.70 dB on droop (ss_hot), 0.90 dB on
+rejection (ff_cold) and 7.1 deg on the TIA phase margin (ss_cold). Droop and rejection share the
+spread of f0 over the corners, so both stay short of the 1 dB aimed at.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -327,10 +367,11 @@ Crossed corners
 The crossings of the specification's ranges (ff at 1.08 V and 85 C, ss against bcs passives and
 ff against wcs passives at both temperature ends, sf and fs at 1.08 V at both ends) are checked by
 signoff/crossed.toml on the short benches (S11, both loop margins, start-up). The worst case is
-ss_bcs_hot, where rx_tran gives 27.1 dB of gain, 0.09 dB of droop and 22.7 dB of rejection, and
-the TIA's differential margin is 56.2 deg (rx_core extracted). No row of the specification fails
-at a crossing. doc/design_review.rst lists the cases that came closest.
-
+ss_bcs_hot, where rx_tran gives 29.8 dB of gain, 0.03 dB of droop and 22.9 dB of rejection, and
+the TIA's differential margin is 61.5 deg (rx_core extracted). Over the nine crossings S11 at 6
+GHz is -15.3 dB at worst, the TIA margins 61.5 and 69.2 deg and start-up 1.10 us (crossed.toml in
+the CI run). No row of the specification fails at a crossing. doc/design_review.rst lists the
+cases that came closest.
 
 Test mode
 ---------

@@ -2,10 +2,28 @@
 
 set passed 0
 set failed 0
-
-# unit tests report their own totals on their last line
-set unitLog [file join build unit.log]
 file mkdir build
+
+# whole sign-off, one count per configuration, all configurations at once
+if {[llength $argv] == 0} {
+    puts stderr "no signoff configuration given"
+    incr failed
+}
+set runs [list]
+foreach config $argv {
+    set log [file join build "signoff_[file rootname [file tail $config]].log"]
+    puts "== signoff run $config (log $log)"
+    flush stdout
+    if {[catch {open [list |signoff run $config >& $log] w} channel]} {
+        puts stderr "signoff run $config could not start: $channel"
+        incr failed
+        continue
+    }
+    lappend runs $config $log $channel
+}
+
+# unit tests, while the sign-off runs; they report their own totals on their last line
+set unitLog [file join build unit.log]
 set status [catch {exec tclsh tests/all.tcl 2>@ stderr | tee $unitLog >@ stdout} result]
 set lastLine ""
 if {[file exists $unitLog]} {
@@ -25,24 +43,6 @@ if {[regexp {^(\d+) passed, (\d+) failed$} $lastLine -> unitPassed unitFailed]} 
 } else {
     puts stderr "unit tests printed no count line"
     incr failed
-}
-
-# whole sign-off, one count per configuration, all configurations at once
-if {[llength $argv] == 0} {
-    puts stderr "no signoff configuration given"
-    incr failed
-}
-set runs [list]
-foreach config $argv {
-    set log [file join build "signoff_[file rootname [file tail $config]].log"]
-    puts "== signoff run $config (log $log)"
-    flush stdout
-    if {[catch {open [list |signoff run $config >& $log] w} channel]} {
-        puts stderr "signoff run $config could not start: $channel"
-        incr failed
-        continue
-    }
-    lappend runs $config $log $channel
 }
 
 # wait for each run in turn, then print its log

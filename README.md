@@ -26,7 +26,8 @@ mixer's source resistance, into the TIA inputs while every switch is held off.
 
 ## Results
 
-Figures from `signoff sim signoff/midband_rx.toml BENCH --corner CORNER` with rx_core extracted
+Figures from the `signoff run` of a whole `.ci/run` in a fresh clone (the same runs as `signoff sim
+signoff/midband_rx.toml BENCH --corner CORNER`), with rx_core extracted
 from its layout (capacitance only, each parallel set of fingers merged back into the device that
 the schematic writes) and every other block as its schematic (kit devices with
 junction areas, estimated wire loads, shunt inductor as a bench model). model_agreement compares
@@ -35,37 +36,40 @@ flow. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same figu
 parameters, the plots and the test-mode timing. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs), ss_hot (ss, 1.08 V,
 85 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| conversion_gain (function_tt at tt) | ≥ 26 dB | 32.5 | 31.6 | 29.1 | 34.7 | rx_tran |
-| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.83 | 1.57 | 2.40 | 0.03 | rx_tran |
-| rejection_200m | ≥ 18 dB | 22.6 | 23.5 | 26.0 | 18.8 | rx_tran |
-| function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.11 | 0.07 | 0.06 | 0.11 | rx_tran |
-| s11_6g0 | ≤ -7 dB | -29.5 | -40.4 | -25.6 | -20.8 | rx_s11 |
-| s11_5g2 | ≤ -6 dB at tt | -13.9 | -13.7 | -12.1 | -15.8 | rx_s11 |
-| s11_6g8 | ≤ -6 dB at tt | -15.8 | -15.9 | -17.9 | -13.3 | rx_s11 |
-| core_s11_6g0, drawn core alone | ≤ -7 dB | -27.9 | -33.5 | -22.4 | -23.6 | core_s11 (signoff/rx_core.toml) |
-| tia_pm_dm, worst source state | ≥ 55 deg | 64.5 | 62.2 | 60.3 | 65.2 | tia_loop |
-| tia_pm_cm, worst source state | ≥ 55 deg | 75.3 | 76.2 | 77.9 | 72.1 | tia_loop |
-| lnta_pm | ≥ 45 deg | 91.0 | 91.8 | 92.4 | 90.2 | lnta_loop |
-| startup, worse of ramp and forced start | ≤ 5 us | 1.06 | 1.09 | 1.11 | 1.04 | startup |
-| testmode_40m | ≤ 1.5 dB | 0.13 | 0.10 | 0.20 | 0.10 | rx_tran |
-| testmode_200m | ≤ 1.5 dB | 0.18 | 0.18 | 0.32 | 0.14 | rx_tran |
-| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.113 | | | | iq_match |
-| power, LO at 6.0 GHz | ≤ 45 mW at tt | 31.2 | 22.8 | 24.0 | 38.6 | rx_tran |
-| oob_iip3 (stretch) | ≥ 0 dBm at tt | -5.9 | | | | rx_iip3 |
-| tia_noise (stretch) | ≤ 6 nV/√Hz | 7.97 | 6.93 | 8.87 | 7.03 | tia_noise |
-| model_agreement | ≤ 0.5 dB | 0.18 | 0.23 | 0.23 | 0.10 | model_check |
-| ctrl_bench, failed checks | 0 | 0 | | | | ctrl_bench |
-| ctrl_reset, unknown outputs | 0 | 0 | | | | ctrl_reset |
-| ctrl_setup, worst of slow and fast | ≥ 0 ns | 18.70 | | | | ctrl_flow |
-| ctrl_hold, worst of slow and fast | ≥ 0 ns | 0.149 | | | | ctrl_flow |
-| ctrl_route, routing violations | 0 | 0 | | | | ctrl_flow |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin | Bench |
+|---|---|---|---|---|---|---|---|
+| conversion_gain (function_tt at tt) | ≥ 26 dB | 35.0 | 34.1 | 31.8 | 37.2 | 5.8 dB (ss_hot) | rx_tran |
+| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.67 | 1.32 | 2.30 | -0.19 | 0.70 dB (ss_hot) | rx_tran |
+| rejection_200m | ≥ 18 dB | 22.8 | 23.7 | 26.2 | 18.9 | 0.90 dB (ff_cold) | rx_tran |
+| function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.02 | 0.05 | 0.02 | 0.13 | 2.87 deg (ff_cold) | rx_tran |
+| s11_6g0 | ≤ -7 dB | -22.1 | -19.4 | -16.0 | -37.3 | 9.0 dB (ss_hot) | rx_s11 |
+| s11_5g2 | ≤ -6 dB at tt | -12.2 | -11.6 | -10.2 | -14.7 | 6.2 dB | rx_s11 |
+| s11_6g8 | ≤ -6 dB at tt | -19.0 | -17.4 | -16.8 | -17.1 | 13.0 dB | rx_s11 |
+| core_s11_6g0, drawn core alone | ≤ -7 dB | -23.6 | -23.9 | -43.2 | -18.1 | 11.1 dB (ff_cold) | core_s11 (signoff/rx_core.toml) |
+| tia_pm_dm, worst source state | ≥ 55 deg | 66.5 | 62.1 | 63.4 | 65.3 | 7.1 deg (ss_cold) | tia_loop |
+| tia_pm_cm, worst source state | ≥ 55 deg | 74.7 | 75.7 | 77.4 | 71.6 | 16.6 deg (ff_cold) | tia_loop |
+| lnta_pm | ≥ 45 deg | 91.0 | 91.8 | 92.4 | 90.0 | 45.0 deg (ff_cold) | lnta_loop |
+| startup, worse of ramp and forced start | ≤ 5 us | 1.07 | 1.10 | 1.11 | 1.04 | 3.89 us (ss_hot) | startup |
+| testmode_40m | ≤ 1.5 dB | 0.41 | 0.31 | 0.40 | 0.39 | 1.09 dB (tt) | rx_tran |
+| testmode_200m | ≤ 1.5 dB | 0.32 | 0.27 | 0.46 | 0.24 | 1.04 dB (ss_hot) | rx_tran |
+| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.185 | | | | 0.115 dB | iq_match |
+| power, LO at 6.0 GHz | ≤ 45 mW at tt | 33.0 | 23.9 | 25.1 | 40.9 | 12.0 mW | rx_tran |
+| oob_iip3 (stretch) | ≥ 0 dBm at tt | -3.7 | | | | unmet by 3.7 dB | rx_iip3 |
+| tia_noise (stretch), estimate | ≤ 6 nV/√Hz | 6.69 | 5.77 | 7.56 | 5.79 | unmet by 1.56 (ss_hot) | tia_noise |
+| model_agreement, 20 MHz | ≤ 0.5 dB | 0.09 | 0.02 | 0.01 | 0.05 | 0.41 dB (tt) | model_check |
+| model_agreement_40m (project row) | ≤ 0.5 dB | 0.25 | 0.15 | 0.06 | 0.15 | 0.25 dB (tt) | model_check |
+| model_agreement_200m (project row) | ≤ 0.5 dB | 0.07 | 0.03 | 0.09 | 0.07 | 0.41 dB (ss_hot) | model_check |
+| ctrl_bench, failed checks | 0 | 0 | | | | | ctrl_bench |
+| ctrl_reset, unknown outputs | 0 | 0 | | | | | ctrl_reset |
+| ctrl_setup, worst of slow and fast | ≥ 0 ns | 18.70 | | | | 18.70 ns | ctrl_flow |
+| ctrl_hold, worst of slow and fast | ≥ 0 ns | 0.149 | | | | 0.149 ns | ctrl_flow |
+| ctrl_route, routing violations | 0 | 0 | | | | | ctrl_flow |
 
 Figures outside a row's corners are printed for reading. The untrimmed output offset in iq_match
-is 3.4 to 38.6 mV over the 20 samples, with the LO static. The switch gates swing from 0.33 to
+is 3.6 to 29.6 mV over the 20 samples, with the LO static. The switch gates swing from 0.33 to
 1.45 V at tt (0.38 to 1.44 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
-locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner).
+locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner). The margin
+column gives the distance to the limit at the worst corner of the row.
 
 The I/Q gain mismatch is the .ac sum of the specification: each transconductor's current into its
 mixer RF tap port (RFI, RFQ), held at AC ground at its DC level, at 6.02 GHz, plus the test-mode
@@ -99,8 +103,8 @@ switches of each mixer are 16 one-finger devices that alternate P N N P four tim
 dummies, and the two LO paths of each
 mixer are mirror images with equal driver-to-gate lengths (17.1 um). `make layout` builds
 build/layout/rx_core.gds from the scripts, and `make plots` renders this picture from it. The
-core passes the kit's DRC deck with no violation and matches its schematic in LVS (100 devices,
-18 ports); its extracted wiring adds 877 fF.
+core passes the kit's DRC deck with no violation and matches its schematic in LVS (116 devices,
+18 ports); its extracted wiring adds 1043 fF.
 
 ### Planted faults
 
@@ -109,8 +113,8 @@ whose first lines say it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault-circuit-cmfb | tia_ota's CM-sense capacitors drawn at 2 um instead of 8 um | tia_pm_cm (39.7 deg at tt, tia_loop on a patched copy) |
-| fault-circuit-model | tia_net's C1 drawn at the size of C2, so dC is zero and the TIA's Q rises (the model's test-path Q from 0.81 to 1.70 at tt, model_tia block run) | tia_pm_dm (36.9 deg at tt, tia_loop on a patched copy) |
+| fault-circuit-cmfb | tia_ota's CM-sense capacitors drawn at 2 um instead of 8 um | tia_pm_cm (39.4 deg at tt, 34.2 deg at ff_cold, tia_loop in the fault run of `signoff run`) |
+| fault-circuit-model | tia_net's C1 drawn at the size of C2, so dC is zero and the TIA's Q rises (the model's test-path Q from 0.86 to @FAULTQ@ at tt, model_check on a patched copy) | tia_pm_dm (46.7 deg at tt, 38.9 deg at ss_cold, tia_loop in the fault run of `signoff run`) |
 | fault-layout | the wire from the Q transconductor stops 0.5 um short of the DQ pin in layout/rx_core.tcl, which passes DRC | LVS of signoff/rx_core.toml |
 | fault-logic | rx_ctrl does not restart its dead-time count when TST_EN falls, so LO_EN rises 25 ns later instead of 100 ns | ctrl_bench (2 failed checks) |
 
@@ -140,10 +144,14 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make test` | draws the layout, runs the unit tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and ends with a plain `N passed, M failed` line |
 
 CI runs `.ci/run`, which installs Tcl, make and gnuplot, checks the tools below, and calls
-`make test`. The three configurations run at once. The longest jobs are rx_iip3's two 150 ns
-transients of the channel and the four model_check runs (about 16 minutes each on one core). A
-whole `.ci/run` in a fresh clone took 40 minutes on 8 cores and ended with all three
-configurations at SIGNOFF PASS (the two stretch rows are printed as missed notes).
+`make test`. The three configurations run at once, with the unit tests beside them. A whole
+`.ci/run` in a fresh clone took @CIMIN@ minutes (@CISEC@ s) on 8 cores and ended with
+@CICOUNT@ and all three configurations at SIGNOFF PASS (the two stretch rows are printed as
+missed notes). That is over the 30 minute aim. signoff starts the benches of a configuration eight
+at a time in the order of the locked rows, so rx_iip3 (one 150 ns transient, about 10 minutes on
+an idle core) starts only when the four model_check runs end, and the fault runs of tia_loop follow
+the spec check (about 6 minutes). Merging the drawn fingers saved about 20% on each channel
+transient, and rx_iip3 now runs one transient instead of two.
 
 ## Tools
 
