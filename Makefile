@@ -119,8 +119,12 @@ unit:
 	tclsh tests/all.tcl
 
 # unit tests, then the whole sign-off on every configuration
+# The channel's configuration gets more lanes than cores, because signoff starts its benches in
+# the order of the locked rows and the IIP3 transient would otherwise wait for model_check.
+SIGNOFF_JOBS := midband_rx=12 crossed=3 rx_core=2
+
 test: $(LAYOUT) $(MERGED)
-	tclsh scripts/check_all.tcl $(CONFIGS)
+	tclsh scripts/check_all.tcl -jobs "$(SIGNOFF_JOBS)" $(CONFIGS)
 
 lock:
 	signoff lock

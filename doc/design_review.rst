@@ -363,9 +363,13 @@ built yet. Rows R6 to R8 are repairs made with this step.
        sequential transients and model_check's sequential runs as the longest jobs.
      - CI over its aim, more so with the modes
      - rx_iip3 runs one transient, with the reference tone at the image. model_check runs its
-       two transients and its front end side by side. Bench minutes are set from measured runs.
+       two transients and its front end side by side. The unit tests run beside the sign-off,
+       and the channel's configuration gets 12 lanes, because signoff starts its benches in the
+       order of the locked rows and rx_iip3 otherwise waited for model_check. Bench minutes are
+       set from measured runs.
      - the CI wall time
-     - See the README for the measured CI time. The per-mode transients are not built yet.
+     - 40.1 minutes before the lanes and the parallel unit tests; see the README for the last
+       measured run. The per-mode transients are not built yet.
    * - R6
      - Out-of-band IIP3 of -5.9 dBm was limited by the blocker swing at the mixer RF nodes, and
        the gain margin at ss_hot was 3.1 dB.
@@ -384,7 +388,8 @@ built yet. Rows R6 to R8 are repairs made with this step.
        transconductors' fall with the RF offset (FG_HZ) from the front end's .ac. model_check
        compares the model at 20, 40 and 200 MHz.
      - model_agreement_40m and model_agreement_200m (project rows, 0.5 dB, every corner)
-     - See the datasheet's model section for the figures at each corner.
+     - Worst over the four corners 0.09 dB at 20 MHz, 0.25 dB at 40 MHz and 0.09 dB at 200 MHz
+       (model_check in the CI run); the old model read 1.32 dB at 200 MHz at tt.
    * - R8
      - VGB was recharged from its 25 uA replica leg into 2 pF, so the gain came back within
        0.5 dB only 113.7 ns after LO_EN rose at ss_cold, and the model had no such delay.
@@ -393,4 +398,7 @@ built yet. Rows R6 to R8 are repairs made with this step.
        The model recovers over LO_RECOVERY_S, and ctrl_bench checks that the gain is short just
        after LO_EN rises and back within 0.5 dB after the recovery time.
      - lo_on at ss_cold and ff_cold (``make recovery``); lo_off at ss_cold; ctrl_bench
-     - See the datasheet's test-mode section for the recovery times.
+     - 33.2 ns at ss_cold and 15.2 ns at ff_cold (lo_on), against 113.7 ns before at ss_cold.
+       lo_off at ss_cold: VGB below 50 mV 6.7 ns and every gate off 5.4 ns after LO_EN falls.
+       ctrl_bench with LO_RECOVERY_S = 33.2 ns: 1.05 dB short over the first 50 ns, back within
+       0.012 dB after the recovery time, 0 failures.

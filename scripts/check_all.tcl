@@ -4,6 +4,19 @@ set passed 0
 set failed 0
 file mkdir build
 
+# cores per configuration, NAME=N, from -jobs
+set jobs [dict create]
+if {[lindex $argv 0] eq "-jobs"} {
+    foreach entry [lindex $argv 1] {
+        if {![regexp {^([\w.-]+)=([1-9]\d*)$} $entry -> name cores]} {
+            puts stderr "-jobs entry '$entry' is not NAME=CORES"
+            exit 2
+        }
+        dict set jobs $name $cores
+    }
+    set argv [lrange $argv 2 end]
+}
+
 # whole sign-off, one count per configuration, all configurations at once
 if {[llength $argv] == 0} {
     puts stderr "no signoff configuration given"
@@ -11,10 +24,15 @@ if {[llength $argv] == 0} {
 }
 set runs [list]
 foreach config $argv {
-    set log [file join build "signoff_[file rootname [file tail $config]].log"]
-    puts "== signoff run $config (log $log)"
+    set name [file rootname [file tail $config]]
+    set log [file join build "signoff_$name.log"]
+    set command [list signoff run $config]
+    if {[dict exists $jobs $name]} {
+        set command [list signoff run -j [dict get $jobs $name] $config]
+    }
+    puts "== [join $command] (log $log)"
     flush stdout
-    if {[catch {open [list |signoff run $config >& $log] w} channel]} {
+    if {[catch {open |[list {*}$command >& $log] w} channel]} {
         puts stderr "signoff run $config could not start: $channel"
         incr failed
         continue

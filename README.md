@@ -141,7 +141,7 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make plot-data` | runs the benches that the datasheet plots read (rx_tran, rx_s11, tia_loop) into build/plot_runs, two at a time |
 | `make plots` | renders doc/rx_core.png from the built layout with KLayout, then draws doc/gain_offset.png, doc/s11.png and doc/tia_loop.png with gnuplot from build/plot_runs and build/model |
 | `make unit` | runs the Tcl unit tests of the measurement scripts |
-| `make test` | draws the layout, runs the unit tests, then `signoff run` whole on every configuration in signoff/, prints signoff/pending, and ends with a plain `N passed, M failed` line |
+| `make test` | draws the layout and builds the merged netlist, then runs `signoff run` whole on every configuration in signoff/ with the unit tests beside them, prints signoff/pending, and ends with a plain `N passed, M failed` line |
 
 CI runs `.ci/run`, which installs Tcl, make and gnuplot, checks the tools below, and calls
 `make test`. The three configurations run at once, with the unit tests beside them. A whole
