@@ -334,9 +334,9 @@ S11 with the LO held static (rx_s11), with the specification's limits marked.
 
 .. image:: tia_loop.png
 
-The TIA's differential loop gain in the mixer state (tia_loop), the worst of its source states,
-at tt and ss_hot. The loop crosses unity at 50 MHz at tt and 40 MHz at ss_hot, with 64.5 and
-60.3 deg of margin.
+The TIA's differential loop gain in the mixer state (tia_loop) at tt and ss_hot. The loop crosses
+unity at 42.7 MHz at tt and 35.6 MHz at ss_hot, with 70.8 and 63.4 deg of margin. At tt the
+test state is the worst of the three source states, with 66.5 deg.
 
 The plots are generated files. ``make plot-data`` runs the benches they read and ``make plots``
 draws them with scripts/plots.tcl and gnuplot.
@@ -494,10 +494,13 @@ the switch gates do in the transistors.
 The bench model_check sets every parameter at each corner from block runs of the transistors with
 rx_core extracted, builds the model with them, and compares its gain at 20, 40 and 200 MHz with a
 short channel transient (model_agreement at 20 MHz, and the project's rows model_agreement_40m and
-model_agreement_200m). Its two transients and its front end run side by side. The model's 20 MHz gain lies within 0.18, 0.23, 0.23 and 0.10 dB of
-the transistors' at tt, ss_cold, ss_hot and ff_cold (model_check, rx_core extracted, worse of I
-and Q). Each model_check run takes about 16 minutes on one core. The parameters below come from
-those runs.
+model_agreement_200m). Its two transients and its front end run side by side.
+
+The model's gain lies within 0.09, 0.02, 0.01 and 0.05 dB of the transistors' at 20 MHz, within
+0.25, 0.15, 0.06 and 0.15 dB at 40 MHz and within 0.07, 0.03, 0.09 and 0.07 dB at 200 MHz at tt,
+ss_cold, ss_hot and ff_cold (model_check in the CI run, rx_core extracted, worse of I and Q). Each
+model_check run takes about 7 minutes on an idle machine, three ngspice runs side by side. The
+parameters below come from those runs.
 
 .. list-table::
    :header-rows: 1
@@ -513,80 +516,108 @@ those runs.
    * - GM_S
      - mS
      - transconductor current into the mixer tap at AC ground per pin volt, .ac at 6.02 GHz
-     - 69.5
-     - 59.5
-     - 47.8
-     - 96.0
+     - 77.6
+     - 66.1
+     - 53.2
+     - 107.6
+   * - FG_HZ
+     - MHz
+     - corner of the transconductance's fall with the RF offset, front-end .ac from 6.01 to 6.2 GHz
+     - 885
+     - 880
+     - 876
+     - 906
    * - MIX_GAIN
      -
      - mixer short-circuit baseband current over the tap current, transient with the LO running (2/pi ideal)
-     - 0.423
-     - 0.411
-     - 0.379
-     - 0.439
+     - 0.509
+     - 0.492
+     - 0.470
+     - 0.518
    * - V1DB_V
      - V
      - front end's 1 dB compression amplitude at the pin, transient into the taps
-     - 0.118
-     - 0.097
-     - 0.107
-     - 0.145
+     - 0.103
+     - 0.086
+     - 0.095
+     - 0.124
    * - ZT_OHM
      - ohm
      - TIA passband transimpedance with the mixer as its source, same transient
-     - 1399
-     - 1537
-     - 1532
-     - 1271
+     - 1413
+     - 1555
+     - 1558
+     - 1268
    * - F0_HZ
      - MHz
      - TIA natural frequency, same transient
-     - 51.3
-     - 47.5
-     - 40.9
-     - 64.9
+     - 48.5
+     - 44.3
+     - 39.0
+     - 61.5
    * - Q
      -
      - TIA quality factor, same transient
-     - 0.762
-     - 0.720
-     - 0.770
-     - 0.797
+     - 0.816
+     - 0.788
+     - 0.783
+     - 0.865
+   * - FZ1_HZ
+     - MHz
+     - TIA zero in the left half plane, same transient
+     - 352
+     - 286
+     - 345
+     - 369
+   * - FZ2_HZ
+     - MHz
+     - TIA zero in the right half plane (negative), same transient
+     - -420
+     - -395
+     - -358
+     - -492
    * - TEST_ZT_OHM
      - ohm
      - TIA transimpedance through the test path, .ac fit
-     - 1424
-     - 1562
-     - 1570
-     - 1279
+     - 1410
+     - 1549
+     - 1551
+     - 1269
    * - TEST_F0_HZ
      - MHz
      - TIA natural frequency through the test path
-     - 48.9
-     - 45.2
-     - 39.0
-     - 62.6
+     - 48.7
+     - 45.0
+     - 38.8
+     - 62.3
    * - TEST_Q
      -
      - TIA quality factor through the test path
-     - 0.832
-     - 0.796
-     - 0.819
-     - 0.848
+     - 0.862
+     - 0.840
+     - 0.843
+     - 0.889
    * - RT_OHM
      - ohm
      - test path from tester EMF to TIA input, per side
-     - 538
-     - 587
-     - 596
-     - 488
+     - 396
+     - 432
+     - 438
+     - 362
    * - VN_V_RTHZ
      - nV/rtHz
      - input noise density per envelope component at the pin, .noise (estimate)
-     - 0.81
-     - 0.80
-     - 1.27
-     - 0.56
+     - 0.76
+     - 0.74
+     - 1.13
+     - 0.53
+   * - LO_RECOVERY_S
+     - ns
+     - time from LO_EN rising to the gain within 0.5 dB, lo_on at ss_cold, one value for every corner
+     - 33.2
+     - 33.2
+     - 33.2
+     - 33.2
 
 The noise density is an estimate from .noise: the transconductor's tap noise current at 6.01 GHz
 and the TIA's output noise at 10 MHz behind a noiseless R_T, referred to the pin. It leaves out the
@@ -608,71 +639,70 @@ with the parameters of that corner's model_check run. Their results (model, buil
      - Target
    * - gain at 20 MHz
      - dB
-     - 32.37
-     - 31.41
-     - 28.94
-     - 34.71
+     - 35.20
+     - 34.28
+     - 31.93
+     - 37.26
      - model-gain
    * - droop at 40 MHz
      - dB
-     - 0.88
-     - 1.54
-     - 2.16
-     - 0.06
+     - 0.69
+     - 1.38
+     - 2.40
+     - -0.26
      - model-gain
    * - rejection at 200 MHz
      - dB
-     - 23.7
-     - 24.9
-     - 27.6
-     - 19.6
+     - 22.9
+     - 23.8
+     - 26.3
+     - 19.0
      - model-gain
    * - IIP3, blockers at 160 and 300 MHz
      - dBm
-     - 0.5
-     - -1.2
-     - -0.4
-     - 2.2
+     - -0.6
+     - -2.2
+     - -1.4
+     - 1.0
      - model-iip3
    * - IIP3, blockers at 200 and 380 MHz
      - dBm
-     - 0.5
-     - -1.2
-     - -0.4
-     - 2.2
+     - -0.6
+     - -2.2
+     - -1.4
+     - 1.0
      - model-iip3
    * - 1 dB desensitisation, blocker at 160 MHz
      - dBm
-     - -11.7
-     - -13.4
-     - -12.5
-     - -10.0
+     - -12.9
+     - -14.4
+     - -13.6
+     - -11.2
      - model-iip3
    * - 1 dB desensitisation, blocker at 200 MHz
      - dBm
-     - -11.7
-     - -13.4
-     - -12.5
-     - -10.0
+     - -12.9
+     - -14.4
+     - -13.6
+     - -11.2
      - model-iip3
    * - output noise at 10 MHz (estimate)
      - nV/rtHz
-     - 33.8
-     - 30.4
-     - 35.6
-     - 30.2
+     - 43.3
+     - 38.0
+     - 44.7
+     - 38.4
      - model-noise
    * - the same referred to the pin
      - nV/rtHz
-     - 0.82
-     - 0.81
-     - 1.27
-     - 0.56
+     - 0.77
+     - 0.74
+     - 1.14
+     - 0.54
      - model-noise
 
 The model holds only the front end's compression. Its out-of-band IIP3 is therefore the same for
-blockers at 160 and 200 MHz and is optimistic against the transistors (rx_iip3 gives -5.9 dBm at
-tt). Do not use it to judge the out-of-band IIP3. The model's droop agrees with rx_tran's within
-0.24 dB, but its 200 MHz rejection reads 0.8 to 1.6 dB above rx_tran's, because the TIA has poles
-above the band of the fit.
+blockers at 160 and 200 MHz and is optimistic against the transistors (rx_iip3 gives -3.7 dBm at
+tt). Do not use it to judge the out-of-band IIP3. The model's droop and 200 MHz rejection agree
+with rx_tran's within 0.1 dB at every corner.
 

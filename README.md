@@ -114,7 +114,7 @@ whose first lines say it is a deliberate test bug.
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault-circuit-cmfb | tia_ota's CM-sense capacitors drawn at 2 um instead of 8 um | tia_pm_cm (39.4 deg at tt, 34.2 deg at ff_cold, tia_loop in the fault run of `signoff run`) |
-| fault-circuit-model | tia_net's C1 drawn at the size of C2, so dC is zero and the TIA's Q rises (the model's test-path Q from 0.86 to @FAULTQ@ at tt, model_check on a patched copy) | tia_pm_dm (46.7 deg at tt, 38.9 deg at ss_cold, tia_loop in the fault run of `signoff run`) |
+| fault-circuit-model | tia_net's C1 drawn at the size of C2, so dC is zero and the TIA's Q rises (the model's test-path Q from 0.86 to 1.33 at tt, model_check on a patched copy) | tia_pm_dm (46.7 deg at tt, 38.9 deg at ss_cold, tia_loop in the fault run of `signoff run`) |
 | fault-layout | the wire from the Q transconductor stops 0.5 um short of the DQ pin in layout/rx_core.tcl, which passes DRC | LVS of signoff/rx_core.toml |
 | fault-logic | rx_ctrl does not restart its dead-time count when TST_EN falls, so LO_EN rises 25 ns later instead of 100 ns | ctrl_bench (2 failed checks) |
 
