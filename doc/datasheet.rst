@@ -451,9 +451,9 @@ of the baseband filter. The model holds the same recovery (LO_RECOVERY_S, below)
 
 rx_ctrl is checked in three ways. ctrl_bench runs it in Verilator around the model and checks
 that LO_EN and TST_EN are never high together, that every dead time lasts at least four cycles,
-that the test-mode response at 20 and 40 MHz matches the RF path, that the normal gain returns
-after test mode, and that short, glitching and reset-time TEST pulses do no harm: 0 of 25 checks
-fail. ctrl_reset holds reset in Icarus with every input unknown or toggling and finds no unknown
+that the test-mode response at 20 and 40 MHz matches the RF path, that the gain is short just
+after LO_EN rises and within 0.5 dB of its value before test mode from LO_RECOVERY_S on, and that
+short, glitching and reset-time TEST pulses do no harm: 0 of 23 checks fail. ctrl_reset holds reset in Icarus with every input unknown or toggling and finds no unknown
 output after the reset edge. ctrl_flow takes it through the kit's stock OpenROAD flow at the slow
 and fast library corners with a 5% derate: 45 cells on a 136 x 137 um die, setup slack 18.70 ns,
 hold slack 0.149 ns, no routing violation.
