@@ -462,6 +462,21 @@ channel transient, the mixer transient and the front end share no results, so mo
 runs them side by side, one ngspice each, while the test-path decks run, and a run takes about
 as long as its channel transient.
 
+CI over its 30 minute aim
+-------------------------
+
+A whole .ci/run in a fresh clone took 2406 s (40.1 minutes) on 8 cores with the doubled switches,
+the merged netlist, the one-transient IIP3 and model_check's side-by-side runs. The spec check of
+midband_rx took 1910 s and its fault runs 341 s. signoff starts the benches of a configuration
+eight at a time in the order of the locked rows, so the four rx_tran runs (22 to 23 minutes each
+under that load) and the four model_check runs (about 15 minutes) held every lane from the sixth
+minute, and rx_iip3, whose row comes after model_agreement, started only after 20 minutes. The
+unit tests also ran for 2.5 minutes before any sign-off started. The unit tests now run beside
+the sign-off, and midband_rx gets 12 lanes (``make test``, SIGNOFF_JOBS), so that every long
+transient starts at once. The machine was saturated for most of that run (load average 12 to
+15 on 8 cores), so the lanes shorten the wall time only by the idle tail, and a CI within 30
+minutes needs shorter transients. @CI2@
+
 Model rejection 0.8 to 1.6 dB above the transistors
 ---------------------------------------------------
 

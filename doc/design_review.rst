@@ -55,8 +55,9 @@ Review of the plan
        series with Cc). Each TIA input is parked on VICM through the test resistor while LO_EN and
        TST_EN are both low.
      - tia_loop at every corner in the mixer, test-path and parked states
-     - tia_loop: pm_dm 60.3 deg at worst (ss_hot, mixer state), 56.2 deg at the ss_bcs_hot
-       crossing. The second pole lies 10 to 15 times above the crossover (tia_poles).
+     - tia_loop: pm_dm 62.1 deg at worst (ss_cold), 61.5 deg at the ss_bcs_hot crossing, with
+       the doubled switches. The second pole lies 10 to 17 times above the crossover
+       (tia_poles).
    * - 4
      - With the CM sense inside tia_ota no break at its ports opens the CMFB loop, so pm_cm_deg
        would not describe it.
@@ -81,10 +82,11 @@ Review of the plan
      - R_S is measured in the channel with the LO running and used for dC, for the test
        resistors and by scripts/tia_poles.tcl (see row 12).
      - tia_poles printing rs_mixer_ohm and rs_test_ohm; testmode_40m and testmode_200m
-     - tia_poles at tt: mixer 474 ohm, test path 483 ohm. testmode_40m at most 0.20 dB and
-       testmode_200m at most 0.32 dB over the four corners (rx_tran). model_check characterises
-       the TIA with the mixer as its source, and the model agrees with the transistors within
-       0.23 dB at every corner (model_agreement).
+     - tia_poles at tt: mixer 340 ohm, test path 339 ohm with the doubled switches.
+       testmode_40m at most 0.41 dB and testmode_200m at most 0.46 dB over the four corners
+       (rx_tran; the doubled mixer is a less resistive source, see the design notes).
+       model_check characterises the TIA with the mixer as its source, and the model agrees
+       with the transistors within 0.09 dB at 20 MHz at every corner (model_agreement).
    * - 7
      - A 0.55 V tester common mode drives DC through the test resistors and lifts VICM in test
        mode.
@@ -99,17 +101,17 @@ Review of the plan
      - f0 centred near 50 MHz with Q near 0.8. tia_poles.tcl prints f0, Q, droop, rejection and
        the second pole at every corner.
      - passband_40m at ss_hot, rejection_200m at ff_cold
-     - droop 2.40 dB at ss_hot, rejection 18.8 dB at ff_cold (rx_tran). omega_u moves by -24%
-       and +34%, more than the plan assumed, so the two rows share about 1.4 dB of margin. It is
-       split 0.6 dB on droop and 0.8 dB on rejection, after the input stage was doubled for
-       noise (design notes).
+     - droop 2.30 dB at ss_hot, rejection 18.9 dB at ff_cold (rx_tran, doubled switches).
+       omega_u moves by -24% and +34%, more than the plan assumed, so the two rows share about
+       1.6 dB of margin, split 0.70 dB on droop and 0.90 dB on rejection.
    * - 9
      - With one instance per polarity the kit's per-instance L draw gives about 0.38 dB of I/Q
        gain error in the worst of 20 samples.
      - blocks iq_gain_mismatch
      - Each polarity of each lnta_gm is built from 8 separate instances.
      - iq_match, 20 samples at tt
-     - 0.113 dB worst of 20 with rx_core extracted (iq_match, .ac through the tap ports).
+     - 0.185 dB worst of 20 (iq_match, .ac through the tap ports, doubled switches). Other
+       seed sets of 20 gave 0.113 to 0.174 dB on the single-switch core.
    * - 10
      - lnta_fb needs about 110 mS for 12 dB at 6 GHz, which is 6 to 8 mW, and the lnta_gm need
        less than planned.
@@ -124,7 +126,7 @@ Review of the plan
      - scripts/loop_pm.tcl finds every unity crossing from 1 MHz to 50 GHz and prints the
        smallest margin, or 180 where abs(T) never reaches 1, with the peak abs(T).
      - lnta_loop at every corner; tests/loop_pm.test
-     - lnta_pm 90.2 deg at worst (ff_cold), peak abs(T) 20.9 to 23.1 dB, through the FBA and FBB
+     - lnta_pm 90.0 deg at worst (ff_cold), peak abs(T) 21.1 to 23.3 dB, through the FBA and FBB
        pins of the extracted core. The tests pass (known crossing, two crossings, no crossing).
    * - P1
      - lnta_loop breaks the LNTA loop at a port inside rx_core. Once rx_core is extracted as one
@@ -157,9 +159,10 @@ Review of the drawn-core step
        inputs, I and Q in turn) and prints it beside the test path's. R_T, dC and
        scripts/tia_poles.tcl are centred on the extracted figure.
      - tia_poles at every corner (``make poles``); testmode rows in rx_tran
-     - Mixer R_S 636 ohm on the schematic, 484 ohm extracted at tt (464 to 549 ohm over the
-       corners; 474 ohm at tt once the lnta_gm bias rose to 65 uA). R_T went from 632 to
-       419 ohm, so the test path reads 483 ohm at tt. testmode_40m at most 0.20 dB (ss_hot).
+     - Mixer R_S 636 ohm on the schematic, 484 ohm extracted at tt, 474 ohm once the lnta_gm
+       bias rose to 65 uA, and 340 ohm with the doubled switches (340 to 375 ohm over the
+       corners). R_T went from 632 to 419 and then 276 ohm, so the test path reads 339 ohm at
+       tt. testmode_40m at most 0.41 dB (tt).
    * - 13
      - iq_match ran 20 switching transients for a figure read only, and probed two inner nets
        whose difference is no longer the mixer current once extracted.
@@ -175,11 +178,11 @@ Review of the drawn-core step
      - blocks LVS; costs S11 margin
      - The 8 pF capacitors are 3 x 3 arrays of 24.3 um units and the 2.4 pF capacitors 2 x 2
        arrays of 20 um units, written as m=9 and m=4 in the schematic. No wire runs under a
-       plate. L_sh is 0.8 nH for the plates and wiring now at the input.
+       plate. L_sh is 0.9 nH for the plates and wiring at the input and the merged netlist.
      - LVS of rx_core; core_s11 and the s11 rows
-     - LVS matches 100 devices and 18 ports. core_s11 at 6 GHz -22.4 dB at worst (ss_hot),
-       s11_6g0 -20.8 dB at worst (ff_cold); at tt -13.9, -29.5 and -15.8 dB at 5.2, 6.0 and
-       6.8 GHz (rx_s11).
+     - LVS matches 116 devices and 18 ports. core_s11 at 6 GHz -18.1 dB at worst (ff_cold),
+       s11_6g0 -16.0 dB at worst (ss_hot), with L_sh 0.9 nH; at tt -12.2, -22.1 and -19.0 dB
+       at 5.2, 6.0 and 6.8 GHz (rx_s11).
    * - 15
      - Break pairs at the mixer RF nodes would leave each mixer unconnected in the signed-off GDS
        and add wire at both ends.
@@ -196,9 +199,9 @@ Review of the drawn-core step
        drawn. Failing seeds are diagnosed on the schematic.
      - iq_match at tt, 20 samples, on both netlists
      - Worst 0.114 dB (schematic) and 0.122 dB (extracted), sigma 0.026 and 0.033 dB, before
-       the lnta_gm bias change; 0.113 dB extracted now. Sample k is
-       still not the same draw in both, because Magic orders the devices differently and lists
-       lnta_fb as 90 finger devices, so the kit's per-instance draws land on other devices.
+       the lnta_gm bias change; 0.185 dB with the doubled switches on the merged netlist. Sample
+       k is still not the same draw in both, because Magic orders the devices differently, so
+       the kit's per-instance draws land on other devices.
 
 Repairs made before drawing
 ---------------------------
@@ -220,12 +223,13 @@ Repairs made before drawing
      - Tap ports RFI and RFQ, held at AC ground at their DC level through 10 nF, with each
        current read from an .ac at 6.02 GHz and summed with the test-mode .ac at 20 MHz.
      - iq_match, 20 samples
-     - 0.113 dB worst of 20 (extracted).
+     - 0.185 dB worst of 20 (merged netlist, doubled switches).
    * - R2
      - Matched devices drawn once per instance with ng or m would get different mismatch in
        the two netlists.
      - see row 16
-     - lnta_gm PMOS halves as 16 one-finger instances, each switch as four.
+     - lnta_gm PMOS halves as 16 one-finger instances, each switch as four (eight since the
+       switches were doubled).
      - iq_match on both netlists
      - See row 16.
    * - R3
@@ -249,10 +253,10 @@ Repairs made before drawing
      - C_in raised by 6% (C3 13.1 pF), dC lowered to 1.58 pF for the extracted R_S, nulling
        resistor 330 to 550 ohm to keep the phase margin.
      - rx_tran, tia_loop and tia_poles at every corner
-     - Margins at the worst locked corner: rejection 0.8 dB (ff_cold), droop 0.6 dB, gain
-       3.1 dB and phase margin 5.3 deg (ss_hot), S11 13.8 dB (ff_cold). Droop and rejection
-       fall short of the 1 dB aimed at since the TIA input stage was doubled for noise; see the
-       design notes.
+     - Margins at the worst locked corner with the doubled switches: rejection 0.90 dB
+       (ff_cold), droop 0.70 dB and gain 5.8 dB (ss_hot), phase margin 7.1 deg (ss_cold), S11
+       9.0 dB (ss_hot). Droop and rejection stay short of the 1 dB aimed at; see the design
+       notes.
 
 Crossed corners
 ---------------
