@@ -316,8 +316,8 @@ run on the schematic core at tt with the TIA inputs, the I mixer RF node and V1 
    at ss_hot came back to 2.28 dB with 30.9 dB of gain, rejection at ff_cold read 18.9 dB, and
    the differential margins were 60.3 deg at ss_hot and 57.2 deg at ss_bcs_hot (rx_tran and
    tia_loop, rx_core extracted). The other corners of rx_tran, the model, the mismatch run and
-   the crossings were not run on that version, so the drawn core and the TIA network were not
-   changed and the row stands at -5.9 dBm.
+   the crossings were not run on that version at first. It was adopted later, after every row
+   had been run (see "Mixer switches doubled" below), and the row now stands at -3.7 dBm.
 3. The same at four times, with the LO pre-driver's last stage doubled: the RF node swing fell to
    32 mV, but V1 rose from 56 to 61 mV per tone, and IIP3 reached only -2.4 dBm (schematic). The
    transconductor input becomes the next limit, so switch size alone cannot reach 0 dBm. It was
