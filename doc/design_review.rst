@@ -288,17 +288,16 @@ crossing in signoff/crossed.toml.
      - The lnta_gm bias reference rose from 50 to 65 uA, so each transconductor carries
        1.63 mA instead of 1.25 mA.
      - rx_tran at ss_bcs_hot (crossed.toml, run once)
-     - 27.1 dB at ss_bcs_hot (rx_tran, crossed.toml, rx_core extracted, with the TIA input
-       stage doubled for noise): met, with 1.1 dB of margin against the 3 dB aimed at. The bias
-       change gave +0.6 dB at ss_hot (29.1 dB now).
+     - 29.8 dB at ss_bcs_hot with the doubled switches (rx_tran, crossed.toml, merged netlist),
+       3.8 dB of margin. It was 27.1 dB before the switches were doubled.
    * - X2
      - TIA differential margin at ss_bcs_hot: bcs shrinks Cc and the nulling resistor while ss
        at 85 C gives the lowest gm2, so the second pole sits close to the crossing.
      - 58.5 deg on the first pass
      - Nulling resistor 550 ohm (row R5).
      - tia_pm_dm row of crossed.toml at every crossing
-     - 56.2 deg with rx_core extracted, the re-centred network and the doubled input stage
-       (tia_loop, crossed.toml), above the 55 deg limit but short of the 5 deg margin aimed at.
+     - 61.5 deg with the doubled switches (tia_loop, crossed.toml in the CI run), 6.5 deg of
+       margin. It was 56.2 deg before, because the lower mixer R_S lowers the loop's crossover.
    * - X3
      - TIA output common mode at ss_bcs_cold: VOCM follows the rppd corner down to 0.452 V, and
        at ss and -40 C the NMOS CMFB pair leaves its tail with 21 mV, so it passes 56 of its
@@ -307,8 +306,8 @@ crossing in signoff/crossed.toml.
      - None yet. scripts/tia_poles.tcl accepts outputs from 0.35 to 0.75 V, so its
        operating-point check no longer rejects this state, and still rejects a collapsed one.
      - tia_poles at ss_bcs_cold (run once)
-     - f0 59.8 MHz, Q 0.88 (schematic core, first pass). Droop 0.09 dB and rejection 19.7 dB in
-       rx_tran at that crossing.
+     - f0 58.3 MHz, Q 0.85 through the test path, mixer R_S 380 ohm (tia_poles at ss_bcs_cold,
+       doubled switches). Droop -0.23 dB and rejection 20.3 dB in rx_tran at that crossing.
    * - X4
      - LO duty cycle at the skewed corners: the LO inverters' rise and fall skew apart when one
        device type is fast and the other slow.
@@ -317,19 +316,22 @@ crossing in signoff/crossed.toml.
      - None needed. Every switch still turns on with at least 0.29 V more overdrive than the
        0.35 V required.
      - lo_chain at every crossing (run once)
-     - I/Q phase error at most 0.034 deg at the crossings (rx_tran, schematic core).
+     - With the doubled drivers the duty cycle is 43.9% at sf_hot and 44.5% at sf_cold, the
+       lowest, and 52.2% at fs_cold (lo_chain). I/Q phase error at most 0.20 deg at the
+       crossings (rx_tran, ff_wcs_hot).
 
 On the first pass the worst figures over the nine crossings were: gain 28.6 dB (ss_bcs_hot),
 droop 1.82 dB (ff_wcs_hot), rejection 19.7 dB (ss_bcs_cold), S11 at 6 GHz -19.2 dB
 (ff_wcs_cold), LNTA margin 90.9 deg, TIA margins 58.5 and 62.8 deg, start-up 1.10 us and
 test-mode match 0.24 dB (rx_tran and the short benches, schematic core). The short-bench rows in
-crossed.toml are re-run by every ``make test`` on the extracted core. In the last such run the
-worst figures over the nine crossings were S11 at 6 GHz -19.0 dB (ff_wcs_cold), LNTA margin
-90.7 deg (ff_wcs_cold), TIA margins 56.5 and 65.3 deg (ss_bcs_hot) and start-up 1.10 us
-(ff_wcs_hot) (signoff run of crossed.toml, rx_core extracted), before the TIA input stage was
-doubled. With it, tia_loop at ss_bcs_hot gives 56.2 and 69.6 deg, and rx_tran there gives 27.1 dB
-of gain, 0.09 dB of droop and 22.7 dB of rejection (signoff sim of crossed.toml, rx_core
-extracted).
+crossed.toml are re-run by every ``make test``. With the doubled switches and the merged netlist
+the worst figures over the nine crossings are S11 at 6 GHz -15.3 dB (ss_bcs_hot), LNTA margin
+90.6 deg (ff_wcs_cold), TIA margins 61.5 and 69.2 deg (ss_bcs_hot) and start-up 1.10 us
+(ff_wcs_hot) (crossed.toml in the CI run). rx_tran, lo_chain and tia_poles, which carry no row
+there, were each run once at every crossing (tia_poles at ss_bcs_cold and ff_wcs_hot only): gain
+29.8 dB at worst (ss_bcs_hot), droop 1.99 dB (ff_wcs_hot), rejection 20.3 dB (ss_bcs_cold),
+test-mode match 0.68 dB (ss_bcs_hot) and power 42.1 mW (ff_wcs_hot) (signoff sim of
+crossed.toml, rx_core extracted and merged). No row of the specification fails at a crossing.
 
 Review of the modes and drawn-TIA step
 --------------------------------------
