@@ -475,7 +475,10 @@ unit tests also ran for 2.5 minutes before any sign-off started. The unit tests 
 the sign-off, and midband_rx gets 12 lanes (``make test``, SIGNOFF_JOBS), so that every long
 transient starts at once. The machine was saturated for most of that run (load average 12 to
 15 on 8 cores), so the lanes shorten the wall time only by the idle tail, and a CI within 30
-minutes needs shorter transients. @CI2@
+minutes needs shorter transients.
+With both changes a whole .ci/run in a fresh clone took 1755 s (29.3 minutes), with the spec
+check of midband_rx at 1591 s and its fault runs at 152 s. That leaves almost no room for the
+per-mode benches, whose transients will need make targets or shorter runs.
 
 Model rejection 0.8 to 1.6 dB above the transistors
 ---------------------------------------------------

@@ -374,8 +374,8 @@ built yet. Rows R6 to R8 are repairs made with this step.
        order of the locked rows and rx_iip3 otherwise waited for model_check. Bench minutes are
        set from measured runs.
      - the CI wall time
-     - 40.1 minutes before the lanes and the parallel unit tests; see the README for the last
-       measured run. The per-mode transients are not built yet.
+     - 29.3 minutes (1755 s) for a whole .ci/run in a fresh clone, against 40.1 minutes before
+       the lanes and the parallel unit tests. The per-mode transients are not built yet.
    * - R6
      - Out-of-band IIP3 of -5.9 dBm was limited by the blocker swing at the mixer RF nodes, and
        the gain margin at ss_hot was 3.1 dB.
