@@ -118,7 +118,7 @@ Review of the plan
      - costs 1.7 dB of gain at tt
      - Power lines moved to lnta_fb 8 mW and lnta_gm 3 mW.
      - rx_tran and rx_s11 at tt, power_mw
-     - gain 32.5 dB and power 31.2 mW at tt (rx_tran).
+     - gain 35.0 dB and power 33.0 mW at tt with the doubled switches (rx_tran).
    * - 11
      - A matched shunt-feedback stage may never reach abs(T) = 1 in band, or cross only at low
        frequency, so a single-crossing measurement prints nothing or a wrong figure.

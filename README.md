@@ -101,7 +101,7 @@ between two copies of rx_mixlo (layout/mixer_lo.tcl), the Q copy mirrored. The I
 transconductor units are interleaved in common-centroid rows with dummies at the row ends, the
 switches of each mixer are 16 one-finger devices that alternate P N N P four times between
 dummies, and the two LO paths of each
-mixer are mirror images with equal driver-to-gate lengths (17.1 um). `make layout` builds
+mixer are mirror images with equal driver-to-gate lengths. `make layout` builds
 build/layout/rx_core.gds from the scripts, and `make plots` renders this picture from it. The
 core passes the kit's DRC deck with no violation and matches its schematic in LVS (116 devices,
 18 ports); its extracted wiring adds 1043 fF.
