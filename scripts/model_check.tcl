@@ -707,7 +707,6 @@ proc model_check::test_path {dir tokens} {
 
 proc model_check::measure {dir settle} {
     variable amplitudes
-    variable fit_band
     variable injected
     variable passband
     variable mixer_offset
