@@ -67,26 +67,26 @@ module ctrl_bench;
     );
 
     midband_rx channel (
-        .clk(step_clk), .lo_en(lo_en), .tst_en(tst_en),
+        .clk(step_clk), .lo_en(lo_en), .tst_en(tst_en), .bw20(1'b0), .bw80(1'b0),
         .rf_re(rf_re), .rf_im(rf_im), .tst_v(tst_v),
         .bbi(bbi[CHANNEL]), .bbq(bbq[CHANNEL])
     );
 
     midband_rx rf_reference (
-        .clk(step_clk), .lo_en(1'b1), .tst_en(1'b0),
+        .clk(step_clk), .lo_en(1'b1), .tst_en(1'b0), .bw20(1'b0), .bw80(1'b0),
         .rf_re(rf_re), .rf_im(rf_im), .tst_v(tst_v),
         .bbi(bbi[RF_REFERENCE]), .bbq(bbq[RF_REFERENCE])
     );
 
     midband_rx test_reference (
-        .clk(step_clk), .lo_en(1'b0), .tst_en(1'b1),
+        .clk(step_clk), .lo_en(1'b0), .tst_en(1'b1), .bw20(1'b0), .bw80(1'b0),
         .rf_re(rf_re), .rf_im(rf_im), .tst_v(tst_v),
         .bbi(bbi[TEST_REFERENCE]), .bbq(bbq[TEST_REFERENCE])
     );
 
     // the channel as it would be with no LO recovery time
     midband_rx #(.LO_RECOVERY_S(0.0)) prompt_reference (
-        .clk(step_clk), .lo_en(lo_en), .tst_en(tst_en),
+        .clk(step_clk), .lo_en(lo_en), .tst_en(tst_en), .bw20(1'b0), .bw80(1'b0),
         .rf_re(rf_re), .rf_im(rf_im), .tst_v(tst_v),
         .bbi(bbi[PROMPT_REFERENCE]), .bbq(bbq[PROMPT_REFERENCE])
     );

@@ -32,6 +32,25 @@ module midband_rx #(
     // test path from the tester EMF to the TIA input per side, ohm, with both paths on the tester
     // pins (model_check test-path .ac, tt)
     parameter real RT_OHM = 395.6,
+    // the same two TIA sets in the BW20 and BW80 modes, where C_in, C1 - C2 and the Miller
+    // capacitance scale f0, the zeros and the OTA's unity-gain frequency by one half and by two;
+    // first cut scaled from the default set, until a model_check run in each mode sets them
+    parameter real BW20_ZT_OHM = 1412.8,
+    parameter real BW20_F0_HZ = 24.25e6,
+    parameter real BW20_Q = 0.8161,
+    parameter real BW20_FZ1_HZ = 176.1e6,
+    parameter real BW20_FZ2_HZ = -209.8e6,
+    parameter real BW20_TEST_ZT_OHM = 1409.7,
+    parameter real BW20_TEST_F0_HZ = 24.34e6,
+    parameter real BW20_TEST_Q = 0.8620,
+    parameter real BW80_ZT_OHM = 1412.8,
+    parameter real BW80_F0_HZ = 97.0e6,
+    parameter real BW80_Q = 0.8161,
+    parameter real BW80_FZ1_HZ = 704.4e6,
+    parameter real BW80_FZ2_HZ = -839.2e6,
+    parameter real BW80_TEST_ZT_OHM = 1409.7,
+    parameter real BW80_TEST_F0_HZ = 97.34e6,
+    parameter real BW80_TEST_Q = 0.8620,
     // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
     // output carries the gain times this density; an estimate from .noise (model_check, tt)
     parameter real VN_V_RTHZ = 0.762e-9,
@@ -44,6 +63,9 @@ module midband_rx #(
     input  logic clk,
     input  logic lo_en,
     input  logic tst_en,
+    // baseband mode lines, one-hot from rx_ctrl; both low is the default mode
+    input  logic bw20,
+    input  logic bw80,
     input  real  rf_re,
     input  real  rf_im,
     input  real  tst_v,
@@ -65,9 +87,18 @@ module midband_rx #(
     localparam real RECOVERY_TAU_S = LO_RECOVERY_S / $ln(1.0 / (1.0 - 10.0 ** (-0.5 / 20.0)));
     localparam real RECOVERY_STEP = LO_RECOVERY_S > 0.0 ? 1.0 - $exp(-STEP_S / RECOVERY_TAU_S) : 1.0;
 
-    // numerator 1 + B1 s + B2 s^2 of the zeros
-    localparam real B1 = 1.0 / (2.0 * PI * FZ1_HZ) + 1.0 / (2.0 * PI * FZ2_HZ);
-    localparam real B2 = 1.0 / (4.0 * PI * PI * FZ1_HZ * FZ2_HZ);
+    // TIA sets by mode (default, BW20, BW80): RF path, then test path
+    localparam int DEFAULT = 0;
+    localparam int NARROW = 1;
+    localparam int WIDE = 2;
+    localparam real MODE_ZT [3] = '{ZT_OHM, BW20_ZT_OHM, BW80_ZT_OHM};
+    localparam real MODE_F0 [3] = '{F0_HZ, BW20_F0_HZ, BW80_F0_HZ};
+    localparam real MODE_Q [3] = '{Q, BW20_Q, BW80_Q};
+    localparam real MODE_FZ1 [3] = '{FZ1_HZ, BW20_FZ1_HZ, BW80_FZ1_HZ};
+    localparam real MODE_FZ2 [3] = '{FZ2_HZ, BW20_FZ2_HZ, BW80_FZ2_HZ};
+    localparam real MODE_TEST_ZT [3] = '{TEST_ZT_OHM, BW20_TEST_ZT_OHM, BW80_TEST_ZT_OHM};
+    localparam real MODE_TEST_F0 [3] = '{TEST_F0_HZ, BW20_TEST_F0_HZ, BW80_TEST_F0_HZ};
+    localparam real MODE_TEST_Q [3] = '{TEST_Q, BW20_TEST_Q, BW80_TEST_Q};
 
     localparam real WG = 2.0 * PI * FG_HZ;
 
@@ -131,6 +162,7 @@ module midband_rx #(
         longint unsigned next_state;
         real vre, vim, magnitude, scale, radius, angle;
         real ire, iim, itest, ui, uq, w0, q, zt, conversion;
+        int mode;
         real b1, b2, gre_next, gim_next;
         real yi_next, wi_next, yq_next, wq_next;
 
@@ -159,12 +191,13 @@ module midband_rx #(
         ui = MIX_GAIN * gre_next + itest;
         uq = -MIX_GAIN * gim_next + itest;
 
-        // TIA update
-        w0 = 2.0 * PI * (tst_en ? TEST_F0_HZ : F0_HZ);
-        q = tst_en ? TEST_Q : Q;
-        zt = tst_en ? TEST_ZT_OHM : ZT_OHM;
-        b1 = tst_en ? 0.0 : B1;
-        b2 = tst_en ? 0.0 : B2;
+        // TIA update in the selected mode; rx_ctrl never raises both lines, and BW20 wins if both are
+        mode = bw20 ? NARROW : bw80 ? WIDE : DEFAULT;
+        w0 = 2.0 * PI * (tst_en ? MODE_TEST_F0[mode] : MODE_F0[mode]);
+        q = tst_en ? MODE_TEST_Q[mode] : MODE_Q[mode];
+        zt = tst_en ? MODE_TEST_ZT[mode] : MODE_ZT[mode];
+        b1 = tst_en ? 0.0 : 1.0 / (2.0 * PI * MODE_FZ1[mode]) + 1.0 / (2.0 * PI * MODE_FZ2[mode]);
+        b2 = tst_en ? 0.0 : 1.0 / (4.0 * PI * PI * MODE_FZ1[mode] * MODE_FZ2[mode]);
         yi_next = yi;
         wi_next = wi;
         yq_next = yq;

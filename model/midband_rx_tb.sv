@@ -12,19 +12,22 @@ module midband_rx_tb;
     logic clk = 1'b0;
     logic lo_en = 1'b0;
     logic tst_en = 1'b0;
+    logic bw20 = 1'b0;
+    logic bw80 = 1'b0;
     real rf_re = 0.0;
     real rf_im = 0.0;
     real tst_v = 0.0;
     real bbi, bbq;
 
     midband_rx #(`MODEL_PARAMS) dut (
-        .clk(clk), .lo_en(lo_en), .tst_en(tst_en),
+        .clk(clk), .lo_en(lo_en), .tst_en(tst_en), .bw20(bw20), .bw80(bw80),
         .rf_re(rf_re), .rf_im(rf_im), .tst_v(tst_v),
         .bbi(bbi), .bbq(bbq)
     );
 
     string mode = "rf";
     string out = "model.dat";
+    int bw = 40;
     real f1 = 20e6, a1 = 1e-3, f2 = 0.0, a2 = 0.0;
     real settle = 40e-9, window = 50e-9;
     real step, time_s;
@@ -33,6 +36,7 @@ module midband_rx_tb;
     initial begin
         void'($value$plusargs("mode=%s", mode));
         void'($value$plusargs("out=%s", out));
+        void'($value$plusargs("bw=%d", bw));
         void'($value$plusargs("f1=%g", f1));
         void'($value$plusargs("a1=%g", a1));
         void'($value$plusargs("f2=%g", f2));
@@ -46,6 +50,12 @@ module midband_rx_tb;
             $display("midband_rx_tb: unknown mode %s", mode);
             $fatal(1);
         end
+        if (bw != 20 && bw != 40 && bw != 80) begin
+            $display("midband_rx_tb: unknown baseband mode %0d MHz", bw);
+            $fatal(1);
+        end
+        bw20 = bw == 20;
+        bw80 = bw == 80;
         lo_en = mode == "rf";
         tst_en = mode == "test";
 
@@ -56,7 +66,7 @@ module midband_rx_tb;
             $fatal(1);
         end
         $fdisplay(file, " time rf_re rf_im tst bbi bbq");
-        $display("midband_rx_tb: mode %s, %0d samples after %0d, step %g s", mode, samples, skip, step);
+        $display("midband_rx_tb: mode %s, baseband %0d MHz, %0d samples after %0d, step %g s", mode, bw, samples, skip, step);
 
         // drive each sample between clock edges, record it after the edge
         for (integer n = 0; n < skip + samples; n++) begin
