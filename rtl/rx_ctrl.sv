@@ -6,8 +6,11 @@ module rx_ctrl #(
     input  logic CLK,
     input  logic RST_N,
     input  logic TEST,
+    input  logic [1:0] BW,
     output logic LO_EN,
-    output logic TST_EN
+    output logic TST_EN,
+    output logic BW20,
+    output logic BW80
 );
 
     localparam int COUNT_BITS = $clog2(DEAD_CYCLES + 1);
@@ -17,6 +20,9 @@ module rx_ctrl #(
     logic [1:0] test_sync;
     logic test_request;
     logic [COUNT_BITS-1:0] elapsed;
+    logic [1:0] bw_meta;
+    logic [1:0] bw_code;
+    logic [1:0] bw_previous;
 
     // assert reset at once, release it on a clock edge
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -60,6 +66,35 @@ module rx_ctrl #(
             TST_EN <= test_request;
         end else begin
             elapsed <= elapsed + 1'b1;
+        end
+    end
+
+    // synchronise the mode pins
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            bw_meta <= 2'b00;
+            bw_code <= 2'b00;
+        end else begin
+            bw_meta <= BW;
+            bw_code <= bw_meta;
+        end
+    end
+
+    // load the mode register
+    // A code is taken only after it has held for two cycles. The two BW bits can
+    // be sampled on different edges, and a change from 0 to 3 or from 1 to 2
+    // would otherwise switch the TIA banks for one cycle.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            bw_previous <= 2'b00;
+            BW20 <= 1'b0;
+            BW80 <= 1'b0;
+        end else begin
+            bw_previous <= bw_code;
+            if (bw_code == bw_previous) begin
+                BW20 <= bw_code == 2'd1;
+                BW80 <= bw_code == 2'd2;
+            end
         end
     end
 

@@ -46,7 +46,7 @@ proc unreset_copy {} {
 test ctrl_sim-2.2 {an output register left out of reset is counted} -constraints icarus -body {
     lassign [support::run ctrl_sim reset -dir [support::scratch] -rtl [unreset_copy]] code output
     list $code [expr {[ctrl_sim::figure $output unknown_outputs] > 0}] \
-        [regexp {unknown output at [0-9.]+ ns \(reset, CLK and TEST unknown} $output]
+        [regexp {unknown output at [0-9.]+ ns \(reset, CLK, TEST and BW unknown} $output]
 } -result {0 1 1}
 
 test ctrl_sim-2.3 {a missing design fails the run} -body {

@@ -13,10 +13,10 @@ set_clock_transition 0.2 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# TEST and RST_N are asynchronous and enter through synchronisers
-set_input_transition 0.5 [get_ports {TEST RST_N}]
-set_false_path -from [get_ports {TEST RST_N}]
+# TEST, BW and RST_N are asynchronous and enter through synchronisers
+set_input_transition 0.5 [get_ports {TEST BW[*] RST_N}]
+set_false_path -from [get_ports {TEST BW[*] RST_N}]
 
-# Mode outputs drive the LO gates and test-path switches of the channel
-set_load 0.05 [get_ports {LO_EN TST_EN}]
-set_output_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {LO_EN TST_EN}]
+# Mode outputs drive the LO gates, test-path switches and TIA banks of the channel
+set_load 0.05 [get_ports {LO_EN TST_EN BW20 BW80}]
+set_output_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {LO_EN TST_EN BW20 BW80}]
