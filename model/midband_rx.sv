@@ -88,9 +88,9 @@ module midband_rx #(
     localparam real RECOVERY_STEP = LO_RECOVERY_S > 0.0 ? 1.0 - $exp(-STEP_S / RECOVERY_TAU_S) : 1.0;
 
     // TIA sets by mode (default, BW20, BW80): RF path, then test path
-    localparam int DEFAULT = 0;
-    localparam int NARROW = 1;
-    localparam int WIDE = 2;
+    localparam logic [1:0] DEFAULT = 2'd0;
+    localparam logic [1:0] NARROW = 2'd1;
+    localparam logic [1:0] WIDE = 2'd2;
     localparam real MODE_ZT [3] = '{ZT_OHM, BW20_ZT_OHM, BW80_ZT_OHM};
     localparam real MODE_F0 [3] = '{F0_HZ, BW20_F0_HZ, BW80_F0_HZ};
     localparam real MODE_Q [3] = '{Q, BW20_Q, BW80_Q};
@@ -162,7 +162,7 @@ module midband_rx #(
         longint unsigned next_state;
         real vre, vim, magnitude, scale, radius, angle;
         real ire, iim, itest, ui, uq, w0, q, zt, conversion;
-        int mode;
+        logic [1:0] mode;
         real b1, b2, gre_next, gim_next;
         real yi_next, wi_next, yq_next, wq_next;
 
