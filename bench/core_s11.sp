@@ -6,6 +6,7 @@
 
 * supply
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 
 * drive the RF pin from a unit source behind 50 ohm, pad and shunt inductor
 Vrf vs 0 dc 0 ac 1
@@ -37,8 +38,8 @@ Iti ib_i 0 50u
 Rti ib_i 0 1Meg
 Itq ib_q 0 50u
 Rtq ib_q 0 1Meg
-Xtia_i mip min bbi_p bbi_n vocm ib_i vdd 0 tia
-Xtia_q mqp mqn bbq_p bbq_n vocm ib_q vdd 0 tia
+Xtia_i mip min bbi_p bbi_n vocm ib_i bw20 bw80 vdd 0 tia
+Xtia_q mqp mqn bbq_p bbq_n vocm ib_q bw20 bw80 vdd 0 tia
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 

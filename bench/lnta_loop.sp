@@ -8,6 +8,7 @@
 
 * power the channel and its reference
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
@@ -32,8 +33,8 @@ Rtn tp tst_n 50
 * build the channel with the LNTA feedback open, both TIAs and their loads
 Xfront rf loi_p loi_n loq_p loq_n tst_p tst_n lo_en tst_en iref
 + bbi_inp bbi_inn bbq_inp bbq_inn fba fbb tap_i tap_q vocm ib_tiai ib_tiaq vdd 0 midband_rx_front
-Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai vdd 0 tia
-Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
+Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai bw20 bw80 vdd 0 tia
+Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq bw20 bw80 vdd 0 tia
 Cw_oip bbi_p 0 40f              ; output wire, as in midband_rx
 Cw_oin bbi_n 0 40f
 Cw_oqp bbq_p 0 40f

@@ -30,3 +30,13 @@ Rlin lin LOI_N 50
 Rlqp lqp LOQ_P 50
 Rlqn lqn LOQ_N 50
 .ends lo_port
+
+* Baseband mode lines as rx_ctrl drives them, each through 1 kohm to the rail of its level. bw is
+* the baseband edge in MHz: 20 for BW20, 40 for the default mode, 80 for BW80.
+.param bw=40
+.subckt mode_lines BW20 BW80 VDD VSS
+R20h VDD BW20 {bw==20 ? 1k : 1T}
+R20l BW20 VSS {bw==20 ? 1T : 1k}
+R80h VDD BW80 {bw==80 ? 1k : 1T}
+R80l BW80 VSS {bw==80 ? 1T : 1k}
+.ends mode_lines

@@ -9,6 +9,7 @@
 Vdd vdd 0 pwl(0 {vdd*forced} 1u {vdd})
 Iref vdd iref pwl(0 {50u*forced} 1u 50u)
 Riref vdd iref 1Meg
+Xbw bw20 bw80 vdd 0 mode_lines
 
 * RF port idle, LO static (P phases high)
 Xrf 0 rf 0 rf_port
@@ -23,7 +24,7 @@ Rtn tpin tst_n 50
 Vtpin tpin 0 0.25
 
 * device and loads
-Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en iref vdd 0 midband_rx
+Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en bw20 bw80 iref vdd 0 midband_rx
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 

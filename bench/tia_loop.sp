@@ -7,10 +7,9 @@
 .param state=1
 .param loen={state==1 ? 1 : 0} tsten={state==2 ? 1 : 0}
 
-* injections, differential break (vdm, idm), CM-sense break (vcs, ics)
-.param vdm=0 idm=0 vcs=0 ics=0
 
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 
 * I path under test, Q path closed by the tia parent
 Xrf_a 0 rf_a 0 rf_port
@@ -29,7 +28,7 @@ Vtsten_a tsten_a 0 {vdd*tsten}
 Rtsten_a tsten_a tst_en_a 1k
 Xfront_a rf_a loi_p_a loi_n_a loq_p_a loq_n_a tst_p_a tst_n_a lo_en_a tst_en_a iref_a
 + fip_a fin_a bbq_inp_a bbq_inn_a fb_a fb_a tap_i_a tap_q_a vocm_a ib_i_a ib_q_a vdd 0 midband_rx_front
-Xtia_q_a bbq_inp_a bbq_inn_a bbq_p_a bbq_n_a vocm_a ib_q_a vdd 0 tia
+Xtia_q_a bbq_inp_a bbq_inn_a bbq_p_a bbq_n_a vocm_a ib_q_a bw20 bw80 vdd 0 tia
 Cw_qp_a bbq_p_a 0 40f              ; output wire, as in midband_rx
 Cw_qn_a bbq_n_a 0 40f
 Xlq_a bbq_p_a bbq_n_a 0 bb_load
@@ -51,37 +50,41 @@ Vtsten_b tsten_b 0 {vdd*tsten}
 Rtsten_b tsten_b tst_en_b 1k
 Xfront_b rf_b loi_p_b loi_n_b loq_p_b loq_n_b tst_p_b tst_n_b lo_en_b tst_en_b iref_b
 + bbi_inp_b bbi_inn_b fip_b fin_b fb_b fb_b tap_i_b tap_q_b vocm_b ib_i_b ib_q_b vdd 0 midband_rx_front
-Xtia_i_b bbi_inp_b bbi_inn_b bbi_p_b bbi_n_b vocm_b ib_i_b vdd 0 tia
+Xtia_i_b bbi_inp_b bbi_inn_b bbi_p_b bbi_n_b vocm_b ib_i_b bw20 bw80 vdd 0 tia
 Cw_ip_b bbi_p_b 0 40f
 Cw_in_b bbi_n_b 0 40f
 Xli_b bbi_p_b bbi_n_b 0 bb_load
 
 * TIA under test in each copy, both loops broken
-.subckt tia_probe FIP FIN VOCM IB VDD VSS OUTP OUTN
-Xota FIP FIN opd ond csp csn VOCM IB VDD VSS tia_ota
+.subckt tia_probe FIP FIN VOCM IB BW20 BW80 VDD VSS OUTP OUTN
+Xota FIP FIN opd ond csp csn VOCM IB BW20 BW80 VDD VSS tia_ota
 Vyp opd opx 0
 Vyn ond onx 0
-Ibp VSS opx dc 0 ac {idm}
-Ibn VSS onx dc 0 ac {-idm}
-Vbp OUTP opx dc 0 ac {vdm}
-Vbn OUTN onx dc 0 ac {-vdm}
-Xnet FIP FIN OUTP OUTN VSS tia_net
+Ibp VSS opx dc 0 ac 0
+Ibn VSS onx dc 0 ac 0
+Vbp OUTP opx dc 0 ac 0
+Vbn OUTN onx dc 0 ac 0
+Xnet FIP FIN OUTP OUTN BW20 BW80 VDD VSS tia_net
 Vcyp OUTP cpx 0
 Vcyn OUTN cnx 0
-Icp VSS cpx dc 0 ac {ics}
-Icn VSS cnx dc 0 ac {ics}
-Vcp csp cpx dc 0 ac {vcs}
-Vcn csn cnx dc 0 ac {vcs}
+Icp VSS cpx dc 0 ac 0
+Icn VSS cnx dc 0 ac 0
+Vcp csp cpx dc 0 ac 0
+Vcn csn cnx dc 0 ac 0
 .ends tia_probe
 
-Xdut_i fip_a fin_a vocm_a ib_i_a vdd 0 bbi_p_a bbi_n_a tia_probe
+Xdut_i fip_a fin_a vocm_a ib_i_a bw20 bw80 vdd 0 bbi_p_a bbi_n_a tia_probe
 Cw_ip_a bbi_p_a 0 40f
 Cw_in_a bbi_n_a 0 40f
 Xli_a bbi_p_a bbi_n_a 0 bb_load
-Xdut_q fip_b fin_b vocm_b ib_q_b vdd 0 bbq_p_b bbq_n_b tia_probe
+Xdut_q fip_b fin_b vocm_b ib_q_b bw20 bw80 vdd 0 bbq_p_b bbq_n_b tia_probe
 Cw_qp_b bbq_p_b 0 40f
 Cw_qn_b bbq_n_b 0 40f
 Xlq_b bbq_p_b bbq_n_b 0 bb_load
+
+* The test and parked operating points only converge through ngspice's transient fallback without
+* a shunt, which ngspice adds from every node to ground at 1e12 ohm.
+.option rshunt=1e12
 
 .control
 set num_threads=1
@@ -91,24 +94,32 @@ let k = 0
 foreach st mixer test parked
   let k = k + 1
   alterparam state = $&k
-  alterparam ics = 0
-
-  * differential loop, voltage then current injection
-  alterparam vdm = 0.5
   reset
   op
 
   * record both TIAs' input and output levels, which the post checks
   echo $&v(fip_a) $&v(fin_a) $&v(bbi_p_a) $&v(bbi_n_a) $&v(fip_b) $&v(fin_b) $&v(bbq_p_b) $&v(bbq_n_b) > op_{$st}.txt
+
+  * differential loop, voltage then current injection; the injections are altered in place,
+  * because a reset rebuilds every device and costs more than the sweep
+  alter @v.xdut_i.vbp[acmag] = 0.5
+  alter @v.xdut_i.vbn[acmag] = -0.5
+  alter @v.xdut_q.vbp[acmag] = 0.5
+  alter @v.xdut_q.vbn[acmag] = -0.5
   ac dec 50 1meg 20g
   let vx_i = v(bbi_p_a) - v(bbi_n_a)
   let vy_i = v(xdut_i.opd) - v(xdut_i.ond)
   let vx_q = v(bbq_p_b) - v(bbq_n_b)
   let vy_q = v(xdut_q.opd) - v(xdut_q.ond)
   set vplot = $curplot
-  alterparam vdm = 0
-  alterparam idm = 0.5
-  reset
+  alter @v.xdut_i.vbp[acmag] = 0
+  alter @v.xdut_i.vbn[acmag] = 0
+  alter @v.xdut_q.vbp[acmag] = 0
+  alter @v.xdut_q.vbn[acmag] = 0
+  alter @i.xdut_i.ibp[acmag] = 0.5
+  alter @i.xdut_i.ibn[acmag] = -0.5
+  alter @i.xdut_q.ibp[acmag] = 0.5
+  alter @i.xdut_q.ibn[acmag] = -0.5
   ac dec 50 1meg 20g
   let vx = {$vplot}.vx_i
   let vy = {$vplot}.vy_i
@@ -120,20 +131,30 @@ foreach st mixer test parked
   let ix = i(v.xdut_q.vbn) - i(v.xdut_q.vbp)
   let iy = i(v.xdut_q.vyp) - i(v.xdut_q.vyn)
   wrdata dm_q_{$st}.dat vx vy ix iy
+  alter @i.xdut_i.ibp[acmag] = 0
+  alter @i.xdut_i.ibn[acmag] = 0
+  alter @i.xdut_q.ibp[acmag] = 0
+  alter @i.xdut_q.ibn[acmag] = 0
 
   * common-mode loop at the CM-sense ports
-  alterparam idm = 0
-  alterparam vcs = 0.5
-  reset
+  alter @v.xdut_i.vcp[acmag] = 0.5
+  alter @v.xdut_i.vcn[acmag] = 0.5
+  alter @v.xdut_q.vcp[acmag] = 0.5
+  alter @v.xdut_q.vcn[acmag] = 0.5
   ac dec 50 1meg 20g
   let vx_i = v(xdut_i.csp) + v(xdut_i.csn)
   let vy_i = v(bbi_p_a) + v(bbi_n_a)
   let vx_q = v(xdut_q.csp) + v(xdut_q.csn)
   let vy_q = v(bbq_p_b) + v(bbq_n_b)
   set vplot = $curplot
-  alterparam vcs = 0
-  alterparam ics = 0.5
-  reset
+  alter @v.xdut_i.vcp[acmag] = 0
+  alter @v.xdut_i.vcn[acmag] = 0
+  alter @v.xdut_q.vcp[acmag] = 0
+  alter @v.xdut_q.vcn[acmag] = 0
+  alter @i.xdut_i.icp[acmag] = 0.5
+  alter @i.xdut_i.icn[acmag] = 0.5
+  alter @i.xdut_q.icp[acmag] = 0.5
+  alter @i.xdut_q.icn[acmag] = 0.5
   ac dec 50 1meg 20g
   let vx = {$vplot}.vx_i
   let vy = {$vplot}.vy_i
@@ -145,6 +166,10 @@ foreach st mixer test parked
   let ix = -i(v.xdut_q.vcp) - i(v.xdut_q.vcn)
   let iy = i(v.xdut_q.vcyp) + i(v.xdut_q.vcyn)
   wrdata cm_q_{$st}.dat vx vy ix iy
+  alter @i.xdut_i.icp[acmag] = 0
+  alter @i.xdut_i.icn[acmag] = 0
+  alter @i.xdut_q.icp[acmag] = 0
+  alter @i.xdut_q.icn[acmag] = 0
 end
 
 .endc

@@ -1,11 +1,13 @@
 * TIA input-referred noise at 10 MHz
 .include ../spice/tia.sp
+.include ports.inc
 
 * mixer R_S at tt with rx_core extracted (tia_poles)
 .param rs=340
 
 * supply and the bias block
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 Rloen vdd lo_en 1k
@@ -18,7 +20,7 @@ En sn vicm vd 0 -0.5
 Rsp sp inp {rs} noisy=0
 Rsn sn inn {rs} noisy=0
 
-Xtia inp inn outp outn vocm ib vdd 0 tia
+Xtia inp inn outp outn vocm ib bw20 bw80 vdd 0 tia
 Cw_p outp 0 40f             ; output wire, as in midband_rx
 Cw_n outn 0 40f
 Cl_p outp 0 1p

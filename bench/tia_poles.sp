@@ -14,6 +14,7 @@
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
@@ -48,8 +49,8 @@ Iip 0 tip dc 0 ac {iin_i}
 Iin 0 tin dc 0 ac {-iin_i}
 Iqp 0 tqp dc 0 ac {iin_q}
 Iqn 0 tqn dc 0 ac {-iin_q}
-Xtia_i tip tin bbi_p bbi_n vocm ib_tiai vdd 0 tia
-Xtia_q tqp tqn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
+Xtia_i tip tin bbi_p bbi_n vocm ib_tiai bw20 bw80 vdd 0 tia
+Xtia_q tqp tqn bbq_p bbq_n vocm ib_tiaq bw20 bw80 vdd 0 tia
 Cw_oip bbi_p 0 40f              ; output wire, as in midband_rx
 Cw_oin bbi_n 0 40f
 Cw_oqp bbq_p 0 40f
@@ -90,7 +91,7 @@ end
 alterparam run = 3
 alterparam iin_i = 0.5
 reset
-ac dec 50 1meg 1g
+ac dec 50 1meg 5g
 let vod = v(bbi_p) - v(bbi_n)
 let vid = v(tip) - v(tin)
 let isrc = i(vsin) - i(vsip)
@@ -98,7 +99,7 @@ wrdata zt_i.dat vod vid isrc
 alterparam iin_i = 0
 alterparam iin_q = 0.5
 reset
-ac dec 50 1meg 1g
+ac dec 50 1meg 5g
 let vod = v(bbq_p) - v(bbq_n)
 let vid = v(tqp) - v(tqn)
 let isrc = i(vsqn) - i(vsqp)

@@ -34,8 +34,8 @@ proc rx_tones::conversion {dir lo offsets} {
 }
 
 # Test-mode response |BBd/tst| in dB at each offset: {offset {tI tQ}}
-proc rx_tones::testmode {dir offsets} {
-    set testmode [wrdata::load [file join $dir testmode.dat]]
+proc rx_tones::testmode {dir offsets {name testmode.dat}} {
+    set testmode [wrdata::load [file join $dir $name]]
     lassign [wrdata::require $testmode frequency real] freqs
     lassign [wrdata::require $testmode {tst bbi_p bbi_n bbq_p bbq_n} complex] \
         tst bbiP bbiN bbqP bbqN
@@ -46,7 +46,7 @@ proc rx_tones::testmode {dir offsets} {
     set responseQ [lmap out [wrdata::difference $bbqP $bbqN] in $tst {wrdata::cdiv $out $in}]
     set result [dict create]
     foreach offset $offsets {
-        set what "testmode.dat frequency"
+        set what "$name frequency"
         set tI [wrdata::db [wrdata::cabs [wrdata::interp $freqs $responseI $offset $what]] "test-mode BBI"]
         set tQ [wrdata::db [wrdata::cabs [wrdata::interp $freqs $responseQ $offset $what]] "test-mode BBQ"]
         dict set result $offset [list $tI $tQ]

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval tia_poles {
-    variable usage "tclsh scripts/tia_poles.tcl ?-dir DIR? ?-net FILE? ?-res typ|bcs|wcs? ?-cap typ|bcs|wcs? | -levels ?-dir DIR?"
+    variable usage "tclsh scripts/tia_poles.tcl ?-dir DIR? ?-net FILE? ?-res typ|bcs|wcs? ?-cap typ|bcs|wcs? ?-bw 20|40|80? | -levels ?-dir DIR?"
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pi [expr {acos(-1.0)}]
 
@@ -40,12 +40,15 @@ proc tia_poles::size {text unit} {
     return [expr {$value*1e6}]
 }
 
-# Sizes of every instance NAME or NAME<digits>, the parallel units of one element
-proc tia_poles::instances {lines name kind path} {
+# Sizes of every instance NAME or NAME<digits>, the parallel units of one element, and of each
+# mode bank NAME_<letter> whose letter is in banks
+proc tia_poles::instances {lines name kind path {banks {}}} {
     set result [list]
     foreach line $lines {
         set fields [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
-        if {![regexp -nocase "^${name}\\d*\$" [lindex $fields 0]]} {
+        if {![regexp -nocase "^${name}\\d*\$" [lindex $fields 0]]
+                && !([regexp -nocase "^${name}_(\[A-Z\])\$" [lindex $fields 0] -> bank]
+                     && [string toupper $bank] in $banks)} {
             continue
         }
         set label [lindex $fields 0]
@@ -86,8 +89,19 @@ proc tia_poles::capacitance {w l area} {
     expr {($area*$w*$l + $edge*2.0*($w + $l))*1e-15}
 }
 
-# R_F, C1, C2, C3 from tia_net.sp; both sides must agree
-proc tia_poles::network {path sheet area} {
+# Banks switched in for baseband edge bw in MHz: D unless BW80, N in BW20 alone
+proc tia_poles::banks {bw} {
+    switch -- $bw {
+        20 {return {D N}}
+        40 {return {D}}
+        80 {return {}}
+        default {wrdata::usage_error "baseband mode '$bw' is not 20, 40 or 80 MHz"}
+    }
+}
+
+# R_F, C1, C2, C3 from tia_net.sp in one baseband mode; both sides must agree
+proc tia_poles::network {path sheet area {bw 40}} {
+    set banks [banks $bw]
     if {![file exists $path]} {
         wrdata::fail "missing file $path"
     }
@@ -110,7 +124,7 @@ proc tia_poles::network {path sheet area} {
         foreach side {P N} {
             # Combine parallel units
             set total 0.0
-            foreach size [instances $lines ${name}_$side $kind $path] {
+            foreach size [instances $lines ${name}_$side $kind $path $banks] {
                 lassign $size w l
                 if {$kind eq "rppd"} {
                     set total [expr {$total + 1.0/[resistance $w $l $sheet]}]
@@ -126,8 +140,8 @@ proc tia_poles::network {path sheet area} {
         }
         dict set result $key $p
     }
-    wrdata::note [format "tia_net: R_F %.1f ohm, C1 %.3f pF, C2 %.3f pF, C3 %.3f pF" \
-        [dict get $result rf] [expr {[dict get $result c1]*1e12}] \
+    wrdata::note [format "tia_net, %s MHz mode: R_F %.1f ohm, C1 %.3f pF, C2 %.3f pF, C3 %.3f pF" \
+        $bw [dict get $result rf] [expr {[dict get $result c1]*1e12}] \
         [expr {[dict get $result c2]*1e12}] [expr {[dict get $result c3]*1e12}]]
     return $result
 }
@@ -228,15 +242,44 @@ proc tia_poles::refine {freqs phases target label} {
     wrdata::fail "$label: the phase never reaches [format %.1f $target] degrees"
 }
 
-# One path: R_S, omega_u, second pole and the fitted response
-proc tia_poles::path {dir name} {
+# Differential feedback factor of the network at f, behind source resistance rs per side
+proc tia_poles::feedback {net rs f} {
+    variable pi
+    set w [expr {2.0*$pi*$f}]
+    set rf [dict get $net rf]
+    set dc [expr {[dict get $net c1] - [dict get $net c2]}]
+    set cin [expr {[dict get $net c1] + [dict get $net c2] + [dict get $net c3]}]
+    wrdata::cdiv [list [expr {1.0/$rf}] [expr {$w*$dc}]] \
+        [list [expr {1.0/$rs + 1.0/$rf}] [expr {$w*$cin}]]
+}
+
+# Loop crossover: first frequency where the open-loop gain times the feedback factor falls to 1
+proc tia_poles::crossover {freqs gain net rs label} {
+    set previous ""
+    foreach f $freqs a $gain {
+        set loop [wrdata::cabs [wrdata::cmul $a [feedback $net $rs $f]]]
+        if {$previous ne "" && $previous >= 1.0 && $loop < 1.0} {
+            lassign $previous_point fa la
+            return [expr {$fa*pow($f/$fa, log($la)/log($la/$loop))}]
+        }
+        set previous $loop
+        set previous_point [list $f $loop]
+    }
+    wrdata::fail "$label: the loop gain never falls through 1"
+}
+
+# One path: R_S, omega_u, second pole, loop crossover and the fitted response
+proc tia_poles::path {dir name net rsMixer bw} {
     variable pi
     set data [wrdata::load [file join $dir zt_$name.dat]]
     set label [dict get $data label]
     lassign [wrdata::require $data frequency real] freqs
     wrdata::ascending $data frequency $freqs
     lassign [wrdata::require $data {vod vid isrc} complex] vod vid isrc
-    foreach needed {1e6 2e8 1e9} {
+    set fRef [expr {$bw*0.5e6}]
+    set fDroop [expr {$bw*1e6}]
+    set fReject [expr {$bw*5e6}]
+    foreach needed [list 1e6 $fReject 1e9] {
         wrdata::interp $freqs $freqs $needed "$label: frequency"
     }
 
@@ -255,18 +298,25 @@ proc tia_poles::path {dir name} {
     # omega_u of the integrator, taken at 50 MHz with the second pole removed
     set a50 [wrdata::cabs [wrdata::interp $freqs $gain 5e7 $label]]
     set wu [expr {2.0*$pi*5e7*$a50*sqrt(1.0 + pow(5e7/$p2, 2))}]
+    set fc [crossover $freqs $gain $net $rsMixer $label]
 
     # Closed loop: fit, and droop and rejection read from the simulated response
     lassign [fit $freqs $vod $label] f0 q
-    set g20 [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod 2e7 $label]]]
-    set g40 [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod 4e7 $label]]]
-    set g200 [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod 2e8 $label]]]
-    wrdata::note [format "%s: R_S %.0f ohm, omega_u 2pi*%.1f MHz, p2 %.1f MHz, f0 %.2f MHz, Q %.3f" \
-        $label $rs [expr {$wu/2.0/$pi/1e6}] [expr {$p2/1e6}] [expr {$f0/1e6}] $q]
-    dict create rs $rs wu $wu p2 $p2 f0 $f0 q $q droop [expr {$g20 - $g40}] rej [expr {$g20 - $g200}]
+    set gRef [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod $fRef $label]]]
+    set gDroop [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod $fDroop $label]]]
+    set gReject [wrdata::db [wrdata::cabs [wrdata::interp $freqs $vod $fReject $label]]]
+    wrdata::note [format "%s: R_S %.0f ohm, omega_u 2pi*%.1f MHz, p2 %.1f MHz, crossover %.1f MHz, f0 %.2f MHz, Q %.3f" \
+        $label $rs [expr {$wu/2.0/$pi/1e6}] [expr {$p2/1e6}] [expr {$fc/1e6}] [expr {$f0/1e6}] $q]
+    dict create rs $rs wu $wu p2 $p2 fc $fc f0 $f0 q $q droop [expr {$gRef - $gDroop}] rej [expr {$gRef - $gReject}]
 }
 
-proc tia_poles::predict {net rs wu} {
+# R_F delta-C over (1 + R_F/R_S)/omega_u, the two terms of 1/(Q omega0)
+proc tia_poles::damping_ratio {net rs wu} {
+    set rf [dict get $net rf]
+    expr {$rf*([dict get $net c1] - [dict get $net c2])*$wu/(1.0 + $rf/$rs)}
+}
+
+proc tia_poles::predict {net rs wu {bw 40}} {
     variable pi
     set rf [dict get $net rf]
     set cin [expr {[dict get $net c1] + [dict get $net c2] + [dict get $net c3]}]
@@ -275,8 +325,8 @@ proc tia_poles::predict {net rs wu} {
     set damping [expr {$rf*$dc + (1.0 + $rf/$rs)/$wu}]
     set q [expr {1.0/($damping*$w0)}]
     set f0 [expr {$w0/2.0/$pi}]
-    set droop [expr {[two_pole_db 2e7 $f0 $q] - [two_pole_db 4e7 $f0 $q]}]
-    set rej [expr {[two_pole_db 2e7 $f0 $q] - [two_pole_db 2e8 $f0 $q]}]
+    set droop [expr {[two_pole_db [expr {$bw*0.5e6}] $f0 $q] - [two_pole_db [expr {$bw*1e6}] $f0 $q]}]
+    set rej [expr {[two_pole_db [expr {$bw*0.5e6}] $f0 $q] - [two_pole_db [expr {$bw*5e6}] $f0 $q]}]
     dict create f0 $f0 q $q droop $droop rej $rej
 }
 
@@ -296,24 +346,28 @@ proc tia_poles::mixer_rs {dir} {
     return $values
 }
 
-proc tia_poles::measure {dir netPath res cap} {
+proc tia_poles::measure {dir netPath res cap bw} {
     variable sheet
     variable area
-    set net [network $netPath [corner_key $res $sheet res] [corner_key $cap $area cap]]
+    set net [network $netPath [corner_key $res $sheet res] [corner_key $cap $area cap] $bw]
     check_levels $dir
-    set paths [list [path $dir i] [path $dir q]]
     lassign [mixer_rs $dir] rsI rsQ
 
-    # The prediction takes the mixer's R_S, which the TIA sees in use. The fit is of the test
-    # state, whose source is the test path, so its R_S is printed beside it.
+    # The prediction and the crossover take the mixer's R_S, which the TIA sees in use. The fit is
+    # of the test state, whose source is the test path, so its R_S is printed beside it.
     set rsMixer [expr {($rsI + $rsQ)/2.0}]
+    set paths [list [path $dir i $net $rsMixer $bw] [path $dir q $net $rsMixer $bw]]
     set wu [mean $paths wu]
     set p2 [tcl::mathfunc::min {*}[lmap item $paths {dict get $item p2}]]
-    set model [predict $net $rsMixer $wu]
+    set fc [tcl::mathfunc::max {*}[lmap item $paths {dict get $item fc}]]
+    set model [predict $net $rsMixer $wu $bw]
     list rs_mixer_ohm $rsMixer \
         rs_test_ohm [mean $paths rs] \
         wu_mhz [expr {$wu/2.0/acos(-1.0)/1e6}] \
         p2_mhz [expr {$p2/1e6}] \
+        crossover_mhz [expr {$fc/1e6}] \
+        p2_over_crossover [expr {$p2/$fc}] \
+        damping_ratio [damping_ratio $net $rsMixer $wu] \
         f0_pred_mhz [expr {[dict get $model f0]/1e6}] \
         q_pred [dict get $model q] \
         droop_pred_db [dict get $model droop] \
@@ -339,13 +393,19 @@ proc tia_poles::main {arguments} {
         } else {
             set res [expr {[info exists ::env(SIGNOFF_RES)] && $::env(SIGNOFF_RES) ne "" ? $::env(SIGNOFF_RES) : "typ"}]
             set cap [expr {[info exists ::env(SIGNOFF_CAP)] && $::env(SIGNOFF_CAP) ne "" ? $::env(SIGNOFF_CAP) : "typ"}]
+            set bw [expr {[info exists ::env(SIGNOFF_BW)] && $::env(SIGNOFF_BW) ne "" ? $::env(SIGNOFF_BW) : 40}]
             lassign [wrdata::options $arguments [list \
                 -net [list [file join $root spice tia_net.sp] text] \
-                -res [list $res text] -cap [list $cap text]]] options positional
+                -res [list $res text] -cap [list $cap text] -bw [list $bw text]]] options positional
             if {[llength $positional]} {
                 wrdata::usage_error "unexpected argument [lindex $positional 0]"
             }
-            measure [dict get $options -dir] [dict get $options -net] [dict get $options -res] [dict get $options -cap]
+            set bw [dict get $options -bw]
+            if {[string is double -strict $bw] && $bw == round($bw)} {
+                set bw [expr {int(round($bw))}]
+            }
+            measure [dict get $options -dir] [dict get $options -net] [dict get $options -res] \
+                [dict get $options -cap] $bw
         }
     }
 }

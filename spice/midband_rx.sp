@@ -34,11 +34,12 @@ Cw_tn TST_N VSS 60f
 .ends midband_rx_front
 
 * whole channel
-.subckt midband_rx RF LOI_P LOI_N LOQ_P LOQ_N BBI_P BBI_N BBQ_P BBQ_N TST_P TST_N LO_EN TST_EN IREF VDD VSS
+.subckt midband_rx RF LOI_P LOI_N LOQ_P LOQ_N BBI_P BBI_N BBQ_P BBQ_N TST_P TST_N LO_EN TST_EN BW20 BW80 IREF
++ VDD VSS
 Xfront RF LOI_P LOI_N LOQ_P LOQ_N TST_P TST_N LO_EN TST_EN IREF
 + bbi_inp bbi_inn bbq_inp bbq_inn lnta_fb lnta_fb tap_i tap_q vocm ib_tiai ib_tiaq VDD VSS midband_rx_front
-Xtia_i bbi_inp bbi_inn BBI_P BBI_N vocm ib_tiai VDD VSS tia
-Xtia_q bbq_inp bbq_inn BBQ_P BBQ_N vocm ib_tiaq VDD VSS tia
+Xtia_i bbi_inp bbi_inn BBI_P BBI_N vocm ib_tiai BW20 BW80 VDD VSS tia
+Xtia_q bbq_inp bbq_inn BBQ_P BBQ_N vocm ib_tiaq BW20 BW80 VDD VSS tia
 
 * output wire loads
 Cw_oip BBI_P VSS 40f      ; 300 um from the TIA to the output pin

@@ -1,5 +1,5 @@
 * TIA operational amplifier
-.subckt tia_ota INP INN OUTP OUTN CMSP CMSN VOCM IB VDD VSS
+.subckt tia_ota INP INN OUTP OUTN CMSP CMSN VOCM IB BW20 BW80 VDD VSS
 
 * PMOS reference at IB
 XMPB IB IB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4          ; 50 uA unit, low overdrive for tail headroom
@@ -29,11 +29,52 @@ XM6 OUTP x2 VSS VSS sg13_lv_nmos w=78u l=0.2u ng=13
 XM7 OUTN cmc VDD VDD sg13_lv_pmos w=180u l=0.2u ng=36      ; 1.5 mA, carries the R_F current too
 XM8 OUTP cmc VDD VDD sg13_lv_pmos w=180u l=0.2u ng=36
 
-* Miller compensation
-XRZN x1 zn VSS rppd w=1u l=1.87u                           ; 550 ohm, Miller zero in the LHP near 0.4 GHz, below p2
-XRZP x2 zp VSS rppd w=1u l=1.87u
-XCCN zn OUTN cap_cmim w=23.1u l=23.1u m=2                  ; 1.6 pF, omega_u with gm1
-XCCP zp OUTP cap_cmim w=23.1u l=23.1u m=2
+* BW80 copy of the output NMOS, 1.3 mA a side, doubles gm2 so that the second pole keeps its
+* distance from the doubled loop crossover. The CMFB makes XM7 and XM8 carry the extra current,
+* because PMOS copies on cmc loaded the CMFB's output and cost 15 degrees of CM margin.
+XM5W OUTN x1 s5w VSS sg13_lv_nmos w=78u l=0.2u ng=13         ; mirror ratio of XM5
+XM6W OUTP x2 s6w VSS sg13_lv_nmos w=78u l=0.2u ng=13
+XS5W s5w BW80 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16       ; 11 ohm source switch, ss_hot
+XS6W s6w BW80 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
+
+* mode lines
+XMIP bw80_n BW80 VDD VDD sg13_lv_pmos w=4u l=0.13u
+XMIN bw80_n BW80 VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* Miller compensation: a 0.8 pF base for BW80, a D bank to 1.6 pF for the default mode and an
+* N bank to 3.2 pF for BW20, so omega_u follows f0. Each bank is two capacitors in series with
+* the switch between their inner plates, which sit at VSS, because both ends of the Miller
+* capacitor sit near 0.5 V, where an NMOS switch would have little overdrive.
+XRZN x1 zn VSS rppd w=1u l=1.67u                             ; 500 ohm, Miller zero near 0.4 GHz in BW80
+XRZP x2 zp VSS rppd w=1u l=1.67u
+XCCN zn OUTN cap_cmim w=23.1u l=23.1u                        ; 0.8 pF, omega_u with gm1 in BW80
+XCCP zp OUTP cap_cmim w=23.1u l=23.1u
+
+XRZN_D x1 znd VSS rppd w=1u l=5.02u                          ; 1.36 kohm, 1.4 kohm with its switch
+XCAN_D znd mnd cap_cmim w=32.6u l=32.6u                  ; 1.6 pF, 0.8 pF in series
+XSN_D mnd bw80_n ond VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XCBN_D ond OUTN cap_cmim w=32.6u l=32.6u
+XRHN_D1 mnd VSS VSS rppd w=0.5u l=394u
+XRHN_D2 ond VSS VSS rppd w=0.5u l=394u
+XRZP_D x2 zpd VSS rppd w=1u l=5.02u
+XCAP_D zpd mpd cap_cmim w=32.6u l=32.6u
+XSP_D mpd bw80_n opd VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XCBP_D opd OUTP cap_cmim w=32.6u l=32.6u
+XRHP_D1 mpd VSS VSS rppd w=0.5u l=394u
+XRHP_D2 opd VSS VSS rppd w=0.5u l=394u
+
+XRZN_N x1 znn VSS rppd w=1u l=2.3u                           ; 660 ohm, 700 ohm with its switch
+XCAN_N znn mnn cap_cmim w=46.15u l=46.15u                    ; 3.2 pF, 1.6 pF in series
+XSN_N mnn BW20 onn VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XCBN_N onn OUTN cap_cmim w=46.15u l=46.15u
+XRHN_N1 mnn VSS VSS rppd w=0.5u l=394u
+XRHN_N2 onn VSS VSS rppd w=0.5u l=394u
+XRZP_N x2 zpn VSS rppd w=1u l=2.3u
+XCAP_N zpn mpn cap_cmim w=46.15u l=46.15u
+XSP_N mpn BW20 opn VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XCBP_N opn OUTP cap_cmim w=46.15u l=46.15u
+XRHP_N1 mpn VSS VSS rppd w=0.5u l=394u
+XRHP_N2 opn VSS VSS rppd w=0.5u l=394u
 
 * output CM sense
 XRSP CMSP vcs VSS rppd w=0.5u l=38u                        ; 20 kohm

@@ -119,6 +119,29 @@ test tia_poles-1.9 {parallel units combine, four of 4R reading as R} -body {
     expr {abs([dict get $net rf] - $expected) < 1e-6*$expected}
 } -result 1
 
+test tia_poles-1.10 {each mode takes its own banks, and an unknown mode is a usage error} -body {
+    set dir [support::scratch]
+    set banks ""
+    foreach side {P N} {
+        set pair [expr {$side eq "P" ? "OUTP INP" : "OUTN INN"}]
+        set input [expr {$side eq "P" ? "INP" : "INN"}]
+        append banks "XC1_${side}_D $pair cap_cmim w=20u l=20u\n"
+        append banks "XC3_${side}_D $input VSS cap_cmim w=30u l=30u\n"
+        append banks "XC3_${side}_N $input VSS cap_cmim w=50u l=50u\n"
+        append banks "XC3_${side}_X $input VSS cap_cmim w=70u l=70u\n"
+    }
+    set path [write_net $dir "$net_text\n$banks"]
+    set wide [tia_poles::network $path 260.0 1.5 80]
+    set default [tia_poles::network $path 260.0 1.5 40]
+    set narrow [tia_poles::network $path 260.0 1.5 20]
+    list [support::near [dict get $wide c1] $c1 1e-9] [support::near [dict get $wide c3] $c3 1e-9] \
+        [support::near [dict get $default c1] [expr {$c1 + [cmim 20.0]}] 1e-9] \
+        [support::near [dict get $default c3] [expr {$c3 + [cmim 30.0]}] 1e-9] \
+        [support::near [dict get $narrow c3] [expr {$c3 + [cmim 30.0] + [cmim 50.0]}] 1e-9] \
+        [support::near [dict get $narrow c2] $c2 1e-9] \
+        [catch {tia_poles::network $path 260.0 1.5 30} message] $::errorCode
+} -result {ok ok ok ok ok ok 1 {WRDATA USAGE}}
+
 test tia_poles-1.4 {a missing tia_net.sp fails} -body {
     tia_poles::network /tmp/no_such_dir/tia_net.sp 260.0 1.5
 } -returnCodes error -match glob -result {missing file*}
@@ -167,19 +190,90 @@ test tia_poles-2.5 {the model formula at the planned values} -body {
         [support::near [dict get $model f0] 51.85e6 0.01e6] [support::near [dict get $model q] 0.794 0.002]
 } -result {ok ok ok ok}
 
+# Loop crossover and the damping terms
+
+test tia_poles-2.10 {a resistive divider moves an integrator's crossover to wu times beta} -body {
+    set net [dict create rf 1000.0 c1 0.0 c2 0.0 c3 0.0]
+    set wu [expr {2.0*$pi*400e6}]
+    set gain [lmap f $freqs {list 0.0 [expr {-$wu/(2.0*$pi*$f)}]}]
+    set fc [tia_poles::crossover $freqs $gain $net 250.0 test]
+    support::near $fc [expr {400e6*0.2}] 0.5e6
+} -result ok
+
+test tia_poles-2.11 {delta-C sets a feedback zero that raises the crossover} -body {
+    set rf 1000.0
+    set net [dict create rf $rf c1 3e-12 c2 1e-12 c3 6e-12]
+    set beta [tia_poles::feedback $net 250.0 50e6]
+    set w [expr {2.0*$pi*50e6}]
+    set expected [wrdata::cdiv [list 1e-3 [expr {$w*2e-12}]] [list [expr {1.0/250.0 + 1e-3}] [expr {$w*10e-12}]]]
+    set plain [tia_poles::crossover $freqs [lmap f $freqs {list 0.0 [expr {-2.0*$pi*400e6/(2.0*$pi*$f)}]}] \
+        [dict create rf $rf c1 0.0 c2 0.0 c3 0.0] 250.0 test]
+    set zeroed [tia_poles::crossover $freqs [lmap f $freqs {list 0.0 [expr {-2.0*$pi*400e6/(2.0*$pi*$f)}]}] \
+        [dict create rf $rf c1 3e-12 c2 1e-12 c3 0.0] 250.0 test]
+    list [support::near [lindex $beta 0] [lindex $expected 0] 1e-9] \
+        [support::near [lindex $beta 1] [lindex $expected 1] 1e-9] [expr {$zeroed > $plain}]
+} -result {ok ok 1}
+
+test tia_poles-2.12 {a loop gain that never falls through 1 fails} -body {
+    set net [dict create rf 1000.0 c1 0.0 c2 0.0 c3 0.0]
+    set gain [lmap f $freqs {list 100.0 0.0}]
+    list [catch {tia_poles::crossover $freqs $gain $net 250.0 flat} message] $message
+} -result {1 {flat: the loop gain never falls through 1}}
+
+test tia_poles-2.13 {damping ratio of R_F delta-C to (1 + R_F/R_S)/omega_u} -body {
+    set net [dict create rf 1500.0 c1 2.5e-12 c2 1.5e-12 c3 13e-12]
+    set wu [expr {2.0*$pi*390e6}]
+    list [support::near [tia_poles::damping_ratio $net 340.0 $wu] \
+        [expr {1500.0*1e-12*$wu/(1.0 + 1500.0/340.0)}] 1e-12] \
+        [support::near [tia_poles::damping_ratio $net 340.0 [expr {2.0*$wu}]] \
+        [expr {2.0*1500.0*1e-12*$wu/(1.0 + 1500.0/340.0)}] 1e-12]
+} -result {ok ok}
+
 # Command line
+
+# Crossover of A = wu/(s (1 + s/p2)) behind the case network, found on a fine grid
+proc case_crossover {rs wu p2} {
+    for {set f 1e6} {$f < 1e9} {set f [expr {$f*1.0001}]} {
+        set w [expr {2.0*$::pi*$f}]
+        set a [expr {$wu/($w*sqrt(1.0 + pow($f/$p2, 2)))}]
+        set dc [expr {$::c1 - $::c2}]
+        set cin [expr {$::c1 + $::c2 + $::c3}]
+        set beta [expr {hypot(1.0/$::rf_typ, $w*$dc)/hypot(1.0/$rs + 1.0/$::rf_typ, $w*$cin)}]
+        if {$a*$beta < 1.0} {
+            return $f
+        }
+    }
+}
 
 test tia_poles-3.1 {figures from known paths} -body {
     set dir [case_dir]
     lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp] -res typ -cap typ] code output errors
-    set model [tia_poles::predict [dict create rf $rf_typ c1 $c1 c2 $c2 c3 $c3] 650.0 [expr {2.0*$pi*380e6}]]
+    set wu [expr {2.0*$pi*380e6}]
+    set model [tia_poles::predict [dict create rf $rf_typ c1 $c1 c2 $c2 c3 $c3] 650.0 $wu]
     set droop [expr {[tia_poles::two_pole_db 2e7 50e6 0.8] - [tia_poles::two_pole_db 4e7 50e6 0.8]}]
     set rej [expr {[tia_poles::two_pole_db 2e7 50e6 0.8] - [tia_poles::two_pole_db 2e8 50e6 0.8]}]
+    set fc [case_crossover 650.0 $wu 600e6]
+    set ratio [expr {$rf_typ*($c1 - $c2)*$wu/(1.0 + $rf_typ/650.0)}]
     list $code [support::check [support::figures $output] [list rs_mixer_ohm 650.0 rs_test_ohm 700.0 wu_mhz 380.0 p2_mhz 600.0 \
+        crossover_mhz [expr {$fc/1e6}] p2_over_crossover [expr {600e6/$fc}] damping_ratio $ratio \
         f0_pred_mhz [expr {[dict get $model f0]/1e6}] q_pred [dict get $model q] \
         droop_pred_db [dict get $model droop] rej_pred_db [dict get $model rej] \
         f0_fit_mhz 50.0 q_fit 0.8 droop_fit_db $droop rej_fit_db $rej] 0.05] [llength [split $output \n]]
-} -result {0 ok 12}
+} -result {0 ok 15}
+
+test tia_poles-3.13 {in BW80 the filter is read at 40, 80 and 400 MHz} -body {
+    set dir [support::scratch]
+    write_net $dir
+    write_levels $dir
+    write_rs $dir
+    write_zt [file join $dir zt_i.dat] 100e6 0.8 [expr {2.0*$pi*760e6}] 600e6 700.0
+    write_zt [file join $dir zt_q.dat] 100e6 0.8 [expr {2.0*$pi*760e6}] 600e6 700.0
+    lassign [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp] -bw 80] code output errors
+    set droop [expr {[tia_poles::two_pole_db 4e7 100e6 0.8] - [tia_poles::two_pole_db 8e7 100e6 0.8]}]
+    set rej [expr {[tia_poles::two_pole_db 4e7 100e6 0.8] - [tia_poles::two_pole_db 4e8 100e6 0.8]}]
+    list $code [support::check [support::figures $output] [list f0_fit_mhz 100.0 droop_fit_db $droop rej_fit_db $rej] 0.02] \
+        [lindex [support::run tia_poles -dir $dir -net [file join $dir tia_net.sp] -bw 30] 0]
+} -result {0 ok 2}
 
 test tia_poles-3.2 {the worse path sets droop and rejection, in both orders} -body {
     set result [list]
