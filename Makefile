@@ -16,7 +16,7 @@ PLOT_S11 := $(CORNERS:%=$(PLOT_RUNS)/rx_s11_%.log)
 PLOT_LOOP := $(PLOT_RUNS)/tia_loop_tt.log $(PLOT_RUNS)/tia_loop_ss_hot.log
 PLOT_INPUTS := $(MERGED) $(CONFIG) $(wildcard spice/*.sp) bench/ports.inc
 
-.PHONY: all tran bench iip3 recovery poles iq-switch currents model-gain model-iip3 model-noise layout extract merged plot-data plots ctrl-flow unit test lock clean
+.PHONY: all tran bench iip3 recovery mode-step poles iq-switch currents model-gain model-iip3 model-noise model-modes model-gain-modes layout extract merged plot-data plots ctrl-flow unit test lock clean
 
 all: tran
 
@@ -35,6 +35,10 @@ iip3: $(MERGED)
 # gain recovery after LO_EN rises, slowest and fastest corners side by side
 recovery: $(MERGED)
 	signoff sim $(CONFIG) lo_on --corner ss_cold,ff_cold -j 2 --out build/recovery
+
+# settling after each change of baseband mode, in test mode, slowest and fastest corners
+mode-step: $(MERGED)
+	signoff sim signoff/modes.toml mode_step --corner ss_hot,ff_cold -j 2 --out build/mode_step
 
 # readings outside the sign-off: TIA poles with the mixer R_S, switching I/Q currents
 poles: $(MERGED)
@@ -61,6 +65,38 @@ model-gain model-iip3 model-noise: $(MERGED)
 	    test -s $$params || signoff sim $(CONFIG) model_check --corner $$corner --out build/model_check_$$corner; \
 	    tclsh scripts/model_runs.tcl $(@:model-%=%) -corner $$corner -params $$params -out build/model || exit 1; \
 	done
+
+# model_check at tt in the BW20 and BW80 modes, two at a time, then the model's gain curve in each
+# mode from those parameters. model-gain-modes runs a mode's model_check first where its
+# parameters are missing. signoff names the run folder after the mode's value, for example
+# tt_bw_20.0.
+MODE_EDGES := 20 80
+MODE_PARAMS = build/model_check_tt_bw$(1)/spec/model_check/tt_bw_$(1).0/model.params
+MODE_RUNS := $(MODE_EDGES:%=build/model_check_tt_bw%.log)
+MODE_MISSING = $(strip $(foreach edge,$(MODE_EDGES),$(if $(wildcard $(call MODE_PARAMS,$(edge))),,build/model_check_tt_bw$(edge).log)))
+
+model-modes: $(MERGED)
+	rm -f $(MODE_RUNS)
+	$(MAKE) -j2 $(MODE_RUNS)
+
+model-gain-modes: $(MERGED)
+	$(if $(MODE_MISSING),rm -f $(MODE_MISSING) && $(MAKE) -j2 $(MODE_MISSING))
+	for edge in $(MODE_EDGES); do \
+	    tclsh scripts/model_runs.tcl gain -corner tt -bw $$edge -params $(call MODE_PARAMS,$$edge) -out build/model || exit 1; \
+	done
+
+# Each mode run keeps its log and wall time beside its folder, named only once the run has
+# printed its figures and written its parameters. signoff sim exits 1 in a mode whatever the
+# figures, because the default mode's project rows (gain_err_40m_db, gain_err_200m_db) are not
+# printed there, so its exit status is not read.
+$(MODE_RUNS): build/model_check_tt_bw%.log:
+	rm -rf build/model_check_tt_bw$* $@
+	@echo "signoff sim model_check at tt, bw=$*"
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) model_check --corner tt --at bw=$* --out build/model_check_tt_bw$* > $@.part 2>&1; \
+	if grep -q "gain_err_bw$*_5b_db=" $@.part && test -s $(call MODE_PARAMS,$*); then \
+	    echo "wall time $$(( $$(date +%s) - start )) s" >> $@.part; mv $@.part $@; grep "gain_err_db=" $@; \
+	else tail -20 $@.part; echo "signoff sim model_check --at bw=$* failed, see $@.part" >&2; exit 1; fi
 
 # drawn core, from its script
 layout: $(LAYOUT)

@@ -4,11 +4,13 @@
 .include @ROOT@/spice/midband_rx.sp
 .include @ROOT@/spice/tia.sp
 .include @ROOT@/bench/ports.inc
+.param bw=@BW@
 
 .param arf=2m
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
@@ -40,8 +42,8 @@ Vsi tap_i gnd_i 0
 Vsq tap_q gnd_q 0
 Cgi gnd_i 0 10n
 Cgq gnd_q 0 10n
-Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai vdd 0 tia
-Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
+Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai bw20 bw80 vdd 0 tia
+Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq bw20 bw80 vdd 0 tia
 Cw_oip bbi_p 0 40f
 Cw_oin bbi_n 0 40f
 Cw_oqp bbq_p 0 40f

@@ -4,16 +4,18 @@
 .include @ROOT@/spice/midband_rx.sp
 .include @ROOT@/spice/tia.sp
 .include @ROOT@/bench/ports.inc
+.param bw=@BW@
 
 .param ainj=30u
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* one -50 dBm tone 80 MHz above the LO
-Vrf e1 0 dc 0 sin(0 2m {flo+80e6})
+* one -50 dBm tone 2 B above the LO
+Vrf e1 0 dc 0 sin(0 2m {flo+@MIXOFFSET@})
 Xrf e1 rf 0 rf_port
 
 * LO at 6.0 GHz, normal mode, tester parked at VICM through 50 ohm
@@ -31,8 +33,8 @@ Xfront rf loi_p loi_n loq_p loq_n tst_p tst_n lo_en tst_en iref
 Vsip bbi_inp sip 0
 Vsin bbi_inn sin 0
 Csi sip sin 100n
-Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai vdd 0 tia
-Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
+Xtia_i bbi_inp bbi_inn bbi_p bbi_n vocm ib_tiai bw20 bw80 vdd 0 tia
+Xtia_q bbq_inp bbq_inn bbq_p bbq_n vocm ib_tiaq bw20 bw80 vdd 0 tia
 Cw_oip bbi_p 0 40f
 Cw_oin bbi_n 0 40f
 Cw_oqp bbq_p 0 40f
@@ -40,12 +42,12 @@ Cw_oqn bbq_n 0 40f
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 
-* differential current into the Q TIA inputs at 20, 40, 60 and 200 MHz, its source the switching Q mixer
+* differential current into the Q TIA inputs at B/2, B, 1.5 B and 5 B, its source the switching Q mixer
 Vsinj qinj bbq_inp 0
-Iinj20 bbq_inn qinj dc 0 sin(0 {ainj} 20e6)
-Iinj40 bbq_inn qinj dc 0 sin(0 {ainj} 40e6)
-Iinj60 bbq_inn qinj dc 0 sin(0 {ainj} 60e6)
-Iinj200 bbq_inn qinj dc 0 sin(0 {ainj} 200e6)
+Iinj1 bbq_inn qinj dc 0 sin(0 {ainj} @INJECT1@)
+Iinj2 bbq_inn qinj dc 0 sin(0 {ainj} @INJECT2@)
+Iinj3 bbq_inn qinj dc 0 sin(0 {ainj} @INJECT3@)
+Iinj4 bbq_inn qinj dc 0 sin(0 {ainj} @INJECT4@)
 
 .option method=gear reltol=1e-4
 .save v(rf) i(vsip) i(vsin) i(vsinj) v(bbq_p) v(bbq_n)
@@ -55,9 +57,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 30 ns settles the gate coupling and the TIA, as in model_channel; the 50 ns window holds whole
-* periods of every tone
-tran 2.5p 80n 30n
+* settle the gate coupling and the TIA as model_channel does, then a window of 2/B (whole periods
+* of every tone)
+tran 2.5p @MIXSTOP@ @MIXSETTLE@
 linearize
 let rf = v(rf)
 let ibi = i(vsip) - i(vsin)

@@ -3,11 +3,13 @@
 .include @NETLIST@
 .include @ROOT@/spice/tia.sp
 .include @ROOT@/bench/ports.inc
+.param bw=@BW@
 
 .param rs=@RS@
 
 * supply and the bias block
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 Rloen vdd lo_en 1k
@@ -20,7 +22,7 @@ En sn vicm vd 0 -0.5
 Rsp sp inp {rs} noisy=0
 Rsn sn inn {rs} noisy=0
 
-Xtia inp inn outp outn vocm ib vdd 0 tia
+Xtia inp inn outp outn vocm ib bw20 bw80 vdd 0 tia
 Cw_p outp 0 40f
 Cw_n outn 0 40f
 Xl outp outn 0 bb_load

@@ -4,9 +4,11 @@
 .include @ROOT@/spice/midband_rx.sp
 .include @ROOT@/spice/tia.sp
 .include @ROOT@/bench/ports.inc
+.param bw=@BW@
 
 * supply and reference
 Vdd vdd 0 {vdd}
+Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
@@ -32,8 +34,8 @@ Vsip bbi_inp tip 0
 Vsin bbi_inn tin 0
 Vsqp bbq_inp tqp 0
 Vsqn bbq_inn tqn 0
-Xtia_i tip tin bbi_p bbi_n vocm ib_tiai vdd 0 tia
-Xtia_q tqp tqn bbq_p bbq_n vocm ib_tiaq vdd 0 tia
+Xtia_i tip tin bbi_p bbi_n vocm ib_tiai bw20 bw80 vdd 0 tia
+Xtia_q tqp tqn bbq_p bbq_n vocm ib_tiaq bw20 bw80 vdd 0 tia
 Cw_oip bbi_p 0 40f
 Cw_oin bbi_n 0 40f
 Cw_oqp bbq_p 0 40f

@@ -33,24 +33,24 @@ module midband_rx #(
     // pins (model_check test-path .ac, tt)
     parameter real RT_OHM = 395.6,
     // the same two TIA sets in the BW20 and BW80 modes, where C_in, C1 - C2 and the Miller
-    // capacitance scale f0, the zeros and the OTA's unity-gain frequency by one half and by two;
-    // first cut scaled from the default set, until a model_check run in each mode sets them
-    parameter real BW20_ZT_OHM = 1412.8,
-    parameter real BW20_F0_HZ = 24.25e6,
-    parameter real BW20_Q = 0.8161,
-    parameter real BW20_FZ1_HZ = 176.1e6,
-    parameter real BW20_FZ2_HZ = -209.8e6,
-    parameter real BW20_TEST_ZT_OHM = 1409.7,
-    parameter real BW20_TEST_F0_HZ = 24.34e6,
-    parameter real BW20_TEST_Q = 0.8620,
-    parameter real BW80_ZT_OHM = 1412.8,
-    parameter real BW80_F0_HZ = 97.0e6,
-    parameter real BW80_Q = 0.8161,
-    parameter real BW80_FZ1_HZ = 704.4e6,
-    parameter real BW80_FZ2_HZ = -839.2e6,
-    parameter real BW80_TEST_ZT_OHM = 1409.7,
-    parameter real BW80_TEST_F0_HZ = 97.34e6,
-    parameter real BW80_TEST_Q = 0.8620,
+    // capacitance move f0, the zeros and the OTA's unity-gain frequency with the baseband edge
+    // (model_check at tt with --at bw=20 and --at bw=80, mixer transient and test-path .ac)
+    parameter real BW20_ZT_OHM = 1418.9,
+    parameter real BW20_F0_HZ = 25.16e6,
+    parameter real BW20_Q = 0.7800,
+    parameter real BW20_FZ1_HZ = 151.5e6,
+    parameter real BW20_FZ2_HZ = -263.9e6,
+    parameter real BW20_TEST_ZT_OHM = 1415.5,
+    parameter real BW20_TEST_F0_HZ = 26.11e6,
+    parameter real BW20_TEST_Q = 0.8079,
+    parameter real BW80_ZT_OHM = 1441.3,
+    parameter real BW80_F0_HZ = 94.60e6,
+    parameter real BW80_Q = 0.7936,
+    parameter real BW80_FZ1_HZ = 581.4e6,
+    parameter real BW80_FZ2_HZ = -540.0e6,
+    parameter real BW80_TEST_ZT_OHM = 1424.5,
+    parameter real BW80_TEST_F0_HZ = 92.50e6,
+    parameter real BW80_TEST_Q = 0.9112,
     // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
     // output carries the gain times this density; an estimate from .noise (model_check, tt)
     parameter real VN_V_RTHZ = 0.762e-9,

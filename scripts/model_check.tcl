@@ -11,23 +11,94 @@ namespace eval model_check {
     # EMF amplitudes of the compression run, volts peak
     variable amplitudes {2m 0.1 0.2 0.3 0.45 0.7}
 
-    # fit the lowpass over the 40 MHz channel and up to the corner; above it the OTA adds poles
-    variable fit_band {1e6 6e7}
-
     # order of the parameters in model.params and in the printout
     variable parameters {GM_S FG_HZ MIX_GAIN V1DB_V ZT_OHM F0_HZ Q FZ1_HZ FZ2_HZ TEST_ZT_OHM TEST_F0_HZ TEST_Q RT_OHM VN_V_RTHZ}
 
-    # frequencies injected into the TIA with the switching mixer as its source, and the RF offset
-    # whose Norton current the mixer run reads; a 50 ns window holds whole periods of each. The
-    # second-order products of these tones fall on the same 20 MHz grid, and 120 MHz would
-    # collect the most of them (60 + 60, 80 + 40), so it is not injected.
-    variable injected {20e6 40e6 60e6 200e6}
-    variable passband {20e6 60e6}
-    variable mixer_offset 80e6
+    # TIA parameters, which the model holds once per baseband mode
+    variable tia_parameters {ZT_OHM F0_HZ Q FZ1_HZ FZ2_HZ TEST_ZT_OHM TEST_F0_HZ TEST_Q}
 
-    # RF offsets of the channel run, as in rx_tran, and the names of their figures
-    variable offsets {20e6 40e6 200e6}
-    variable names {20m 40m 200m}
+    # baseband edge B in MHz of each mode and the prefix of its TIA parameters
+    variable modes {20 BW20_ 40 {} 80 BW80_}
+
+    # RF offsets of the front-end fit; the transconductors do not change with the mode
+    variable front_offsets {20e6 40e6 200e6}
+}
+
+# Baseband mode
+
+# Baseband edge in MHz from a value such as signoff's 20.0; anything but 20, 40 or 80 fails
+proc model_check::mode_edge {text} {
+    variable modes
+    if {[wrdata::is_number $text]} {
+        foreach edge [dict keys $modes] {
+            if {$text == $edge} {
+                return $edge
+            }
+        }
+    }
+    wrdata::fail "baseband mode '$text' is none of [join [dict keys $modes] {, }] MHz"
+}
+
+# Mode of the run: SIGNOFF_BW when signoff sets it (--at bw=N), else the default mode
+proc model_check::run_edge {} {
+    if {[info exists ::env(SIGNOFF_BW)]} {
+        return [mode_edge $::env(SIGNOFF_BW)]
+    }
+    return 40
+}
+
+# Names of the model parameters in one mode, in the order of parameters
+proc model_check::parameter_names {edge} {
+    variable parameters
+    variable tia_parameters
+    variable modes
+    set prefix [dict get $modes [mode_edge $edge]]
+    lmap name $parameters {expr {$name in $tia_parameters ? "$prefix$name" : $name}}
+}
+
+# Frequencies, windows and figure names of a mode, scaled from the baseband edge B. The mixer
+# run leaves 3 B out, because the second-order products of its tones fall on the same B/2 grid
+# and 3 B would collect the most of them (1.5 B + 1.5 B, 2 B + B). The test-path lowpass is
+# fitted up to 1.5 B only, since the OTA adds poles above it. The switch gate coupling does
+# not scale with B, so no mode settles for less than 30 ns.
+proc model_check::plan {edge} {
+    set edge [mode_edge $edge]
+    set b [expr {$edge*1e6}]
+    set offsets [list [expr {0.5*$b}] $b [expr {5.0*$b}]]
+    if {$edge == 40} {
+        set figures {gain_err_db gain_err_40m_db gain_err_200m_db}
+    } else {
+        set tag bw$edge
+        set figures [list gain_err_db gain_err_${tag}_b_db gain_err_${tag}_5b_db]
+    }
+    dict create edge $edge offsets $offsets \
+        names [lmap offset $offsets {format %gm [expr {$offset/1e6}]}] \
+        figures $figures \
+        injected [list [expr {0.5*$b}] $b [expr {1.5*$b}] [expr {5.0*$b}]] \
+        passband [list [expr {0.5*$b}] [expr {1.5*$b}]] \
+        mixer_offset [expr {2.0*$b}] \
+        fit_band [list [expr {$b/40.0}] [expr {1.5*$b}]] \
+        window [expr {2.0/$b}] \
+        settle [expr {30e-9*max(1.0, 40.0/$edge)}]
+}
+
+# Deck tokens of a mode: the mode parameter, the mixer's tones and its run time
+proc model_check::mode_tokens {plan} {
+    set tokens [list @BW@ [dict get $plan edge] @MIXOFFSET@ [number [dict get $plan mixer_offset]] \
+        @MIXSTOP@ [number [expr {[dict get $plan settle] + [dict get $plan window]}]] \
+        @MIXSETTLE@ [number [dict get $plan settle]]]
+    foreach frequency [dict get $plan injected] index {1 2 3 4} {
+        lappend tokens @INJECT$index@ [number $frequency]
+    }
+    foreach frequency [dict get $plan offsets] index {1 2 3} {
+        lappend tokens @TONE$index@ [number $frequency]
+    }
+    return $tokens
+}
+
+# A number as a deck reads it, without an exponent's plus sign
+proc model_check::number {value} {
+    string map {e+ e} [format %.10g $value]
 }
 
 # Decks
@@ -43,7 +114,7 @@ proc model_check::fill {dir name tokens} {
     set text [read $channel]
     close $channel
     set text [string map [concat [list @ROOT@ $root] $tokens] $text]
-    if {[regexp {@[A-Z]+@} $text token]} {
+    if {[regexp {@[A-Z][A-Z0-9]*@} $text token]} {
         wrdata::fail "$name.sp: token $token left unfilled"
     }
     set path [file join $dir $name.sp]
@@ -633,7 +704,7 @@ proc model_check::gain_error {model transistorI transistorQ} {
     expr {max(abs($model - $transistorI), abs($model - $transistorQ))}
 }
 
-# Write parameters as NAME = value lines, read them back
+# Write parameters as NAME = value lines, read them back with the names of one mode
 proc model_check::write_params {path parameters} {
     set channel [open $path w]
     foreach {name value} $parameters {
@@ -642,8 +713,7 @@ proc model_check::write_params {path parameters} {
     close $channel
 }
 
-proc model_check::read_params {path} {
-    variable parameters
+proc model_check::read_params {path {edge 40}} {
     if {![file exists $path]} {
         wrdata::fail "missing parameter file $path (run model_check at this corner first)"
     }
@@ -662,7 +732,7 @@ proc model_check::read_params {path} {
         }
         dict set result $name $value
     }
-    foreach name [concat $parameters PIN_PER_EMF] {
+    foreach name [concat [parameter_names $edge] PIN_PER_EMF] {
         if {![dict exists $result $name]} {
             wrdata::fail "[file tail $path]: no $name"
         }
@@ -691,12 +761,11 @@ proc model_check::channel_pins {path lo offsets} {
 }
 
 # TIA through the test path, then its noise behind the same source resistance
-proc model_check::test_path {dir tokens} {
-    variable fit_band
+proc model_check::test_path {dir tokens band} {
     spice $dir [fill $dir model_tia $tokens]
     levels [file join $dir levels.txt]
-    set tiaI [tia [file join $dir tia_i.dat] $fit_band]
-    set tiaQ [tia [file join $dir tia_q.dat] $fit_band]
+    set tiaI [tia [file join $dir tia_i.dat] $band]
+    set tiaQ [tia [file join $dir tia_q.dat] $band]
     foreach key {zt f0 q rt} {
         dict set result test_$key [expr {([dict get $tiaI $key] + [dict get $tiaQ $key])/2.0}]
     }
@@ -705,17 +774,45 @@ proc model_check::test_path {dir tokens} {
     return $result
 }
 
+# Figures of a run: the gain errors at B/2, B and 5 B under the mode's names, the gains at
+# B/2, then every parameter under its lower-case name. errors holds {error gainI gainQ model}
+# under each file name of the plan.
+proc model_check::summary {plan errors values} {
+    set result [list]
+    foreach name [dict get $plan names] figure [dict get $plan figures] {
+        if {![dict exists $errors $name]} {
+            wrdata::fail "no model gain at $name"
+        }
+        lappend result $figure [lindex [dict get $errors $name] 0]
+    }
+    lassign [dict get $errors [lindex [dict get $plan names] 0]] - gainI gainQ modelGain
+    lappend result gain_tran_i_db $gainI gain_tran_q_db $gainQ gain_model_db $modelGain
+    foreach {name value} $values {
+        lappend result [string tolower $name] $value
+    }
+    return $result
+}
+
 proc model_check::measure {dir settle} {
     variable amplitudes
-    variable injected
-    variable passband
-    variable mixer_offset
-    variable offsets
-    variable names
+    variable front_offsets
     if {![info exists ::env(SIGNOFF_HEADER)] || ![info exists ::env(SIGNOFF_NETLIST)]} {
         wrdata::usage_error "SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's header and netlist"
     }
-    set tokens [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST)]
+    set plan [plan [run_edge]]
+    set edge [dict get $plan edge]
+    set offsets [dict get $plan offsets]
+    set injected [dict get $plan injected]
+    set mixerOffset [dict get $plan mixer_offset]
+    if {$settle eq ""} {
+        set settle [dict get $plan settle]
+    }
+    wrdata::note [format "model_check: baseband edge %d MHz, tones at %s MHz, %g ns window after %g ns" \
+        $edge [join [lmap offset $offsets {format %g [expr {$offset/1e6}]}] {, }] \
+        [expr {[dict get $plan window]*1e9}] [expr {$settle*1e9}]]
+
+    # The header sets bw before ports.inc sets its own, so each deck sets it again last
+    set tokens [concat [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST)] [mode_tokens $plan]]
     spiceinit $dir
     set here [pwd]
     cd $dir
@@ -725,7 +822,7 @@ proc model_check::measure {dir settle} {
         set frontDeck [fill $dir model_front [concat $tokens [list @AMPLITUDES@ $amplitudes]]]
         set mixerDeck [fill $dir model_mixer $tokens]
         set channelDeck [fill $dir model_channel [concat $tokens [list @SETTLE@ [format %g $settle] \
-            @STOP@ [format %g [expr {$settle + 50e-9}]]]]]
+            @STOP@ [format %g [expr {$settle + [dict get $plan window]}]]]]]
         set background [list]
         foreach deck [list $channelDeck $mixerDeck $frontDeck] {
             if {[catch {spice_start $deck} channel startOptions]} {
@@ -734,7 +831,7 @@ proc model_check::measure {dir settle} {
             }
             lappend background $deck $channel
         }
-        if {[catch {test_path $dir $tokens} testPath testOptions]} {
+        if {[catch {test_path $dir $tokens [dict get $plan fit_band]} testPath testOptions]} {
             catch {finish_all $background}
             return -options $testOptions $testPath
         }
@@ -743,7 +840,7 @@ proc model_check::measure {dir settle} {
 
         # front end: tap current, its noise, compression
         set gm [transconductance [file join $dir gm.dat] 6.02e9]
-        set fg [front_pole [file join $dir gm.dat] 6e9 $offsets]
+        set fg [front_pole [file join $dir gm.dat] 6e9 $front_offsets]
         set gmS [expr {([dict get $gm i] + [dict get $gm q])/2.0*hypot(1.0, 20e6/$fg)}]
         set pinPerEmf [dict get $gm pin]
         set pairsI [list]
@@ -759,10 +856,10 @@ proc model_check::measure {dir settle} {
             [expr {[dict get $gm i]*1e3}] [expr {[dict get $gm q]*1e3}] [expr {$fg/1e6}] $pinPerEmf $v1db $tapNoise]
 
         # mixer with the LO running: Norton current, and the TIA with the mixer as its source
-        set mixer [mixer [file join $dir mixer.dat] 6e9 $mixer_offset $injected]
+        set mixer [mixer [file join $dir mixer.dat] 6e9 $mixerOffset $injected]
         set gc [dict get $mixer gc]
-        set mixGain [expr {$gc/$gmS*hypot(1.0, $mixer_offset/$fg)}]
-        lassign [shaped_lowpass $injected [dict get $mixer response] $passband] k f0 q fz1 fz2
+        set mixGain [expr {$gc/$gmS*hypot(1.0, $mixerOffset/$fg)}]
+        lassign [shaped_lowpass $injected [dict get $mixer response] [dict get $plan passband]] k f0 q fz1 fz2
         set zt [expr {abs($k)}]
         wrdata::note [format "mixer: G_c %.3f mS, commutation factor %.4f, TIA with the mixer: Z_T %.1f ohm, f0 %.3f MHz, Q %.4f, zeros %.1f and %.1f MHz" \
             [expr {$gc*1e3}] $mixGain $zt [expr {$f0/1e6}] $q [expr {$fz1/1e6}] [expr {$fz2/1e6}]]
@@ -771,20 +868,24 @@ proc model_check::measure {dir settle} {
         wrdata::note [format "noise estimate from .noise: tap %.3g A/rtHz at 6.01 GHz, TIA output %.3g V/rtHz at 10 MHz" \
             $tapNoise $tiaNoise]
 
-        set values [list GM_S $gmS FG_HZ $fg MIX_GAIN $mixGain V1DB_V $v1db ZT_OHM $zt F0_HZ $f0 Q $q FZ1_HZ $fz1 FZ2_HZ $fz2 \
-            TEST_ZT_OHM $test_zt TEST_F0_HZ $test_f0 TEST_Q $test_q RT_OHM $test_rt VN_V_RTHZ $vn]
+        # parameters under the names of this mode
+        set values [list]
+        foreach name [parameter_names $edge] value [list $gmS $fg $mixGain $v1db $zt $f0 $q $fz1 $fz2 \
+                $test_zt $test_f0 $test_q $test_rt $vn] {
+            lappend values $name $value
+        }
         write_params [file join $dir model.params] [concat $values [list PIN_PER_EMF $pinPerEmf]]
 
         # transistor channel at every offset
         set gains [rx_tones::conversion $dir 6e9 $offsets]
         set pins [channel_pins [file join $dir tones.dat] 6e9 $offsets]
 
-        # model at the same tones, one run each
+        # model at the same tones in the same mode, one run each
         set binary [build $dir $values]
         set errors [dict create]
-        foreach offset $offsets pin $pins name $names {
+        foreach offset $offsets pin $pins name [dict get $plan names] {
             lassign [dict get $gains $offset] gainI - gainQ -
-            set path [simulate $binary $dir model_$name [dict create mode rf f1 $offset a1 $pin settle 200e-9 window 1e-6]]
+            set path [simulate $binary $dir model_$name [dict create mode rf bw $edge f1 $offset a1 $pin settle 200e-9 window 1e-6]]
             lassign [model_gain $path rf_re $offset] modelI modelQ
             set modelGain [expr {min($modelI, $modelQ)}]
             dict set errors $name [list [gain_error $modelGain $gainI $gainQ] $gainI $gainQ $modelGain]
@@ -796,21 +897,13 @@ proc model_check::measure {dir settle} {
     if {$status} {
         return -options $options $message
     }
-
-    lassign [dict get $errors 20m] error20 gainI gainQ modelGain
-    set result [list gain_err_db $error20 gain_err_40m_db [lindex [dict get $errors 40m] 0] \
-        gain_err_200m_db [lindex [dict get $errors 200m] 0] \
-        gain_tran_i_db $gainI gain_tran_q_db $gainQ gain_model_db $modelGain]
-    foreach {name value} $values {
-        lappend result [string tolower $name] $value
-    }
-    return $result
+    summary $plan $errors $values
 }
 
 proc model_check::main {arguments} {
     variable usage
     wrdata::main model_check $usage {
-        lassign [wrdata::options $arguments {-settle {30e-9 number}}] options positional
+        lassign [wrdata::options $arguments {-settle {"" number}}] options positional
         if {[llength $positional] > 0} {
             wrdata::usage_error "unexpected argument [lindex $positional 0]"
         }

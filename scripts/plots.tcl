@@ -15,6 +15,7 @@ namespace eval plots {
         runs build/plot_runs model build/model data build/plots doc doc
         limits signoff/midband_rx.limits.toml
         corners {tt ss_cold ss_hot ff_cold} loop_corners {tt ss_hot}
+        mode_corner tt mode_edges {20 80}
     }
     variable lo 6e9
     variable offsets {20e6 40e6 200e6}
@@ -62,9 +63,9 @@ proc plots::common_netlist {runs bench corners} {
 }
 
 # Model gain curve: comment lines starting with #, then offset_hz gain_db rows
-proc plots::model_gain {path} {
+proc plots::model_gain {path {target model-gain}} {
     if {![file exists $path]} {
-        wrdata::fail "missing model file $path (make model-gain)"
+        wrdata::fail "missing model file $path (make $target)"
     }
     set channel [open $path r]
     set text [read $channel]
@@ -291,6 +292,11 @@ proc plots::gain_offset {settings} {
         wrdata::note "plots: rx_tran at $corner"
         dict set points $corner [channel_gain [run_dir $runs rx_tran $corner]]
     }
+    set modeCurves [dict create]
+    foreach edge $mode_edges {
+        wrdata::note "plots: model in BW$edge at $mode_corner"
+        dict set modeCurves $edge [model_gain [file join $model gain_${mode_corner}_bw$edge.dat] model-gain-modes]
+    }
 
     # Write the data and the gnuplot script
     set png [file join $data gain_offset.png]
@@ -310,7 +316,19 @@ proc plots::gain_offset {settings} {
             lappend figures [format "gain_%gm_%s_db" [expr {$offset/1e6}] $corner] $gain
         }
     }
+
+    # mode curves dashed
+    foreach edge $mode_edges {
+        set colour [expr {$edge < 40 ? "dark-red" : "dark-blue"}]
+        set modeFile [write_data [file join $data model_${mode_corner}_bw$edge.dat] \
+            "offset_mhz gain_db (model, BW$edge, $mode_corner)" \
+            [lmap row [dict get $modeCurves $edge] {list [expr {[lindex $row 0]/1e6}] [lindex $row 1]}]]
+        lappend plot "[quoted $modeFile] using 1:2 with lines dt 2 lw 1.5 lc rgb '$colour' title 'BW$edge $mode_corner model'"
+    }
     set title "Gain I: rx_tran at [join $corners {, }] ($netlist) and model"
+    if {[llength $mode_edges] > 0} {
+        append title "\\nBW[join $mode_edges { and BW}] modes: model at $mode_corner"
+    }
     set script [head $png $title]
     append script [join {
         "set logscale x"

@@ -350,7 +350,7 @@ test model_check-5.31 {TIA levels in range pass, a collapsed input fails, a shor
 } -result {1 {levels.txt: Q input P at '0.01' V lies outside 0.15 to 0.35 V} 1}
 
 test model_check-5.4 {a template token left unfilled fails} -body {
-    model_check::fill [support::scratch] model_noise {@HEADER@ h.spice @NETLIST@ n.spice}
+    model_check::fill [support::scratch] model_noise {@HEADER@ h.spice @NETLIST@ n.spice @BW@ 40}
 } -returnCodes error -match glob -result {model_noise.sp: token @RS@ left unfilled}
 
 test model_check-5.5 {parameter file round trip} -body {
@@ -512,6 +512,157 @@ test model_check-6.9 {an unknown mode stops the model testbench} -body {
     model_check::simulate [file join $modelDir model_obj Vmidband_rx_tb] $modelDir bad {mode sleep}
 } -returnCodes error -match glob -result {model run bad failed*}
 
+# Baseband modes
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test model_check-8.1 {mode edge from signoff's value, default without one} -body {
+    set saved [array get ::env SIGNOFF_BW]
+    array unset ::env SIGNOFF_BW
+    set result [list [model_check::run_edge]]
+    set ::env(SIGNOFF_BW) 20.0
+    lappend result [model_check::run_edge]
+    set ::env(SIGNOFF_BW) 80
+    lappend result [model_check::run_edge]
+    array unset ::env SIGNOFF_BW
+    array set ::env $saved
+    set result
+} -result {40 20 80}
+
+test model_check-8.2 {an edge outside the three modes or garbled fails} -body {
+    lmap text {30 -20 2e1x {} nan} {
+        catch {model_check::mode_edge $text} message
+        set message
+    }
+} -result {{baseband mode '30' is none of 20, 40, 80 MHz} {baseband mode '-20' is none of 20, 40, 80 MHz} {baseband mode '2e1x' is none of 20, 40, 80 MHz} {baseband mode '' is none of 20, 40, 80 MHz} {baseband mode 'nan' is none of 20, 40, 80 MHz}}
+
+test model_check-8.3 {the default mode keeps its tones, windows and figure names} -body {
+    set plan [model_check::plan 40]
+    list [lmap f [dict get $plan offsets] {format %g $f}] [dict get $plan names] [dict get $plan figures] \
+        [lmap f [dict get $plan injected] {format %g $f}] [lmap f [dict get $plan passband] {format %g $f}] \
+        [format %g [dict get $plan mixer_offset]] [lmap f [dict get $plan fit_band] {format %g $f}] \
+        [format %g [dict get $plan window]] [format %g [dict get $plan settle]]
+} -result {{2e+07 4e+07 2e+08} {20m 40m 200m} {gain_err_db gain_err_40m_db gain_err_200m_db} {2e+07 4e+07 6e+07 2e+08} {2e+07 6e+07} 8e+07 {1e+06 6e+07} 5e-08 3e-08}
+
+test model_check-8.4 {BW20 halves every frequency, doubles the window and settles longer} -body {
+    set plan [model_check::plan 20.0]
+    list [dict get $plan edge] [lmap f [dict get $plan offsets] {format %g $f}] [dict get $plan names] \
+        [dict get $plan figures] [lmap f [dict get $plan injected] {format %g $f}] \
+        [lmap f [dict get $plan passband] {format %g $f}] [format %g [dict get $plan mixer_offset]] \
+        [lmap f [dict get $plan fit_band] {format %g $f}] [format %g [dict get $plan window]] \
+        [format %g [dict get $plan settle]]
+} -result {20 {1e+07 2e+07 1e+08} {10m 20m 100m} {gain_err_db gain_err_bw20_b_db gain_err_bw20_5b_db} {1e+07 2e+07 3e+07 1e+08} {1e+07 3e+07} 4e+07 {500000 3e+07} 1e-07 6e-08}
+
+test model_check-8.5 {BW80 doubles every frequency and halves the window, never settling under 30 ns} -body {
+    set plan [model_check::plan 80]
+    list [lmap f [dict get $plan offsets] {format %g $f}] [dict get $plan figures] \
+        [lmap f [dict get $plan injected] {format %g $f}] [format %g [dict get $plan mixer_offset]] \
+        [lmap f [dict get $plan fit_band] {format %g $f}] [format %g [dict get $plan window]] \
+        [format %g [dict get $plan settle]]
+} -result {{4e+07 8e+07 4e+08} {gain_err_db gain_err_bw80_b_db gain_err_bw80_5b_db} {4e+07 8e+07 1.2e+08 4e+08} 1.6e+08 {2e+06 1.2e+08} 2.5e-08 3e-08}
+
+test model_check-8.6 {every mode's window holds whole periods of its baseband and RF tones} -body {
+    set problems [list]
+    foreach edge {20 40 80} {
+        set plan [model_check::plan $edge]
+        set window [dict get $plan window]
+        set tones [concat [dict get $plan offsets] [dict get $plan injected] [list [dict get $plan mixer_offset]]]
+        foreach f [concat $tones [lmap f $tones {expr {6e9 + $f}}] 6e9] {
+            set cycles [expr {$f*$window}]
+            if {abs($cycles - round($cycles)) > 1e-6} {
+                lappend problems "$edge: [format %g $f] Hz"
+            }
+        }
+    }
+    set problems
+} -result {}
+
+test model_check-8.7 {TIA parameters take the mode's prefix, the front end keeps its names} -body {
+    list [model_check::parameter_names 40] [model_check::parameter_names 20] [lrange [model_check::parameter_names 80] 3 5]
+} -result [list $model_check::parameters {GM_S FG_HZ MIX_GAIN V1DB_V BW20_ZT_OHM BW20_F0_HZ BW20_Q BW20_FZ1_HZ BW20_FZ2_HZ BW20_TEST_ZT_OHM BW20_TEST_F0_HZ BW20_TEST_Q RT_OHM VN_V_RTHZ} {V1DB_V BW80_ZT_OHM BW80_F0_HZ}]
+
+test model_check-8.8 {deck tokens of a mode, written without an exponent's plus sign} -body {
+    list [model_check::mode_tokens [model_check::plan 40]] [dict get [model_check::mode_tokens [model_check::plan 20]] @MIXSTOP@]
+} -result {{@BW@ 40 @MIXOFFSET@ 80000000 @MIXSTOP@ 8e-08 @MIXSETTLE@ 3e-08 @INJECT1@ 20000000 @INJECT2@ 40000000 @INJECT3@ 60000000 @INJECT4@ 200000000 @TONE1@ 20000000 @TONE2@ 40000000 @TONE3@ 200000000} 1.6e-07}
+
+test model_check-8.9 {every deck sets the mode last, after ports.inc, and carries the mode's tones} -body {
+    set result [list]
+    foreach edge {20 80} {
+        set dir [support::scratch]
+        set plan [model_check::plan $edge]
+        set tokens [concat {@HEADER@ h.spice @NETLIST@ n.spice @SETTLE@ 6e-08 @STOP@ 1.6e-07 @AMPLITUDES@ {2m 0.1} @RS@ 395.6} \
+            [model_check::mode_tokens $plan]]
+        foreach name {model_channel model_mixer model_tia model_noise model_front} {
+            set text [read_text [model_check::fill $dir $name $tokens]]
+            set settings [regexp -all -inline -line {^\.param bw=\S+$} $text]
+            set include [string first "bench/ports.inc\n.param bw=$edge\n" $text]
+            lappend result [list $name $settings [expr {$include >= 0}]]
+        }
+        set mixer [read_text [file join $dir model_mixer.sp]]
+        set channel [read_text [file join $dir model_channel.sp]]
+        lappend result [regexp -all -inline {sin\(0 \{ainj\} \d+\)} $mixer] \
+            [regexp -all -inline {flo\+\d+} $channel] [regexp -inline {tran 2.5p \S+ \S+} $mixer]
+    }
+    set result
+} -result {{model_channel {{.param bw=20}} 1} {model_mixer {{.param bw=20}} 1} {model_tia {{.param bw=20}} 1} {model_noise {{.param bw=20}} 1} {model_front {{.param bw=20}} 1} {{sin(0 {ainj} 10000000)} {sin(0 {ainj} 20000000)} {sin(0 {ainj} 30000000)} {sin(0 {ainj} 100000000)}} {flo+10000000 flo+20000000 flo+100000000} {{tran 2.5p 1.6e-07 6e-08}} {model_channel {{.param bw=80}} 1} {model_mixer {{.param bw=80}} 1} {model_tia {{.param bw=80}} 1} {model_noise {{.param bw=80}} 1} {model_front {{.param bw=80}} 1} {{sin(0 {ainj} 40000000)} {sin(0 {ainj} 80000000)} {sin(0 {ainj} 120000000)} {sin(0 {ainj} 400000000)}} {flo+40000000 flo+80000000 flo+400000000} {{tran 2.5p 5.5e-08 3e-08}}}
+
+test model_check-8.10 {a token with a digit left unfilled fails} -body {
+    model_check::fill [support::scratch] model_mixer {@HEADER@ h.spice @NETLIST@ n.spice @BW@ 20 @MIXOFFSET@ 40000000
+        @MIXSTOP@ 1.6e-07 @MIXSETTLE@ 6e-08 @INJECT1@ 10000000 @INJECT2@ 20000000 @INJECT3@ 30000000}
+} -returnCodes error -result {model_mixer.sp: token @INJECT4@ left unfilled}
+
+test model_check-8.11 {figures of a BW20 run: errors under the mode's names, gains at B/2} -body {
+    set errors [dict create 10m {0.12 33.1 33.3 33.2} 20m {0.25 31.0 31.2 31.4} 100m {0.4 8.0 8.1 8.5}]
+    set values {GM_S 0.07 BW20_ZT_OHM 1400.0}
+    model_check::summary [model_check::plan 20] $errors $values
+} -result {gain_err_db 0.12 gain_err_bw20_b_db 0.25 gain_err_bw20_5b_db 0.4 gain_tran_i_db 33.1 gain_tran_q_db 33.3 gain_model_db 33.2 gm_s 0.07 bw20_zt_ohm 1400.0}
+
+test model_check-8.12 {figures of the default mode keep their names} -body {
+    set errors [dict create 20m {0.09 35.0 35.1 35.05} 40m {0.25 34.3 34.4 34.1} 200m {0.07 12.0 12.1 12.05}]
+    lrange [model_check::summary [model_check::plan 40] $errors {ZT_OHM 1412.8}] 0 7
+} -result {gain_err_db 0.09 gain_err_40m_db 0.25 gain_err_200m_db 0.07 gain_tran_i_db 35.0}
+
+test model_check-8.13 {a run without the model gain at B fails} -body {
+    model_check::summary [model_check::plan 80] [dict create 40m {0.1 30 30 30} 400m {0.2 5 5 5}] {}
+} -returnCodes error -result {no model gain at 80m}
+
+test model_check-8.14 {parameter file of a mode read with the mode's names} -body {
+    set path [file join [support::scratch] model.params]
+    set values [list]
+    foreach name [model_check::parameter_names 80] value {0.07 9e8 0.5 0.13 1400 9.8e7 0.8 7e8 -8e8 1410 9.7e7 0.86 396 1e-9} {
+        lappend values $name $value
+    }
+    model_check::write_params $path [concat $values {PIN_PER_EMF 0.43}]
+    set read [model_check::read_params $path 80]
+    list [dict get $read BW80_F0_HZ] [dict get $read GM_S] [catch {model_check::read_params $path} message] $message
+} -result {98000000 0.07 1 {model.params: no ZT_OHM}}
+
+test model_check-8.15 {a default parameter file read as BW20 fails} -body {
+    set path [file join [support::scratch] model.params]
+    model_check::write_params $path {GM_S 0.07 FG_HZ 9e8 MIX_GAIN 0.5 V1DB_V 0.13 ZT_OHM 1420 F0_HZ 4.9e7 Q 0.81
+        FZ1_HZ 4e8 FZ2_HZ -4.5e8 TEST_ZT_OHM 1430 TEST_F0_HZ 4.8e7 TEST_Q 0.8 RT_OHM 537 VN_V_RTHZ 1e-9 PIN_PER_EMF 0.43}
+    model_check::read_params $path 20
+} -returnCodes error -result {model.params: no BW20_ZT_OHM}
+
+test model_check-8.16 {the command stops on a garbled mode before any simulation} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set dir [support::scratch]
+    set ::env(SIGNOFF_HEADER) [file join $dir header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $dir cells.spice]
+    set ::env(SIGNOFF_BW) 30.0
+    lassign [support::run model_check -dir $dir] code output errors
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_BW} {
+        array unset ::env $name
+    }
+    array set ::env $saved
+    list $code $output $errors [glob -nocomplain -directory $dir *.sp]
+} -result {1 {} {model_check: baseband mode '30.0' is none of 20, 40, 80 MHz} {}}
+
 # Model sweeps of the make targets
 
 test model_check-7.1 {dBm at the pin and back} -body {
@@ -568,6 +719,47 @@ test model_check-7.5 {the gain sweep file has its header and one line per offset
 test model_check-7.6 {a sweep without a run named fails} -body {
     lindex [support::run model_runs -corner tt -params nofile] 0
 } -result 2
+
+# Model sweeps in the modes
+
+set modeParams [dict merge $params {BW20_ZT_OHM 700 BW20_F0_HZ 25e6 BW20_Q 0.8 BW20_FZ1_HZ 200e6 BW20_FZ2_HZ -225e6
+    BW20_TEST_ZT_OHM 750 BW20_TEST_F0_HZ 20e6 BW20_TEST_Q 0.7 BW80_ZT_OHM 2800 BW80_F0_HZ 100e6 BW80_Q 0.8
+    BW80_FZ1_HZ 800e6 BW80_FZ2_HZ -900e6 BW80_TEST_ZT_OHM 3000 BW80_TEST_F0_HZ 80e6 BW80_TEST_Q 0.7}]
+set modeDir [support::scratch]
+
+test model_check-9.1 {each mode of a sweep runs the model on its own TIA set} -body {
+    puts "building the model with a TIA set per mode"
+    set binary [model_check::build $modeDir $modeParams]
+    set result [list]
+    foreach edge {20 40 80} zt {700.0 1400.0 2800.0} f0 {25e6 50e6 100e6} fz1 {200e6 400e6 800e6} fz2 {-225e6 -450e6 -900e6} {
+        set model_runs::edge $edge
+        set path [model_runs::simulate $binary $modeDir low_$edge {mode rf f1 5e6 a1 1e-3 settle 200e-9 window 1e-6}]
+        lassign [model_check::model_gain $path rf_re 5e6] gainI gainQ
+        set expected [wrdata::db [expr {0.6*0.06*[model_check::shaped_gain 5e6 $zt $f0 0.8 $fz1 $fz2]/hypot(1.0, 5.0/900.0)}]]
+        lappend result [support::near $gainI $expected 0.002] [support::near $gainQ $expected 0.002]
+    }
+    set model_runs::edge 40
+    set result
+} -result {ok ok ok ok ok ok}
+
+test model_check-9.2 {a BW20 gain sweep names its file and reference after the mode} -body {
+    set model_runs::edge 20
+    set status [catch {model_runs::gain [file join $modeDir model_obj Vmidband_rx_tb] $modeDir tt $modeDir} figures]
+    set model_runs::edge 40
+    if {$status} {
+        return -code error $figures
+    }
+    set text [read_text [file join $modeDir gain_tt_bw20.dat]]
+    set expected [wrdata::db [expr {0.6*0.06*[model_check::shaped_gain 10e6 700.0 25e6 0.8 200e6 -225e6]/hypot(1.0, 10.0/900.0)}]]
+    list [lindex $figures 0] [support::near [lindex $figures 1] $expected 0.002] \
+        [string match "# offset_hz gain_db: * corner tt, BW20 mode, *" $text] \
+        [llength [lrange [split [string trim $text] \n] 1 end]] [file exists [file join $modeDir gain_tt.dat]]
+} -result [list gain_bw20_10m_db ok 1 [llength $model_runs::offsets] 0]
+
+test model_check-9.3 {a sweep in no known mode fails, a garbled mode is a usage error} -body {
+    set path [file join [support::scratch] model.params]
+    list [support::run model_runs gain -corner tt -bw 30 -params $path] [lindex [support::run model_runs gain -corner tt -bw wide -params $path] 0]
+} -result {{1 {} {model_runs: baseband mode '30' is none of 20, 40, 80 MHz}} 2}
 
 support::cleanup
 cleanupTests

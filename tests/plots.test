@@ -5,6 +5,7 @@ namespace import tcltest::*
 tcltest::configure {*}$argv
 support::use plots
 source [file join $support::root tests cases plot_runs.tcl]
+source [file join $support::root tests cases mode_curves.tcl]
 
 proc read_text {path} {
     set channel [open $path r]
@@ -56,7 +57,7 @@ dict for {corner input} $plot_runs::inputs {
 # Known answers
 
 test plots-1.1 {gain I at each offset of one run, not Q} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     set result [plots::channel_gain [plots::run_dir [dict get $settings runs] rx_tran tt]]
     list [llength $result] [support::near [lindex $result 0 1] 30.0 1e-4] \
         [support::near [lindex $result 1 1] 29.0 1e-4] [support::near [lindex $result 2 1] 10.0 1e-4] \
@@ -64,12 +65,12 @@ test plots-1.1 {gain I at each offset of one run, not Q} -body {
 } -result {3 ok ok ok {2e+07 4e+07 2e+08}}
 
 test plots-1.2 {gain plot: each corner gets its own figures} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     figures_near [plots::gain_offset $settings] $gainExpected 1e-4
 } -result ok
 
 test plots-1.3 {gain data in MHz, model rows carried over} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     plots::gain_offset $settings
     set data [dict get $settings data]
     list [lmap row [rows [file join $data gain_ss_hot.dat]] {format %.4g [lindex $row 0]}] \
@@ -77,13 +78,31 @@ test plots-1.3 {gain data in MHz, model rows carried over} -body {
         [rows [file join $data model_ss_hot.dat]]
 } -result {{20 40 200} {27.000 25.000 6.000} {{1 27.5} {300 0}}}
 
+test plots-1.31 {mode curves in MHz, dashed beside the corner curves} -body {
+    set settings [mode_curves::build]
+    plots::gain_offset $settings
+    set data [dict get $settings data]
+    set script [read_text [file join $data gain_offset.gp]]
+    list [rows [file join $data model_tt_bw20.dat]] [rows [file join $data model_tt_bw80.dat]] \
+        [regexp {model_tt_bw20.dat' using 1:2 with lines dt 2 lw 1.5 lc rgb 'dark-red' title 'BW20 tt model'} $script] \
+        [regexp {model_tt_bw80.dat' using 1:2 with lines dt 2 lw 1.5 lc rgb 'dark-blue' title 'BW80 tt model'} $script] \
+        [regexp -all {with lines lt [1-4] title '[a-z_]+ model'} $script]
+} -result {{{1 31} {300 -12}} {{1 30.5} {300 18}} 1 1 4}
+
+test plots-1.32 {without mode edges the corner plot stands alone} -body {
+    set settings [dict replace [mode_curves::build] mode_edges {}]
+    set figures [plots::gain_offset $settings]
+    set script [read_text [file join [dict get $settings data] gain_offset.gp]]
+    list [figures_near $figures $gainExpected 1e-4] [regexp {BW} $script]
+} -result {ok 0}
+
 test plots-1.4 {S11 at the three frequencies per corner} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     figures_near [plots::s11 $settings] $s11Expected 1e-5
 } -result ok
 
 test plots-1.5 {S11 curve over the whole sweep, in GHz} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     plots::s11 $settings
     set curve [rows [file join [dict get $settings data] s11_ff_cold.dat]]
     set middle [lindex $curve 40]
@@ -92,7 +111,7 @@ test plots-1.5 {S11 curve over the whole sweep, in GHz} -body {
 } -result {81 4 8 6 ok}
 
 test plots-1.6 {S11 limits grouped by their corners, band edges at 5.2 and 6.8 GHz} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     plots::s11 $settings
     set data [dict get $settings data]
     set script [read_text [file join $data s11.gp]]
@@ -104,7 +123,7 @@ test plots-1.6 {S11 limits grouped by their corners, band edges at 5.2 and 6.8 G
 } -result {{{6 -8}} {{5.2 -5}} {{6.8 -4}} 3 {5.2 6.8} 1}
 
 test plots-1.7 {loop unity crossing and margin per corner} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     set figures [plots::tia_loop $settings]
     set problems [list]
     dict for {corner loop} $plot_runs::loops {
@@ -116,7 +135,7 @@ test plots-1.7 {loop unity crossing and margin per corner} -body {
 } -result {ok ok ok ok}
 
 test plots-1.8 {margin drawn from -180 deg up to the phase at the crossing} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     plots::tia_loop $settings
     lassign [plot_runs::loop_answer [dict get $plot_runs::loops tt]] unity margin
     set span [rows [file join [dict get $settings data] margin_tt.dat]]
@@ -125,7 +144,7 @@ test plots-1.8 {margin drawn from -180 deg up to the phase at the crossing} -bod
 } -result {2 ok -180 ok}
 
 test plots-1.9 {loop curve in MHz with dB and unwrapped phase} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     plots::tia_loop $settings
     set curve [rows [file join [dict get $settings data] loop_ss_hot.dat]]
     lassign [lindex $curve 0] f level phase
@@ -155,14 +174,14 @@ test plots-1.12 {netlist named from the run's rx_core copy} -body {
 } -result {{rx_core extracted} {rx_core schematic}}
 
 test plots-1.13 {three PNGs of 640 by 400 in the document folder, titles naming the runs} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     foreach name {gain_offset s11 tia_loop} {
         plots::$name $settings
     }
     set doc [dict get $settings doc]
     set data [dict get $settings data]
     list [lmap name {gain_offset s11 tia_loop} {png_size [file join $doc $name.png]}] \
-        [regexp {title "Gain I: rx_tran at tt, ss_cold, ss_hot, ff_cold \(rx_core extracted\) and model"} \
+        [regexp {title "Gain I: rx_tran at tt, ss_cold, ss_hot, ff_cold \(rx_core extracted\) and model\\nBW20 and BW80 modes: model at tt"} \
             [read_text [file join $data gain_offset.gp]]] \
         [regexp {title "S11, LO static: rx_s11 at tt, ss_cold, ss_hot, ff_cold \(rx_core extracted\)"} \
             [read_text [file join $data s11.gp]]] \
@@ -173,13 +192,13 @@ test plots-1.13 {three PNGs of 640 by 400 in the document folder, titles naming 
 # Missing and garbled input
 
 test plots-2.1 {missing run folder} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     file delete -force [file join [dict get $settings runs] rx_tran_ss_hot]
     plots::gain_offset $settings
 } -returnCodes error -match glob -result {no run of rx_tran at ss_hot in *rx_tran_ss_hot (make plot-data)}
 
 test plots-2.2 {garbled tones.dat fails and draws nothing} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     support::edit_line [file join [plots::run_dir [dict get $settings runs] rx_tran ff_cold] tones.dat] 500 \
         " 1.2e-08 0.1 0.2 0.3 0.4 ?"
     list [catch {plots::gain_offset $settings} message] $message \
@@ -187,12 +206,26 @@ test plots-2.2 {garbled tones.dat fails and draws nothing} -body {
 } -result {1 {tones.dat: line 500: '?' is not a number} 0}
 
 test plots-2.3 {missing model file fails, naming it, and draws nothing} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     file delete [file join [dict get $settings model] gain_ss_cold.dat]
     list [catch {plots::gain_offset $settings} message] \
         [string match "missing model file */model/gain_ss_cold.dat (make model-gain)" $message] \
         [file exists [file join [dict get $settings doc] gain_offset.png]]
 } -result {1 1 0}
+
+test plots-2.31 {missing mode curve fails, naming it and its target, and draws nothing} -body {
+    set settings [mode_curves::build]
+    file delete [file join [dict get $settings model] gain_tt_bw80.dat]
+    list [catch {plots::gain_offset $settings} message] \
+        [string match "missing model file */model/gain_tt_bw80.dat (make model-gain-modes)" $message] \
+        [file exists [file join [dict get $settings doc] gain_offset.png]]
+} -result {1 1 0}
+
+test plots-2.32 {garbled mode curve fails} -body {
+    set settings [mode_curves::build]
+    support::edit_line [file join [dict get $settings model] gain_tt_bw20.dat] 3 "3.000000e+08 -12.0 dB"
+    plots::gain_offset $settings
+} -returnCodes error -result {gain_tt_bw20.dat: line 3 has 3 fields, offset_hz gain_db expected}
 
 test plots-2.4 {garbled model files} -body {
     set dir [support::scratch]
@@ -219,20 +252,20 @@ test plots-2.5 {model file read with its header} -body {
 } -result {{1000000.0 31.5} {200000000.0 12.25}}
 
 test plots-2.6 {missing s11.dat} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     file delete [file join [plots::run_dir [dict get $settings runs] rx_s11 ss_cold] s11.dat]
     plots::s11 $settings
 } -returnCodes error -match glob -result {missing file *rx_s11/ss_cold/s11.dat}
 
 test plots-2.7 {garbled loop file} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     support::edit_line [file join [plots::run_dir [dict get $settings runs] tia_loop ss_hot] dm_i_mixer.dat] 20 \
         " 1.4e7 1 0 1 0 1 0 1"
     plots::tia_loop $settings
 } -returnCodes error -result {dm_i_mixer.dat: line 20 has 8 fields, the header has 9}
 
 test plots-2.8 {missing or mixed rx_core netlists} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     set runs [dict get $settings runs]
     file delete [file join $runs rx_s11_tt netlists rx_core.spice]
     catch {plots::s11 $settings} first
@@ -245,7 +278,7 @@ test plots-2.8 {missing or mixed rx_core netlists} -body {
 } -result {1 {rx_s11 runs mix netlists: rx_core extracted, rx_core schematic} 1}
 
 test plots-2.9 {limits file missing, without S11 rows, or with a min or unknown figure} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     set dir [support::scratch]
     set result [list]
     foreach {name text} {
@@ -267,7 +300,7 @@ test plots-2.9 {limits file missing, without S11 rows, or with a min or unknown 
 } -result {none.toml {gain.toml: no limit on a rx_s11 figure} {the limit on rx_s11.s11_6g0_db has no max} {no frequency for the limit on rx_s11.s11_7g5_db} {figureless.toml: the [[spec]] table at line 1 has no figure} {garbled.toml: line 3: max '-7 dB' is not a number}}
 
 test plots-2.10 {gnuplot missing fails and draws nothing} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     set path $::env(PATH)
     set ::env(PATH) [support::scratch]
     array unset ::auto_execs
@@ -290,7 +323,7 @@ test plots-2.11 {gnuplot error or warning fails} -body {
 # Command line
 
 test plots-3.1 {run as a program: every plot, figure lines only on stdout} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     lassign [support::run plots -runs [dict get $settings runs] -model [dict get $settings model] \
         -data [dict get $settings data] -doc [dict get $settings doc] -limits [dict get $settings limits]] \
         code output errors
@@ -301,21 +334,21 @@ test plots-3.1 {run as a program: every plot, figure lines only on stdout} -body
 } -result {0 28 ok {gain_offset.png s11.png tia_loop.png} 1}
 
 test plots-3.2 {one plot by name} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     lassign [support::run plots -runs [dict get $settings runs] -data [dict get $settings data] \
         -doc [dict get $settings doc] -limits [dict get $settings limits] s11] code output errors
     list $code [llength [split $output \n]] [glob -tails -directory [dict get $settings doc] *.png]
 } -result {0 12 s11.png}
 
 test plots-3.3 {missing model file exits 1 and prints no figure} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     lassign [support::run plots -runs [dict get $settings runs] -model [support::scratch] \
         -data [dict get $settings data] -doc [dict get $settings doc] gain_offset] code output errors
     list $code $output [string match "plots: missing model file */gain_tt.dat (make model-gain)" $errors]
 } -result {1 {} 1}
 
 test plots-3.4 {gnuplot missing exits 1} -body {
-    set settings [plot_runs::build]
+    set settings [mode_curves::build]
     set path $::env(PATH)
     set ::env(PATH) [support::scratch]
     lassign [support::run plots -runs [dict get $settings runs] -data [dict get $settings data] \
