@@ -6,16 +6,24 @@
 .param arf=2m
 .param tmode=0
 
+* Tones at B/2, B and 5 B of the baseband mode (20, 40 and 200 MHz in the default mode). The
+* window after 50 ns of settling is one period of B/2.
+.param fref={bw*0.5e6} fdroop={bw*1e6} freject={bw*5e6}
+.csparam tsettle=50n
+.csparam tstop={50n + 2/(bw*1e6)}
+.csparam fref={bw*0.5e6}
+.csparam freject={bw*5e6}
+
 * supply and reference
 Vdd vdd 0 {vdd}
 Xbw bw20 bw80 vdd 0 mode_lines
 Iref vdd iref 50u
 Riref vdd iref 1Meg
 
-* RF tones at +20, +40 and +200 MHz, -50 dBm available each
-Vt20 e1 0 dc 0 sin(0 {arf} {flo+20e6})
-Vt40 e2 e1 dc 0 sin(0 {arf} {flo+40e6})
-Vt200 e3 e2 dc 0 sin(0 {arf} {flo+200e6})
+* RF tones -50 dBm available each
+Vtref e1 0 dc 0 sin(0 {arf} {flo+fref})
+Vtdroop e2 e1 dc 0 sin(0 {arf} {flo+fdroop})
+Vtreject e3 e2 dc 0 sin(0 {arf} {flo+freject})
 Xrf e3 rf 0 rf_port
 
 * LO at 6.0 GHz
@@ -50,14 +58,14 @@ set wr_vecnames
 op
 let vicm_rf = v(xdut.xfront.vicm)
 echo "vicm_rf_v = $&vicm_rf"
-* settle 100 ns, then a 50 ns window (one period of 20 MHz)
-tran 2.5p 150n 100n
-meas tran idd_avg avg i(vdd) from=100n to=150n
-meas tran vdd_avg avg v(vdd) from=100n to=150n
+* settle, then the window
+tran 2.5p $&tstop $&tsettle
+meas tran idd_avg avg i(vdd) from=$&tsettle to=$&tstop
+meas tran vdd_avg avg v(vdd) from=$&tsettle to=$&tstop
 let power = -idd_avg*vdd_avg*1e3
 echo "power_mw = $&power"
-meas tran gate_high_v max v(xdut.xfront.xcore.gip) from=100n to=150n
-meas tran gate_low_v min v(xdut.xfront.xcore.gip) from=100n to=150n
+meas tran gate_high_v max v(xdut.xfront.xcore.gip) from=$&tsettle to=$&tstop
+meas tran gate_low_v min v(xdut.xfront.xcore.gip) from=$&tsettle to=$&tstop
 linearize
 let rf = v(rf)
 let bbi_p = v(bbi_p)
@@ -72,7 +80,7 @@ reset
 op
 let vicm_tm = v(xdut.xfront.vicm)
 echo "vicm_tm_v = $&vicm_tm"
-ac lin 181 20e6 200e6
+ac lin 181 $&fref $&freject
 let tst = v(tst_p) - v(tst_n)
 let bbi_p = v(bbi_p)
 let bbi_n = v(bbi_n)

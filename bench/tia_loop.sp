@@ -84,7 +84,7 @@ Xlq_b bbq_p_b bbq_n_b 0 bb_load
 
 * The test and parked operating points only converge through ngspice's transient fallback without
 * a shunt, which ngspice adds from every node to ground at 1e12 ohm.
-.option rshunt=1e12
+.option rshunt=1e12 itl1=1000
 
 .control
 set num_threads=1

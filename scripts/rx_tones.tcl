@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval rx_tones {
-    variable usage "tclsh scripts/rx_tones.tcl ?-dir DIR? ?-lo HZ? ?-offsets {F_REF F_DROOP F_REJECT}?"
+    variable usage "tclsh scripts/rx_tones.tcl ?-dir DIR? ?-lo HZ? ?-bw 20|40|80? ?-offsets {F_REF F_DROOP F_REJECT}?"
 }
 
 # Gain in dB and phase in degrees of each differential output against the
@@ -88,15 +88,47 @@ proc rx_tones::measure {dir lo offsets} {
         gain_20m_q_db $gRefQ]
 }
 
+# Figure names in baseband mode bw (MHz): the default mode keeps the names of its rows, the
+# other modes name the mode and read B/2, B and 5 B
+proc rx_tones::mode_names {figures bw} {
+    if {$bw == 40} {
+        return $figures
+    }
+    set names {gain_20m_db gain_bw@_db droop_40m_db droop_bw@_db rej_200m_db rej_bw@_db
+        iq_phase_err_deg iq_phase_err_bw@_deg tm_match_40m_db tm_match_bw@_b_db
+        tm_match_200m_db tm_match_bw@_5b_db gain_20m_i_db gain_bw@_i_db gain_20m_q_db gain_bw@_q_db}
+    set result [list]
+    foreach {name value} $figures {
+        if {![dict exists $names $name]} {
+            wrdata::fail "no mode name for figure $name"
+        }
+        lappend result [string map [list @ $bw] [dict get $names $name]] $value
+    }
+    return $result
+}
+
 proc rx_tones::main {arguments} {
     variable usage
     wrdata::main rx_tones $usage {
-        lassign [wrdata::options $arguments {-lo {6e9 number} -offsets {{20e6 40e6 200e6} numbers}}] \
+        set bw 40
+        if {[info exists ::env(SIGNOFF_BW)] && $::env(SIGNOFF_BW) ne ""} {
+            set bw $::env(SIGNOFF_BW)
+        }
+        lassign [wrdata::options $arguments [list -lo {6e9 number} -offsets {{} numbers} -bw [list $bw number]]] \
             options positional
         if {[llength $positional] > 0} {
             wrdata::usage_error "unexpected argument [lindex $positional 0]"
         }
-        measure [dict get $options -dir] [dict get $options -lo] [dict get $options -offsets]
+        set bw [dict get $options -bw]
+        if {!([wrdata::is_number $bw] && ($bw == 20 || $bw == 40 || $bw == 80))} {
+            wrdata::usage_error "baseband mode '$bw' is not 20, 40 or 80 MHz"
+        }
+        set bw [expr {int($bw)}]
+        set offsets [dict get $options -offsets]
+        if {$offsets eq ""} {
+            set offsets [list [expr {$bw*0.5e6}] [expr {$bw*1e6}] [expr {$bw*5e6}]]
+        }
+        mode_names [measure [dict get $options -dir] [dict get $options -lo] $offsets] $bw
     }
 }
 

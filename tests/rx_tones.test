@@ -291,5 +291,31 @@ test rx_tones-3.6 {unknown option, stray argument and two offsets exit 2} -body 
         [lindex [support::run rx_tones -dir $base -offsets {20e6 40e6}] 0]
 } -result {2 2 2}
 
+test rx_tones-3.7 {in BW20 the tones sit at 10, 20 and 100 MHz and the figures name the mode} -body {
+    set table {
+        10e6  {2e-3   10  30.0  40  31.0  132}
+        20e6  {1.5e-3 -20 29.0  -5  29.5  85}
+        100e6 {3e-3   50  8.0  -60  10.0  30}
+    }
+    set dir [support::scratch]
+    make_tones $dir $table 6e9 4000
+    make_testmode $dir {10e6 {5.0 5.0} 20e6 {4.2 3.9} 100e6 {-16.0 -16.5}} [support::range 10e6 1e6 91]
+    set ::env(SIGNOFF_BW) 20.0
+    lassign [support::run rx_tones -dir $dir] code output errors
+    unset ::env(SIGNOFF_BW)
+    list $code [support::check [support::figures $output] {
+        gain_bw20_db 30.0 droop_bw20_db 1.5 rej_bw20_db 21.0 iq_phase_err_bw20_deg 2.0
+        tm_match_bw20_b_db 0.4 tm_match_bw20_5b_db 1.0 gain_bw20_i_db 30.0 gain_bw20_q_db 31.0
+    } 1e-4] [string match "*gain_20m_db*" $output]
+} -result {0 ok 0}
+
+test rx_tones-3.8 {the default mode keeps its names, and an unknown mode exits 2} -body {
+    set ::env(SIGNOFF_BW) 40.0
+    lassign [support::run rx_tones -dir $base] code output errors
+    unset ::env(SIGNOFF_BW)
+    list $code [support::check [support::figures $output] $expected 1e-4] \
+        [lindex [support::run rx_tones -dir $base -bw 30] 0] [lindex [support::run rx_tones -dir $base -bw x] 0]
+} -result {0 ok 2 2}
+
 support::cleanup
 cleanupTests
