@@ -16,7 +16,7 @@ PLOT_S11 := $(CORNERS:%=$(PLOT_RUNS)/rx_s11_%.log)
 PLOT_LOOP := $(PLOT_RUNS)/tia_loop_tt.log $(PLOT_RUNS)/tia_loop_ss_hot.log
 PLOT_INPUTS := $(MERGED) $(CONFIG) $(wildcard spice/*.sp) bench/ports.inc
 
-.PHONY: all tran bench iip3 recovery mode-step poles iq-switch currents model-gain model-iip3 model-noise model-modes model-gain-modes layout extract merged plot-data plots ctrl-flow unit test lock clean
+.PHONY: all tran bench iip3 recovery modes-tran mode-step poles iq-switch currents model-gain model-iip3 model-noise model-modes model-gain-modes layout extract merged plot-data plots ctrl-flow unit test lock clean
 
 all: tran
 
@@ -36,14 +36,22 @@ iip3: $(MERGED)
 recovery: $(MERGED)
 	signoff sim $(CONFIG) lo_on --corner ss_cold,ff_cold -j 2 --out build/recovery
 
+# the channel transient at tt in BW20 and BW80, side by side; signoff sim exits 1 in a mode
+# because the default mode's figures are not printed there, so the mode's own figures are checked
+modes-tran: $(MERGED)
+	rm -rf build/modes_tran
+	signoff sim signoff/modes.toml rx_tran --corner tt --at bw=20,80 -j 2 --out build/modes_tran > build/modes_tran.log 2>&1 || true
+	@cat build/modes_tran.log
+	@grep -q "gain_bw20_db=" build/modes_tran.log && grep -q "gain_bw80_db=" build/modes_tran.log
+
 # settling after each change of baseband mode, in test mode, slowest and fastest corners
 mode-step: $(MERGED)
 	signoff sim signoff/modes.toml mode_step --corner ss_hot,ff_cold -j 2 --out build/mode_step
 
-# readings outside the sign-off: TIA poles with the mixer R_S, switching I/Q currents
+# readings outside the sign-off: TIA poles with the mixer R_S in every mode, switching I/Q currents
 poles: $(MERGED)
 	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) tia_poles --corner $$corner --out build/poles_$$corner || exit 1; \
+	    signoff sim $(CONFIG) tia_poles --corner $$corner --at bw=20,40,80 -j 3 --out build/poles_$$corner || exit 1; \
 	done
 
 iq-switch: $(MERGED)
@@ -157,7 +165,7 @@ unit:
 # unit tests, then the whole sign-off on every configuration
 # The channel's configuration gets more lanes than cores, because signoff starts its benches in
 # the order of the locked rows and the IIP3 transient would otherwise wait for model_check.
-SIGNOFF_JOBS := midband_rx=12 crossed=3 rx_core=2
+SIGNOFF_JOBS := midband_rx=12 crossed=3 rx_core=2 modes=2
 
 test: $(LAYOUT) $(MERGED)
 	tclsh scripts/check_all.tcl -jobs "$(SIGNOFF_JOBS)" $(CONFIGS)

@@ -239,6 +239,15 @@ TIAs' input and output levels in every source state, and its post (scripts/tia_p
 outputs. Every state passes at the locked corners and at ss_bcs_cold, whose outputs sit lowest
 (0.408 V). Why the Newton iteration fails there has not been found.
 
+A shunt of 1e12 ohm from every node to ground (``.option rshunt=1e12``) lets the test and parked
+operating points converge by gmin stepping, and 1000 Newton iterations (``itl1=1000``) spare the
+parked state at ff_cold its source stepping as well, so no tia_loop run at a locked corner falls
+back to a transient operating point now. tia_loop also alters the AC magnitudes of its injection
+sources in place instead of resetting the circuit for each of its four injections. On the banked
+TIA at tt the old and the new deck read the same margins to the printed digits (64.005 and 72.231
+deg) in 207 s and 48 s (signoff sim, loaded machine), and the ff_cold run with and without
+``itl1=1000`` read 62.381 and 68.991 deg both.
+
 TIA input noise twice the stretch limit
 ---------------------------------------
 
@@ -537,3 +546,85 @@ complex baseband I + jQ. On the single-switch core with the merged netlist the t
 taken with the blockers present, which compress it by 0.65 dB (32.87 against 33.51 dB for the
 image tone alone). The image leaks into the IM3 side 60 dB down. The bench took 1309 s with two
 transients and 564 s with one.
+
+Baseband modes: BW20 f0 above half the default
+----------------------------------------------
+
+The first banks scaled C_in, C1 - C2 and the Miller capacitance by two from BW80 to the default
+mode and again to BW20. At ff_cold BW20 then read f0 34.1 MHz against 62.0 MHz in the default mode
+and 17.97 dB of rejection at 100 MHz (tia_poles and mode_ac, --at bw=20). Two parts of the loop do
+not scale with the banks. The BW20 Miller bank had 1.56 kohm in series with its 1.6 pF, whose zero
+at 62 MHz sits close to BW20's crossover near 31 MHz and leaves less effective Miller capacitance
+there, so omega_u read 305 MHz against 532 MHz in the default mode instead of half. The input pair,
+the switches and the test path add a fixed capacitance at the TIA input that the banks do not
+double. The BW20 Miller bank's resistor is now 660 ohm and the BW20 C3 bank 18.2 pF instead of
+17.2 pF. At ff_cold BW20 reads f0 31.8 MHz, Q 0.85 and 19.5 dB of rejection.
+
+Baseband modes: BW80 second pole and rejection
+----------------------------------------------
+
+BW80 is the default loop at twice the frequency, so its OTA needs a second pole at twice the
+frequency. A copy of the output NMOS switched in by BW80 at 0.6 mA a side gave p2 869 MHz against
+a 120 MHz crossover at ff_cold (7.2 times, tia_poles --at bw=80), and at 1.3 mA a side only 914
+MHz. The pole that limits BW80 is the nulling resistor's, R_z with the capacitance at the
+first-stage output, which the BW80 copy's gate adds to. With 700 ohm in the BW80 branch the BW80
+rejection at 400 MHz read 17.7 dB at ff_cold and the droop at 80 MHz 2.98 dB at ss_hot (mode_ac),
+because the left-half-plane zero of R_z and the 0.8 pF branch sits at 0.7 times 5 B in BW80
+against 0.95 times 5 B in the default mode. Lowering R_z moves both the pole and the zero up and
+costs phase margin.
+
+PMOS copies of the output loads on the CMFB's gate line cost 15 deg of common-mode margin in
+BW80 (55.1 deg at ff_cold), because their gates load the CMFB output. The BW80 copy is now an NMOS
+alone, and the CMFB makes XM7 and XM8 carry its current. The output common mode in BW80 then sits
+58 mV (ss_hot) and 37 mV (ff_cold) below the other modes (mode_step), inside the 0.35 to 0.75 V
+that tia_loop checks.
+
+.. list-table:: BW80 attempts (mode_ac at ss_hot and ff_cold, tia_loop --at bw=80 at ff_cold)
+   :header-rows: 1
+
+   * - BW80 R_z, C1 base
+     - Droop at 80 MHz, ss_hot
+     - Rejection at 400 MHz, ff_cold
+     - pm_dm at ff_cold
+   * - 700 ohm, 1.23 pF
+     - 2.93 dB
+     - 18.22 dB
+     - 65.5 deg
+   * - 450 ohm, 1.23 pF
+     - 2.69 dB
+     - 19.94 dB
+     - 56.3 deg
+   * - 300 ohm, 1.23 pF
+     - 2.47 dB
+     - 20.84 dB
+     - 53.4 deg
+   * - 500 ohm, 1.15 pF
+     - 2.47 dB
+     - 19.57 dB
+     - 54.3 deg
+   * - 500 ohm, 1.23 pF (kept)
+     - 2.75 dB
+     - 19.61 dB
+     - 57.2 deg
+
+The 500 ohm branch is shared by every mode, so the default mode's droop at ss_hot fell from 2.30
+to 2.23 dB and its rejection at ff_cold rose from 18.9 to 19.4 dB (rx_tran), for 2 deg of its
+differential margin (60.1 deg at ss_cold). The BW80 second pole stays 7 to 10 times above the
+crossover (tia_poles), short of the ten times that the plan asked for, and BW80's droop margin at
+ss_hot is 0.25 dB.
+
+Channel transient settled for 50 ns instead of 100 ns
+-----------------------------------------------------
+
+rx_tran settled for 100 ns before its 50 ns window, the longest job of every CI run. One 150 ns
+transient of the banked channel at tt and at ff_cold was read in its 50 to 100 ns and 100 to 150
+ns windows. Gain, droop and rejection of I and Q agree within 0.046 dB at tt and 0.040 dB at
+ff_cold (gain 35.07 and 35.03 dB for I at tt, rejection 19.45 and 19.41 dB for I at ff_cold).
+The test-mode match comes from an .ac and does not depend on the settling. rx_tran now settles for
+50 ns, which took its tt run from about 15 to about 10 minutes on a loaded machine.
+
+A larger maximum step buys nothing. rx_tran at tt with a 5 ps instead of a 2.5 ps step read gain,
+droop and rejection within 0.015 dB of the 2.5 ps run, and 30 ns of the channel took 290 s against
+287 s, both runs side by side (rusage), because ngspice's truncation-error control around the 25
+ps LO edges sets the step, not its upper bound. The step stays at 2.5 ps.
+

@@ -336,8 +336,8 @@ crossed.toml, rx_core extracted and merged). No row of the specification fails a
 Review of the modes and drawn-TIA step
 --------------------------------------
 
-Rows 19 to 21 belong to the bandwidth modes and row 17's TIA part to the drawn TIA, which are not
-built yet. Rows R6 to R8 are repairs made with this step.
+Rows 18 (its mode part) to 21 belong to the bandwidth modes, and row 17's TIA part to the drawn
+TIA, which is not built yet. Rows R6 to R8 are repairs made with this step.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,59 @@ built yet. Rows R6 to R8 are repairs made with this step.
        set from measured runs.
      - the CI wall time
      - 29.3 minutes (1755 s) for a whole .ci/run in a fresh clone, against 40.1 minutes before
-       the lanes and the parallel unit tests. The per-mode transients are not built yet.
+       the lanes and the parallel unit tests, before the modes.
+   * - 18 (modes)
+     - The modes add two rx_tran runs at tt (BW20 needs a 100 ns window) and two model_check
+       runs, about 50 CPU minutes, to a CI run that already reached 29.3 minutes.
+     - CI far over its aim with the modes
+     - The per-mode .ac (mode_ac, every corner) and tia_loop in BW20 and BW80 (every corner) run
+       in CI in signoff/modes.toml. The per-mode transients are make targets (``make
+       modes-tran``, ``make model-modes``) whose rows stand on signoff/pending. tia_loop alters
+       its injections in place and converges without the transient fallback, and rx_tran
+       settles for 50 ns instead of 100 ns after a check of both windows of one run.
+     - the CI wall time; rx_tran at tt and ff_cold read in two windows; the per-mode transients
+     - Measured at tt on a loaded machine: model_check 1523 s in BW20 and 427 s in BW80, rx_tran
+       in BW20 and BW80 about 640 s side by side (``make modes-tran``), tia_loop 48 s against
+       207 s before. The two windows agree within 0.046 dB. The CI time is stated in the
+       README.
+   * - 19
+     - BW80 as the default loop at twice the frequency needs its OTA's second pole at twice the
+       frequency. With p2 only 5 times above crossover the differential margin would fall to
+       about 53 deg at ss_hot.
+     - blocks the BW80 phase-margin rows
+     - A copy of the output NMOS switched in by BW80 doubles the second stage's current (1.3 mA
+       a side). The nulling resistor of the BW80 branch is 500 ohm. PMOS copies on the CMFB's
+       gate line were tried and dropped, because they cost 15 deg of CM margin. The second pole
+       is limited by the nulling resistor and the first-stage output capacitance, so it stays
+       7 to 10 times above the crossover (design notes).
+     - tia_loop --at bw=80 at every corner; tia_poles printing p2 over the crossover in every
+       mode (``make poles``)
+     - BW80 pm_dm 57.2 deg at worst (ff_cold) and pm_cm 67.1 deg at worst (ff_cold) (tia_loop,
+       modes.toml). The crossings are not run in the modes.
+   * - 20
+     - With R_F dC held at least equal to (1 + R_F/R_S)/omega_u and R_S near 340 ohm, Q is capped
+       near 0.73 and the droop at ss_hot rises.
+     - spends the droop margin of every mode
+     - dC is set for Q at the measured mixer R_S in every mode: 1.04 pF in the default mode,
+       2.08 pF in BW20 and 0.46 pF in BW80. tia_poles prints the ratio of the two damping terms
+       beside Q for each mode and corner.
+     - tia_poles in every mode and corner; the droop rows of modes.toml and passband_40m
+     - Droop at the worst corner (ss_hot): 2.23 dB in the default mode (rx_tran), 2.41 dB in
+       BW20 and 2.75 dB in BW80 (mode_ac). The ratio of the damping terms is stated in the
+       datasheet for every mode and corner.
+   * - 21
+     - The BW pins can be sampled on different CLK edges, so a change from code 0 to 3 could
+       pass through code 1 or 2 for one cycle and switch the banks for nothing, and no settling
+       time had a run behind it.
+     - breaks the promise that a mode may change at any time
+     - rx_ctrl loads its one BW20 and BW80 register only after the synchronised code has held
+       for two cycles, so both lines change on the same CLK edge, the fourth after the later
+       bit. mode_step steps the test-mode channel through all six changes of mode.
+     - ctrl_bench (skewed changes 1 to 2 and 0 to 3 across a CLK edge); ``make mode-step`` at
+       ss_hot and ff_cold
+     - ctrl_bench 53 checks, 0 failures, with four skewed 1 to 2 changes going straight to the
+       new mode and twelve skewed 0 to 3 changes without a mode change. The settling times are
+       stated in the datasheet with their run.
    * - R6
      - Out-of-band IIP3 of -5.9 dBm was limited by the blocker swing at the mixer RF nodes, and
        the gain margin at ss_hot was 3.1 dB.

@@ -12,7 +12,7 @@ module midband_rx #(
     parameter real FG_HZ = 885.4e6,
     // mixer Norton current at baseband over the tap current; 2/pi for an ideal 50% single-balanced
     // mixer, lower with finite LO edges and the RF node load (model_check mixer transient, tt)
-    parameter real MIX_GAIN = 0.5093,
+    parameter real MIX_GAIN = 0.5082,
     // input 1 dB compression amplitude of the front end, V peak at the pin (model_check front-end
     // transient, tt)
     parameter real V1DB_V = 0.1034,
@@ -20,40 +20,40 @@ module midband_rx #(
     // frequency and quality factor, and the pair of real zeros above the passband where the
     // OTA's loop gain runs out, a negative frequency for a zero in the right half plane
     // (model_check mixer transient, tt)
-    parameter real ZT_OHM = 1412.8,
-    parameter real F0_HZ = 48.50e6,
-    parameter real Q = 0.8161,
-    parameter real FZ1_HZ = 352.2e6,
-    parameter real FZ2_HZ = -419.6e6,
+    parameter real ZT_OHM = 1417.0,
+    parameter real F0_HZ = 48.83e6,
+    parameter real Q = 0.8319,
+    parameter real FZ1_HZ = 653.7e6,
+    parameter real FZ2_HZ = -433.2e6,
     // the same TIA through the test path (model_check test-path .ac fit, tt)
-    parameter real TEST_ZT_OHM = 1409.7,
-    parameter real TEST_F0_HZ = 48.67e6,
-    parameter real TEST_Q = 0.8620,
+    parameter real TEST_ZT_OHM = 1410.4,
+    parameter real TEST_F0_HZ = 47.36e6,
+    parameter real TEST_Q = 0.8955,
     // test path from the tester EMF to the TIA input per side, ohm, with both paths on the tester
     // pins (model_check test-path .ac, tt)
     parameter real RT_OHM = 395.6,
     // the same two TIA sets in the BW20 and BW80 modes, where C_in, C1 - C2 and the Miller
     // capacitance move f0, the zeros and the OTA's unity-gain frequency with the baseband edge
     // (model_check at tt with --at bw=20 and --at bw=80, mixer transient and test-path .ac)
-    parameter real BW20_ZT_OHM = 1418.9,
-    parameter real BW20_F0_HZ = 25.16e6,
-    parameter real BW20_Q = 0.7800,
-    parameter real BW20_FZ1_HZ = 151.5e6,
-    parameter real BW20_FZ2_HZ = -263.9e6,
-    parameter real BW20_TEST_ZT_OHM = 1415.5,
-    parameter real BW20_TEST_F0_HZ = 26.11e6,
-    parameter real BW20_TEST_Q = 0.8079,
-    parameter real BW80_ZT_OHM = 1441.3,
-    parameter real BW80_F0_HZ = 94.60e6,
-    parameter real BW80_Q = 0.7936,
-    parameter real BW80_FZ1_HZ = 581.4e6,
-    parameter real BW80_FZ2_HZ = -540.0e6,
-    parameter real BW80_TEST_ZT_OHM = 1424.5,
-    parameter real BW80_TEST_F0_HZ = 92.50e6,
-    parameter real BW80_TEST_Q = 0.9112,
+    parameter real BW20_ZT_OHM = 1413.9,
+    parameter real BW20_F0_HZ = 24.43e6,
+    parameter real BW20_Q = 0.8633,
+    parameter real BW20_FZ1_HZ = 288.0e6,
+    parameter real BW20_FZ2_HZ = -331.8e6,
+    parameter real BW20_TEST_ZT_OHM = 1413.2,
+    parameter real BW20_TEST_F0_HZ = 24.51e6,
+    parameter real BW20_TEST_Q = 0.8933,
+    parameter real BW80_ZT_OHM = 1436.5,
+    parameter real BW80_F0_HZ = 92.45e6,
+    parameter real BW80_Q = 0.8621,
+    parameter real BW80_FZ1_HZ = 879.0e6,
+    parameter real BW80_FZ2_HZ = -634.6e6,
+    parameter real BW80_TEST_ZT_OHM = 1422.8,
+    parameter real BW80_TEST_F0_HZ = 89.60e6,
+    parameter real BW80_TEST_Q = 0.9779,
     // input-referred noise density of each envelope component at the pin, V/rtHz, so that each
     // output carries the gain times this density; an estimate from .noise (model_check, tt)
-    parameter real VN_V_RTHZ = 0.762e-9,
+    parameter real VN_V_RTHZ = 0.764e-9,
     // time from LO_EN rising until the conversion gain is within 0.5 dB of its final value, while
     // VGB and the switch gates charge to their bias (lo_on, ss_cold, the slower of its two corners)
     parameter real LO_RECOVERY_S = 33.2e-9,
