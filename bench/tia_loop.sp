@@ -83,8 +83,10 @@ Cw_qn_b bbq_n_b 0 40f
 Xlq_b bbq_p_b bbq_n_b 0 bb_load
 
 * The test and parked operating points only converge through ngspice's transient fallback without
-* a shunt, which ngspice adds from every node to ground at 1e12 ohm.
-.option rshunt=1e12 itl1=1000
+* a shunt, which ngspice adds from every node to ground at 1e12 ohm. Every operating point here
+* ends in gmin stepping, so noopiter skips the direct Newton attempt, and 1000 iterations spare the
+* parked state at ff_cold its source stepping.
+.option rshunt=1e12 itl1=1000 noopiter
 
 .control
 set num_threads=1

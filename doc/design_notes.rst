@@ -248,6 +248,15 @@ TIA at tt the old and the new deck read the same margins to the printed digits (
 deg) in 207 s and 48 s (signoff sim, loaded machine), and the ff_cold run with and without
 ``itl1=1000`` read 62.381 and 68.991 deg both.
 
+Every one of a run's 15 operating points (one per source state and one before each of the four
+.ac sweeps, which ngspice solves again) still failed its direct Newton attempt and ended in gmin
+stepping, so ``itl1=1000`` alone spent 1000 iterations on each first. tia_loop at ss_bcs_hot took
+160 s of CPU with ``itl1=1000``, 60 s without it, and 45 s with ``noopiter``, which goes straight
+to gmin stepping. With ``noopiter`` and ``itl1=1000`` together the run at ff_cold took 36 s and
+none of its points fell back to the transient, against 68 s and five fallbacks with ``noopiter``
+alone. Every variant read the same margins to the printed digits (60.265 and 67.510 deg at
+ss_bcs_hot, 62.381 and 68.991 deg at ff_cold, signoff sim, up to four runs side by side).
+
 TIA input noise twice the stretch limit
 ---------------------------------------
 
