@@ -31,7 +31,7 @@ Xdut rf loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n tst_p tst_n lo_en tst_en
 Xli bbi_p bbi_n 0 bb_load
 Xlq bbq_p bbq_n 0 bb_load
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save v(rf) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 
 .control

@@ -54,7 +54,7 @@ Xlq bbq_p bbq_n 0 bb_load
 * tap current as a voltage for .noise, one volt per ampere
 Hsi hi 0 Vsi 1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

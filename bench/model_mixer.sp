@@ -49,7 +49,7 @@ Iinj2 bbq_inn qinj dc 0 sin(0 {ainj} @INJECT2@)
 Iinj3 bbq_inn qinj dc 0 sin(0 {ainj} @INJECT3@)
 Iinj4 bbq_inn qinj dc 0 sin(0 {ainj} @INJECT4@)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save v(rf) i(vsip) i(vsin) i(vsinj) v(bbq_p) v(bbq_n)
 
 .control

@@ -637,3 +637,11 @@ droop and rejection within 0.015 dB of the 2.5 ps run, and 30 ns of the channel 
 287 s, both runs side by side (rusage), because ngspice's truncation-error control around the 25
 ps LO edges sets the step, not its upper bound. The step stays at 2.5 ps.
 
+The relative tolerance does cost time. 30 ns of the channel took 279 s at ``reltol=1e-4``, 245 s at
+3e-4 and 221 s at 1e-3, run side by side (rusage), and the differential output of the three runs
+differed by at most 0.06 mV against 48 mV rms. Whole runs at 1e-3 read gain, droop and rejection
+within 0.011 dB of the 1e-4 runs at ss_cold and ff_cold (rx_tran) and the model's agreement within
+0.001 dB at ss_hot (model_check). rx_tran and model_check's three transients now run at 1e-3,
+ngspice's default. rx_iip3 stays at 1e-4, because its IM3 product lies 43 dB below the blockers
+at the pin, and its reading moved by 0.2 dB between two 50 ns windows of one run already.
+
