@@ -34,7 +34,7 @@ absorbs the out-of-band current that the mixer delivers, so the TIA input stays 
 
 A test path feeds the tester pins TST_P and TST_N through rppd resistors, sized to the mixer's
 source resistance, into the TIA inputs while every switch is held off. rx_ctrl sequences the
-channel between its normal and test modes.
+channel between its normal and test modes and sets its baseband mode.
 
 .. image:: rx_core.png
    :width: 600
@@ -89,6 +89,14 @@ Pins
      - in
      - CMOS, active low
      - parks the channel
+   * - BW[1:0]
+     - in
+     - CMOS, asynchronous
+     - baseband mode: 0 or 3 the default mode, 1 BW20, 2 BW80
+   * - BW20, BW80
+     - in
+     - CMOS, one-hot from rx_ctrl
+     - the channel's mode lines into both TIAs, both low for the default mode
    * - IREF
      - in
      - 50 uA into the pin
@@ -373,6 +381,328 @@ GHz is -15.3 dB at worst, the TIA margins 61.5 and 69.2 deg and start-up 1.10 us
 the CI run). No row of the specification fails at a crossing. doc/design_review.rst lists the
 cases that came closest.
 
+Baseband modes
+--------------
+
+The channel has three baseband modes for Wi-Fi's 40, 80 and 160 MHz channels. Set BW[1:0] on
+rx_ctrl, which drives the channel's one-hot lines BW20 and BW80.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 12 14 22
+
+   * - Mode
+     - BW[1:0]
+     - Baseband edge B
+     - C_in per side
+     - C1 - C2
+     - Miller capacitance
+     - Output stage current
+   * - BW20
+     - 1
+     - 20 MHz
+     - 36.9 pF
+     - 2.08 pF
+     - 3.2 pF
+     - 1.3 mA a side
+   * - default
+     - 0 or 3
+     - 40 MHz
+     - 17.6 pF
+     - 1.04 pF
+     - 1.6 pF
+     - 1.3 mA a side
+   * - BW80
+     - 2
+     - 80 MHz
+     - 8.7 pF
+     - 0.46 pF
+     - 0.8 pF
+     - 2.6 mA a side
+
+Each mode switches exactly the elements that set the filter. In tia_net, banks of C1, C2 and C3
+with NMOS switches at their input-side or ground-side plates double C_in and C1 - C2 from BW80 to
+the default mode and again to BW20, and each open bank plate is held at VSS through 200 kohm. In
+tia_ota, banks of Miller capacitance halve the unity-gain frequency with them. Each Miller bank is
+two capacitors in series with the switch between their inner plates, which sit at VSS, because
+both ends of the Miller capacitance sit near 0.5 V. In BW80 a copy of the output NMOS doubles the
+second stage's current, and the CMFB makes the output PMOS carry it, so the output common mode sits
+37 to 58 mV lower in BW80 than in the other modes. R_F, and so the passband gain, is the same in
+every mode. The BW80 copy adds 5.6 mW at tt.
+
+The TIA poles in each mode, with the mixer's R_S measured with the LO running (340 to 375 ohm),
+come from tia_poles (``make poles``). f0 and Q are fitted to the TIA's response through the test
+path. The damping ratio is R_F (C1 - C2) over (1 + R_F/R_S)/omega_u, the two terms of 1/(Q omega0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 10 14 18 16
+
+   * - Corner
+     - Mode
+     - f0
+     - Q
+     - omega_u / 2 pi
+     - p2 over crossover
+     - Damping ratio
+   * - tt
+     - BW20
+     - 24.6 MHz
+     - 0.84
+     - 212 MHz
+     - 24.8
+     - 0.77
+   * - tt
+     - default
+     - 47.7 MHz
+     - 0.85
+     - 393 MHz
+     - 13.0
+     - 0.71
+   * - tt
+     - BW80
+     - 90.5 MHz
+     - 0.92
+     - 754 MHz
+     - 9.5
+     - 0.61
+   * - ss_cold
+     - BW20
+     - 22.5 MHz
+     - 0.83
+     - 212 MHz
+     - 29.4
+     - 0.90
+   * - ss_cold
+     - default
+     - 44.1 MHz
+     - 0.83
+     - 396 MHz
+     - 15.2
+     - 0.84
+   * - ss_cold
+     - BW80
+     - 84.2 MHz
+     - 0.90
+     - 759 MHz
+     - 10.1
+     - 0.71
+   * - ss_hot
+     - BW20
+     - 19.6 MHz
+     - 0.83
+     - 163 MHz
+     - 26.1
+     - 0.71
+   * - ss_hot
+     - default
+     - 38.1 MHz
+     - 0.83
+     - 302 MHz
+     - 14.7
+     - 0.66
+   * - ss_hot
+     - BW80
+     - 72.8 MHz
+     - 0.90
+     - 579 MHz
+     - 10.6
+     - 0.56
+   * - ff_cold
+     - BW20
+     - 31.7 MHz
+     - 0.85
+     - 284 MHz
+     - 22.7
+     - 0.91
+   * - ff_cold
+     - default
+     - 61.1 MHz
+     - 0.87
+     - 527 MHz
+     - 11.3
+     - 0.84
+   * - ff_cold
+     - BW80
+     - 114.6 MHz
+     - 0.95
+     - 1007 MHz
+     - 8.2
+     - 0.71
+
+BW80's second pole lies 8 to 11 times above the loop crossover, short of the ten times that the
+design aimed at at ff_cold, because the nulling resistor's pole with the first-stage output
+capacitance limits it. Its differential margin is still 57.2 deg at ff_cold (below).
+
+Each mode's rows stand in signoff/modes.toml at the four locked corners. Droop at B and
+rejection at 5 B, both against B/2, come from the test-path .ac of the channel (mode_ac), which
+stands for the RF path because the test resistors equal the mixer's R_S. Both loop margins come
+from tia_loop in the mode, worst of the three source states. The figures come from the ``signoff
+run`` of modes.toml in the CI run, rx_core extracted and merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Margin
+   * - BW20 droop at 20 MHz
+     - ≤ 3 dB
+     - 0.83
+     - 1.32
+     - 2.41
+     - 0.05
+     - 0.59 dB (ss_hot)
+   * - BW20 rejection at 100 MHz
+     - ≥ 18 dB
+     - 23.6
+     - 25.1
+     - 27.3
+     - 19.4
+     - 1.41 dB (ff_cold)
+   * - default droop at 40 MHz, test path
+     - ≤ 3 dB
+     - 0.97
+     - 1.51
+     - 2.63
+     - 0.09
+     - 0.37 dB (ss_hot)
+   * - default rejection at 200 MHz, test path
+     - ≥ 18 dB
+     - 23.3
+     - 24.5
+     - 27.0
+     - 19.2
+     - 1.18 dB (ff_cold)
+   * - BW80 droop at 80 MHz
+     - ≤ 3 dB
+     - 0.82
+     - 1.42
+     - 2.75
+     - -0.20
+     - 0.25 dB (ss_hot)
+   * - BW80 rejection at 400 MHz
+     - ≥ 18 dB
+     - 23.3
+     - 24.1
+     - 26.5
+     - 19.6
+     - 1.61 dB (ff_cold)
+   * - BW20 TIA differential margin
+     - ≥ 55 deg
+     - 64.1
+     - 60.0
+     - 62.1
+     - 62.9
+     - 5.0 deg (ss_cold)
+   * - BW80 TIA differential margin
+     - ≥ 55 deg
+     - 59.4
+     - 60.0
+     - 61.1
+     - 57.2
+     - 2.2 deg (ff_cold)
+   * - BW20 TIA common-mode margin
+     - ≥ 55 deg
+     - 82.9
+     - 82.9
+     - 85.6
+     - 79.5
+     - 24.5 deg (ff_cold)
+   * - BW80 TIA common-mode margin
+     - ≥ 55 deg
+     - 70.8
+     - 71.6
+     - 74.2
+     - 67.1
+     - 12.1 deg (ff_cold)
+
+The modes are not run at the crossed corners.
+
+The channel transient in each mode at tt, with tones at B/2, B and 5 B, runs as ``make
+modes-tran``, and the model's agreement as ``make model-modes``. They are left out of CI for their
+run time (BW20 needs a 100 ns window), and their rows stay on signoff/pending until CI runs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 14
+
+   * - Row at tt
+     - Limit
+     - BW20
+     - BW80
+   * - conversion gain at B/2
+     - ≥ 26 dB
+     - 35.12
+     - 35.36
+   * - droop at B, RF path
+     - ≤ 3 dB
+     - 0.53
+     - 0.50
+   * - rejection at 5 B, RF path
+     - ≥ 18 dB
+     - 23.8
+     - 23.8
+   * - test-mode match at B
+     - ≤ 1.5 dB
+     - 0.31
+     - 0.32
+   * - test-mode match at 5 B
+     - ≤ 1.5 dB
+     - 0.22
+     - 0.55
+   * - power, LO at 6.0 GHz
+     - ≤ 45 mW
+     - 32.98
+     - 38.63
+   * - model agreement at B/2
+     - ≤ 0.5 dB
+     - 0.12
+     - 0.04
+
+A mode may change at any time, in RF or in test mode. rx_ctrl takes 75 to 100 ns from the BW
+pins to the mode lines. The channel then settles as the table gives: the test-mode channel, with
+a static 10 mV differential at the tester pins, stepped through all six changes of mode with 1 us
+in each mode, each change read as the last time that either path's differential output lies
+outside 1% of its level or its output common mode outside the same band in mV (``make
+mode-step``, rx_core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Change
+     - ss_hot
+     - ff_cold
+   * - default to BW20
+     - 9.9 ns
+     - 5.2 ns
+   * - BW20 to default
+     - 1.3 ns
+     - 3.1 ns
+   * - default to BW80
+     - 89.2 ns
+     - 66.1 ns
+   * - BW80 to default
+     - 87.1 ns
+     - 64.0 ns
+   * - BW20 to BW80
+     - 92.4 ns
+     - 67.9 ns
+   * - BW80 to BW20
+     - 89.7 ns
+     - 65.1 ns
+
+The changes into and out of BW80 are slow because the output common mode moves, and the
+differential outputs alone settle within about 11 ns of every change. The static input covers
+the banks' charge and switching kicks, not the filter's own response to a tone (about 50 ns in
+BW20).
+
 Test mode
 ---------
 
@@ -403,6 +733,10 @@ the channel. After RST_N rises, the mode that TEST asks for is entered through t
      - in
      - asynchronous, two-flop synchroniser
      - high asks for test mode; a pulse that no CLK edge samples is ignored
+   * - BW[1:0]
+     - in
+     - asynchronous, two-flop synchroniser, then a code must hold two cycles
+     - baseband mode; BW20 and BW80 change on the fourth rising CLK edge after the later bit
    * - LO_EN
      - out
      - registered
@@ -411,6 +745,10 @@ the channel. After RST_N rises, the mode that TEST asks for is entered through t
      - out
      - registered
      - never high together with LO_EN
+   * - BW20, BW80
+     - out
+     - registered, one register
+     - never high together; both low in reset and for codes 0 and 3
 
 The dead time is the parameter DEAD_CYCLES of rtl/rx_ctrl.sv. After LO_EN falls, VGB is below 50
 mV within 6.7 ns and every switch gate is less than 0.2 V above VICM within 5.4 ns at ss_cold
@@ -618,6 +956,72 @@ parameters below come from those runs.
      - 33.2
      - 33.2
      - 33.2
+
+In BW20 and BW80 the model takes its own TIA set, with the same front end. model_check run in a mode
+(``make model-modes``, ``signoff sim signoff/midband_rx.toml model_check --at bw=20``) places its
+channel tones at B/2, B and 5 B, scales the mixer run's injected tones and the test-path fit with
+B, and writes the mode's set under the names BW20_* and BW80_*. The model's defaults hold the tt
+sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 14 14 14
+
+   * - Parameter at tt
+     - Unit
+     - BW20
+     - default
+     - BW80
+   * - ZT_OHM
+     - ohm
+     - 1414
+     - 1417
+     - 1437
+   * - F0_HZ
+     - MHz
+     - 24.4
+     - 48.8
+     - 92.5
+   * - Q
+     -
+     - 0.863
+     - 0.832
+     - 0.862
+   * - FZ1_HZ
+     - MHz
+     - 288
+     - 654
+     - 879
+   * - FZ2_HZ
+     - MHz
+     - -332
+     - -433
+     - -635
+   * - TEST_ZT_OHM
+     - ohm
+     - 1413
+     - 1410
+     - 1423
+   * - TEST_F0_HZ
+     - MHz
+     - 24.5
+     - 47.4
+     - 89.6
+   * - TEST_Q
+     -
+     - 0.893
+     - 0.896
+     - 0.978
+   * - gain error at B/2, B, 5 B
+     - dB
+     - 0.12, 0.26, 0.11
+     - 0.09, 0.25, 0.08
+     - 0.04, 0.08, 0.65
+
+The BW80 error at 400 MHz above the LO comes mostly from the transconductors: a front-end .ac from
+6.01 to 6.4 GHz read them 0.45 dB down at 400 MHz against 20 MHz, where the shared first-order
+corner FG_HZ, fitted up to 200 MHz, predicts 0.80 dB. The rows of the modes hold the agreement at
+B/2 only.
 
 The noise density is an estimate from .noise: the transconductor's tap noise current at 6.01 GHz
 and the TIA's output noise at 10 MHz behind a noiseless R_T, referred to the pin. It leaves out the

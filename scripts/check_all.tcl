@@ -4,17 +4,35 @@ set passed 0
 set failed 0
 file mkdir build
 
-# cores per configuration, NAME=N, from -jobs
+# cores per configuration, NAME=N, from -jobs, and the configurations (and unit, for the unit
+# tests) that -background runs at a lower priority
 set jobs [dict create]
-if {[lindex $argv 0] eq "-jobs"} {
-    foreach entry [lindex $argv 1] {
-        if {![regexp {^([\w.-]+)=([1-9]\d*)$} $entry -> name cores]} {
-            puts stderr "-jobs entry '$entry' is not NAME=CORES"
-            exit 2
+set background [list]
+while {[lindex $argv 0] in {-jobs -background}} {
+    if {[llength $argv] < 2} {
+        puts stderr "[lindex $argv 0] needs a value"
+        exit 2
+    }
+    if {[lindex $argv 0] eq "-jobs"} {
+        foreach entry [lindex $argv 1] {
+            if {![regexp {^([\w.-]+)=([1-9]\d*)$} $entry -> name cores]} {
+                puts stderr "-jobs entry '$entry' is not NAME=CORES"
+                exit 2
+            }
+            dict set jobs $name $cores
         }
-        dict set jobs $name $cores
+    } else {
+        set background [lindex $argv 1]
     }
     set argv [lrange $argv 2 end]
+}
+
+# Run a command at the lower priority when its name is in the background list
+proc prioritised {name command} {
+    if {$name in $::background} {
+        return [list nice -n 10 {*}$command]
+    }
+    return $command
 }
 
 # whole sign-off, one count per configuration, all configurations at once
@@ -30,6 +48,7 @@ foreach config $argv {
     if {[dict exists $jobs $name]} {
         set command [list signoff run -j [dict get $jobs $name] $config]
     }
+    set command [prioritised $name $command]
     puts "== [join $command] (log $log)"
     flush stdout
     if {[catch {open |[list {*}$command >& $log] w} channel]} {
@@ -42,7 +61,7 @@ foreach config $argv {
 
 # unit tests, while the sign-off runs; they report their own totals on their last line
 set unitLog [file join build unit.log]
-set status [catch {exec tclsh tests/all.tcl 2>@ stderr | tee $unitLog >@ stdout} result]
+set status [catch {exec {*}[prioritised unit [list tclsh tests/all.tcl]] 2>@ stderr | tee $unitLog >@ stdout} result]
 set lastLine ""
 if {[file exists $unitLog]} {
     set handle [open $unitLog]

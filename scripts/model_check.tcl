@@ -160,7 +160,9 @@ proc model_check::log_error {text} {
 proc model_check::spice_start {deck} {
     set log [file rootname $deck].log
     wrdata::note "ngspice [file tail $deck]"
-    if {[catch {open [list |ngspice -b [file tail $deck] >& $log] w} channel]} {
+    # The decks run at a lower priority than the channel transients that the sign-off runs beside
+    # them, because those are single runs of the same length and would otherwise end last.
+    if {[catch {open [list |nice -n 5 ngspice -b [file tail $deck] >& $log] w} channel]} {
         wrdata::fail "ngspice could not run [file tail $deck]: $channel"
     }
     return $channel

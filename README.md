@@ -3,8 +3,9 @@
 midband-rx is a hard macro for full-duplex Wi-Fi 6/6E radios on IHP SG13G2: a current-mode I/Q
 receiver channel tuned from 5.2 to 6.8 GHz. It sits behind an electrical-balance duplexer, gives at
 least 26 dB of conversion gain into a 40 MHz baseband, and filters the baseband with a
-second-order filtering TIA so that transmitter leakage 200 MHz away is rejected. It runs from
-1.2 V ±10% over -40 to 85 C.
+second-order filtering TIA so that transmitter leakage 200 MHz away is rejected. Two more
+baseband modes, 20 MHz (BW20) for 40 MHz channels and 80 MHz (BW80) for 160 MHz channels, switch
+the same TIA's capacitors and compensation. It runs from 1.2 V ±10% over -40 to 85 C.
 
 ```
              L_sh (Q 15, off core)
@@ -13,6 +14,7 @@ RF ──pad──┬──||──[lnta_fb]── v1 ──┬──[lnta_gm I]
 LOI_P/N ──[lo_pre ×2]──[lo_drv ×2]──||──> mixer I gates (biased at VGB)   TST_P/N ──[test_path I]──> bbi±
 LOQ_P/N ──[lo_pre ×2]──[lo_drv ×2]──||──> mixer Q gates (biased at VGB)   TST_P/N ──[test_path Q]──> bbq±
 IREF ──[bias]──> inverter, OTA and sink currents, VGB, VICM and VOCM
+TEST, BW[1:0], CLK, RST_N ──[rx_ctrl]──> LO_EN, TST_EN, BW20, BW80
 ```
 
 The RF pin is matched to 50 Ω by a resistive-feedback inverter (lnta_fb). It drives separate I and
@@ -23,6 +25,13 @@ C2 from the opposite output and C3 to ground at the input) gives 40 dB/decade ro
 set by C_in = C1 + C2 + C3 and Q by C1 - C2. The mixer switch gates are AC-coupled from inverter LO
 drivers and biased at VGB. A test path feeds tester pins through rppd resistors, sized to the
 mixer's source resistance, into the TIA inputs while every switch is held off.
+
+The baseband mode changes exactly the elements that set the filter. NMOS-switched banks in
+tia_net double C_in = C1 + C2 + C3 and C1 - C2 from BW80 to the default mode and again to BW20, and
+banks of Miller capacitance in tia_ota halve the OTA's unity-gain frequency with them, so each
+mode's loop is the default loop moved in frequency. R_F, and so the passband gain, is the same in
+every mode. In BW80 a copy of the OTA's output NMOS doubles the second stage's current to keep
+its second pole away from the doubled loop crossover.
 
 ## Results
 
@@ -78,11 +87,66 @@ worst, so the figure moves by about 0.06 dB with the draw (see the design notes)
 
 These readings are made by make targets outside the sign-off: `make poles` (tia_poles: the
 mixer's R_S with the LO running, 340 ohm at tt and 340 to 375 ohm over the corners, beside the
-test path's 339 ohm, and the TIA's fitted f0 and Q, 49.2 MHz and 0.80 at tt), `make recovery`
+test path's 339 ohm, and the TIA's fitted f0 and Q in every mode, 47.7 MHz and 0.85 at tt in the
+default mode, with the second pole over the loop crossover and the ratio of the two damping
+terms, listed in the datasheet), `make recovery`
 (lo_on: the time from LO_EN rising to the 20 MHz gain within 0.5 dB of its final value, at
 ss_cold and ff_cold), `make currents` (inverter currents, schematic only), `make iq-switch` (the
 transconductor currents with the mixers switching) and `make bench BENCH=lo_chain` (switch gate
 swing, duty cycle and overlap).
+
+### Baseband modes
+
+| Mode | BW[1:0] | Baseband edge B | C_in per side | C1 - C2 | Miller capacitance | Output stage |
+|---|---|---|---|---|---|---|
+| BW20 | 1 | 20 MHz | 36.9 pF | 2.08 pF | 3.2 pF | 1.3 mA a side |
+| default | 0 or 3 | 40 MHz | 17.6 pF | 1.04 pF | 1.6 pF | 1.3 mA a side |
+| BW80 | 2 | 80 MHz | 8.7 pF | 0.46 pF | 0.8 pF | 2.6 mA a side |
+
+C_in and C1 - C2 are the drawn values of tia_net; the input pair and the switches add about 1 pF
+at each input. signoff/modes.toml holds each mode's rows, with the four locked corners as its own.
+Droop at B and rejection at 5 B, both against B/2, come from the test-path .ac of the channel
+(mode_ac, one deck for all modes), which stands for the RF path at the corners because the test
+resistors equal the mixer's R_S; the default mode's rows there check the same shape through the
+test path. Both TIA loop margins come from tia_loop in each mode. Figures from the `signoff run`
+of modes.toml in the CI run, rx_core extracted and merged.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin |
+|---|---|---|---|---|---|---|
+| passband_bw20, droop at 20 MHz | ≤ 3 dB | 0.83 | 1.32 | 2.41 | 0.05 | 0.59 dB (ss_hot) |
+| rejection_bw20, at 100 MHz | ≥ 18 dB | 23.6 | 25.1 | 27.3 | 19.4 | 1.41 dB (ff_cold) |
+| passband_bw40, droop at 40 MHz, test path | ≤ 3 dB | 0.97 | 1.51 | 2.63 | 0.09 | 0.37 dB (ss_hot) |
+| rejection_bw40, at 200 MHz, test path | ≥ 18 dB | 23.3 | 24.5 | 27.0 | 19.2 | 1.18 dB (ff_cold) |
+| passband_bw80, droop at 80 MHz | ≤ 3 dB | 0.82 | 1.42 | 2.75 | -0.20 | 0.25 dB (ss_hot) |
+| rejection_bw80, at 400 MHz | ≥ 18 dB | 23.3 | 24.1 | 26.5 | 19.6 | 1.61 dB (ff_cold) |
+| tia_pm_dm_modes, BW20 | ≥ 55 deg | 64.1 | 60.0 | 62.1 | 62.9 | 5.0 deg (ss_cold) |
+| tia_pm_dm_modes, BW80 | ≥ 55 deg | 59.4 | 60.0 | 61.1 | 57.2 | 2.2 deg (ff_cold) |
+| tia_pm_cm_modes, BW20 | ≥ 55 deg | 82.9 | 82.9 | 85.6 | 79.5 | 24.5 deg (ff_cold) |
+| tia_pm_cm_modes, BW80 | ≥ 55 deg | 70.8 | 71.6 | 74.2 | 67.1 | 12.1 deg (ff_cold) |
+
+The transient rows of each mode at tt run as make targets, because they do not fit CI's 30
+minutes (a BW20 window is 100 ns), and stand on signoff/pending until CI runs them.
+
+| Row at tt | Limit | BW20 | BW80 | Run |
+|---|---|---|---|---|
+| conversion gain at B/2 | ≥ 26 dB | 35.12 | 35.36 | `make modes-tran` (rx_tran --at bw) |
+| droop at B, rejection at 5 B (RF path) | | 0.53, 23.8 dB | 0.50, 23.8 dB | `make modes-tran` |
+| test-mode match at B and 5 B | ≤ 1.5 dB | 0.31, 0.22 | 0.32, 0.55 | `make modes-tran` |
+| power | ≤ 45 mW | 32.98 | 38.63 | `make modes-tran` |
+| model agreement at B/2 | ≤ 0.5 dB | 0.12 | 0.04 | `make model-modes` (model_check --at bw) |
+
+The model's error at B and 5 B reads 0.26 and 0.11 dB in BW20 and 0.08 and 0.65 dB in BW80. The
+BW80 error at 400 MHz comes mostly from the transconductors' fall with the RF offset, which the
+model shares between the modes as one first-order corner (885 MHz at tt) fitted up to 200 MHz
+above the LO (design notes).
+
+A mode may change at any time. In test mode with a static 10 mV differential at the tester pins,
+the channel stepped through all six changes of mode settles within 1% of its output level, and
+its output common mode within the same band in mV, at most 92.4 ns after the mode lines change at
+ss_hot and 67.9 ns at ff_cold (`make mode-step`). The changes into and out of BW80 are the slow
+ones, because the output common mode moves by 58 mV (ss_hot) and 37 mV (ff_cold): in BW80 the
+CMFB makes the output PMOS carry the extra current of the BW80 copy. Add rx_ctrl's 75 to 100 ns
+from the BW pins to the mode lines.
 
 ### Crossed corners
 
@@ -134,7 +198,10 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make extract` | runs LVS on the drawn core and writes build/extracted/rx_core.spice |
 | `make merged` | builds build/merged/rx_core.spice, Magic's extraction with each parallel set of fingers merged back into its schematic device, which every bench simulates |
 | `make recovery` | runs lo_on at ss_cold and ff_cold: the channel's gain envelope after LO_EN rises, and the recovery time |
-| `make poles`, `make currents`, `make iq-switch` | readings outside the sign-off, described under Results |
+| `make poles`, `make currents`, `make iq-switch` | readings outside the sign-off, described under Results; `make poles` runs tia_poles in every mode |
+| `make modes-tran` | runs rx_tran at tt in BW20 and BW80, side by side, with tones at B/2, B and 5 B of each mode |
+| `make model-modes`, `make model-gain-modes` | model_check at tt in BW20 and BW80, then the model's gain curve in each mode |
+| `make mode-step` | runs mode_step at ss_hot and ff_cold: the test-mode channel stepped through all six changes of mode, with the settling time of each |
 | `make bench BENCH=lo_off CORNER=ss_cold` | the switch gates and VGB after LO_EN falls, which set rx_ctrl's dead time |
 | `make model-gain`, `make model-iip3`, `make model-noise` | the model's gain curve from 1 to 300 MHz, out-of-band IIP3 and 1 dB desensitisation with blockers at 160 and 200 MHz, and noise, at the four corners, each from the parameters of a model_check run at that corner (run first where missing); results in build/model/ |
 | `make ctrl-flow` | rx_ctrl through the stock OpenROAD flow into build/ctrl_flow, with its slack and routing figures |
@@ -180,7 +247,7 @@ SIGNOFF PASS (the two stretch rows are printed as missed notes). The spec check 
 | bench/ | plain ngspice testbenches, one per bench of the configurations in signoff/, the block decks that model_check fills in, ports.inc with the RF, LO and baseband ports, and the SystemVerilog testbenches of rx_ctrl (ctrl_bench.sv, ctrl_reset.sv) |
 | scripts/ | measurement scripts run as each bench's post (Fourier gains, S11, loop margins, settling, I/Q sum, IIP3, TIA poles, LO chain), the recovery time (recovery.tcl), the command benches (model_check.tcl, ctrl_sim.tcl, ctrl_flow.tcl), merge_fingers.tcl behind the merged extraction, model_runs.tcl behind the model targets, plots.tcl, check_all.tcl behind `make test`, and layout_view.rb for the layout picture |
 | tests/ | tcltest files of the measurement scripts, tests/all.tcl, and tests/faults/ with the planted faults |
-| signoff/ | the configurations (midband_rx, rx_core, crossed), the locked limits they include, and the pending list |
+| signoff/ | the configurations (midband_rx, rx_core, crossed, modes), the locked limits they include, and the pending list |
 | doc/ | datasheet, design review, design notes, and the plots and layout picture that the datasheet shows |
 
 ## Pins
@@ -196,22 +263,27 @@ SIGNOFF PASS (the two stretch rows are printed as missed notes). The spec check 
 | TEST | in | CMOS, asynchronous | high asks for test mode |
 | CLK | in | CMOS, 40 MHz | clocks rx_ctrl |
 | RST_N | in | CMOS, active low | parks the channel |
+| BW[1:0] | in | CMOS, asynchronous | baseband mode: 0 or 3 the default mode (40 MHz), 1 BW20 (20 MHz), 2 BW80 (80 MHz) |
+| BW20, BW80 | in, channel | CMOS, one-hot from rx_ctrl | the channel's mode lines, which switch the TIA banks; both low for the default mode |
 | VDD, VSS | supply | 1.2 V ±10% | |
 
-rx_ctrl (rtl/rx_ctrl.sv) drives the channel's two mode inputs, LO_EN (high: mixers switching) and
-TST_EN (high: test path connected). While both are low, each TIA input is parked on VICM through
-its test resistor.
+rx_ctrl (rtl/rx_ctrl.sv) drives the channel's four mode inputs, LO_EN (high: mixers switching),
+TST_EN (high: test path connected), BW20 and BW80 (one-hot, both low for the default mode). While
+LO_EN and TST_EN are both low, each TIA input is parked on VICM through its test resistor.
 
 | rx_ctrl port | Direction | Timing | Function |
 |---|---|---|---|
 | CLK | in | 40 MHz, rising edge | clocks the synchronisers and the sequencer |
 | RST_N | in | asserted asynchronously, released through a two-flop synchroniser | low drives LO_EN and TST_EN low at once; after release the mode that TEST asks for is entered after the dead time |
 | TEST | in | asynchronous, two-flop synchroniser | high asks for test mode; the sequencer acts on the third rising CLK edge after TEST changes (50 to 75 ns) |
+| BW[1:0] | in | asynchronous, two-flop synchroniser | the mode register loads a code only after it has held for two cycles, so BW20 and BW80 change on the fourth rising CLK edge after the later bit (75 to 100 ns) |
 | LO_EN | out | registered | low in reset and in test mode |
 | TST_EN | out | registered | never high together with LO_EN |
+| BW20, BW80 | out | registered, one register | never high together; both low in reset |
 
 Both mode changes break before they make. One output falls, and the other rises exactly
 DEAD_CYCLES CLK edges later (parameter, 4 by default, which is 100 ns). A request that flips during
 the dead time does not shorten it. After LO_EN falls, VGB is below 50 mV within 6.2 ns and every
 switch gate is less than 0.2 V above VICM within 4.3 ns at ss_cold (lo_off, rx_core extracted), so
-the dead time holds a margin of 16.
+the dead time is 16 times as long as the switches need. A change of mode may come at any time,
+in either mode, and leaves LO_EN and TST_EN alone.
