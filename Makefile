@@ -165,10 +165,10 @@ unit:
 # the whole sign-off on every configuration, with the unit tests beside it
 # The channel's configuration gets more lanes than cores, because signoff starts its benches in
 # the order of the locked rows and the IIP3 transient would otherwise wait for model_check. The
-# other configurations and the unit tests run at a lower priority, so that the channel's long
-# transients, which end the run, keep their cores.
+# crossings and the modes, which hold only short benches, run at a lower priority, so that the
+# channel's long transients, which end the run, keep their cores.
 SIGNOFF_JOBS := midband_rx=12 crossed=3 rx_core=2 modes=2
-SIGNOFF_BACKGROUND := crossed modes rx_core unit
+SIGNOFF_BACKGROUND := crossed modes
 
 test: $(LAYOUT) $(MERGED)
 	tclsh scripts/check_all.tcl -jobs "$(SIGNOFF_JOBS)" -background "$(SIGNOFF_BACKGROUND)" $(CONFIGS)

@@ -166,75 +166,75 @@ and tia_noise is an estimate from .noise.
      - rx_tran
    * - passband_40m, droop at 40 MHz
      - ≤ 3 dB
-     - 0.67
-     - 1.32
-     - 2.30
-     - -0.19
-     - 0.70 dB
+     - 0.54
+     - 1.19
+     - 2.23
+     - -0.32
+     - 0.77 dB
      - rx_tran
    * - rejection_200m
      - ≥ 18 dB
-     - 22.8
-     - 23.7
-     - 26.2
-     - 18.9
-     - 0.90 dB
+     - 23.5
+     - 24.7
+     - 27.2
+     - 19.4
+     - 1.36 dB
      - rx_tran
    * - I/Q phase error at 20 MHz
      - ≤ 3 deg
-     - 0.02
-     - 0.05
-     - 0.02
-     - 0.13
-     - 2.87 deg
+     - 0.15
+     - 0.04
+     - 0.17
+     - 0.32
+     - 2.68 deg
      - rx_tran
    * - s11_6g0
      - ≤ -7 dB
      - -22.1
      - -19.4
      - -16.0
-     - -37.3
+     - -36.7
      - 9.0 dB
      - rx_s11
    * - s11_5g2
      - ≤ -6 dB at tt
-     - -12.2
+     - -12.3
      - -11.6
      - -10.2
      - -14.7
-     - 6.2 dB
+     - 6.3 dB
      - rx_s11
    * - s11_6g8
      - ≤ -6 dB at tt
-     - -19.0
+     - -19.1
      - -17.4
-     - -16.8
-     - -17.1
-     - 13.0 dB
+     - -16.9
+     - -17.2
+     - 13.1 dB
      - rx_s11
    * - core_s11_6g0, drawn core alone
      - ≤ -7 dB
      - -23.6
-     - -23.9
-     - -43.2
-     - -18.1
-     - 11.1 dB
+     - -24.0
+     - -44.3
+     - -18.0
+     - 11.0 dB
      - core_s11
    * - tia_pm_dm, worst source state
      - ≥ 55 deg
-     - 66.5
-     - 62.1
-     - 63.4
-     - 65.3
-     - 7.1 deg
+     - 64.0
+     - 60.1
+     - 62.0
+     - 62.4
+     - 5.1 deg
      - tia_loop
    * - tia_pm_cm, worst source state
      - ≥ 55 deg
-     - 74.7
-     - 75.7
-     - 77.4
-     - 71.6
-     - 16.6 deg
+     - 72.2
+     - 72.9
+     - 75.0
+     - 69.0
+     - 14.0 deg
      - tia_loop
    * - lnta_pm
      - ≥ 45 deg
@@ -254,27 +254,27 @@ and tia_noise is an estimate from .noise.
      - startup
    * - testmode_40m
      - ≤ 1.5 dB
-     - 0.41
-     - 0.31
-     - 0.40
-     - 0.39
-     - 1.09 dB
+     - 0.43
+     - 0.36
+     - 0.46
+     - 0.43
+     - 1.04 dB
      - rx_tran
    * - testmode_200m
      - ≤ 1.5 dB
-     - 0.32
-     - 0.27
-     - 0.46
-     - 0.24
-     - 1.04 dB
+     - 0.37
+     - 0.39
+     - 0.63
+     - 0.28
+     - 0.87 dB
      - rx_tran
    * - iq_gain_mismatch, worst of 20
      - ≤ 0.3 dB at tt
-     - 0.185
+     - 0.177
      -
      -
      -
-     - 0.115 dB
+     - 0.123 dB
      - iq_match
    * - power, LO at 6.0 GHz
      - ≤ 45 mW at tt
@@ -287,26 +287,26 @@ and tia_noise is an estimate from .noise.
    * - model_agreement, 20 MHz
      - ≤ 0.5 dB
      - 0.09
-     - 0.02
-     - 0.01
+     - 0.03
+     - 0.03
      - 0.05
      - 0.41 dB
      - model_check
    * - model_agreement_40m (project row)
      - ≤ 0.5 dB
-     - 0.25
+     - 0.24
      - 0.15
-     - 0.06
-     - 0.15
-     - 0.25 dB
+     - 0.07
+     - 0.14
+     - 0.26 dB
      - model_check
    * - model_agreement_200m (project row)
      - ≤ 0.5 dB
      - 0.07
      - 0.03
-     - 0.09
+     - 0.10
      - 0.07
-     - 0.41 dB
+     - 0.40 dB
      - model_check
    * - oob_iip3 (stretch)
      - ≥ 0 dBm at tt
@@ -318,23 +318,24 @@ and tia_noise is an estimate from .noise.
      - rx_iip3
    * - tia_noise (stretch), estimate
      - ≤ 6 nV/√Hz
-     - 6.69
-     - 5.77
-     - 7.56
-     - 5.79
+     - 6.73
+     - 5.80
+     - 7.60
+     - 5.81
      - unmet
      - tia_noise
 
 The margin column gives the distance to the limit at the worst corner of the row. The channel
 draws 33.0 mW at tt with the LO at 6.0 GHz, 27.5 mA from the supply. The untrimmed output offset
-is 3.6 to 29.6 mV over the 20 mismatch samples of iq_match, with the LO static, and the I/Q gain
-mismatch there is 0.185 dB at worst (sigma 0.056 dB), the sum of the transconductors' part (0.174
-dB at worst) and the test-mode baseband part (0.035 dB at worst).
+is 1.6 to 33.5 mV over the 20 mismatch samples of iq_match, with the LO static, and the I/Q gain
+mismatch there is 0.177 dB at worst (sigma 0.059 dB), the sum of the transconductors' part (0.174
+dB at worst) and the test-mode baseband part (0.039 dB at worst).
 
 .. image:: gain_offset.png
 
 Conversion gain against the offset of the RF tone above the LO, from rx_tran's three tones at
-each corner (points) and the model with that corner's parameters (lines, ``make model-gain``).
+each corner (points) and the model with that corner's parameters (lines, ``make model-gain``), and
+the model in BW20 and BW80 at tt (dashed, ``make model-gain-modes``).
 
 .. image:: s11.png
 
@@ -343,8 +344,8 @@ S11 with the LO held static (rx_s11), with the specification's limits marked.
 .. image:: tia_loop.png
 
 The TIA's differential loop gain in the mixer state (tia_loop) at tt and ss_hot. The loop crosses
-unity at 42.7 MHz at tt and 35.6 MHz at ss_hot, with 70.8 and 63.4 deg of margin. At tt the
-test state is the worst of the three source states, with 66.5 deg.
+unity at 41.8 MHz at tt and 35.0 MHz at ss_hot, with 69.1 and 62.0 deg of margin. At tt the
+test state is the worst of the three source states, with 64.0 deg.
 
 The plots are generated files. ``make plot-data`` runs the benches they read and ``make plots``
 draws them with scripts/plots.tcl and gnuplot.
@@ -360,26 +361,28 @@ them with their best figures.
   at the mixer RF nodes, set by the switch on-resistance, and next the transconductor input. The
   switches were doubled for it. Four times the switches gave -2.4 dBm on the schematic core
   (design notes).
-- TIA input-referred noise at 10 MHz is 7.56 nV/rtHz at worst (ss_hot) against 6 nV/rtHz
+- TIA input-referred noise at 10 MHz is 7.60 nV/rtHz at worst (ss_hot) against 6 nV/rtHz
   (tia_noise, an estimate from .noise with the mixer's R_S of 340 ohm as a noiseless source). The
   input pair, its loads and the input level-shift sinks share it about equally. The design notes
   record three attempts.
 
-Margins at the worst locked corner are 5.8 dB on gain, 0.70 dB on droop (ss_hot), 0.90 dB on
-rejection (ff_cold) and 7.1 deg on the TIA phase margin (ss_cold). Droop and rejection share the
-spread of f0 over the corners, so both stay short of the 1 dB aimed at.
+Margins at the worst locked corner are 5.8 dB on gain, 0.77 dB on droop (ss_hot), 1.36 dB on
+rejection (ff_cold) and 5.1 deg on the TIA phase margin (ss_cold). Droop and rejection share the
+spread of f0 over the corners, so the droop stays short of the 1 dB aimed at. In BW80 the droop
+keeps 0.25 dB (ss_hot) and the differential margin 2.2 deg (ff_cold).
 
 Crossed corners
 ~~~~~~~~~~~~~~~
 
 The crossings of the specification's ranges (ff at 1.08 V and 85 C, ss against bcs passives and
 ff against wcs passives at both temperature ends, sf and fs at 1.08 V at both ends) are checked by
-signoff/crossed.toml on the short benches (S11, both loop margins, start-up). The worst case is
-ss_bcs_hot, where rx_tran gives 29.8 dB of gain, 0.03 dB of droop and 22.9 dB of rejection, and
-the TIA's differential margin is 61.5 deg (rx_core extracted). Over the nine crossings S11 at 6
-GHz is -15.3 dB at worst, the TIA margins 61.5 and 69.2 deg and start-up 1.10 us (crossed.toml in
-the CI run). No row of the specification fails at a crossing. doc/design_review.rst lists the
-cases that came closest.
+signoff/crossed.toml on the short benches (S11, both loop margins, start-up). Over the nine
+crossings S11 at 6 GHz is -15.3 dB at worst, the TIA margins 60.3 and 67.5 deg (both at
+ss_bcs_hot) and start-up 1.10 us (crossed.toml in the CI run, default mode). Before the mode banks,
+rx_tran at ss_bcs_hot, the worst case, gave 29.8 dB of gain, 0.03 dB of droop and 22.9 dB of
+rejection (rx_core extracted). rx_tran and the modes have not been run at the crossings since. No
+row of the specification fails at a crossing. doc/design_review.rst lists the cases that came
+closest.
 
 Baseband modes
 --------------
@@ -791,10 +794,12 @@ rx_ctrl is checked in three ways. ctrl_bench runs it in Verilator around the mod
 that LO_EN and TST_EN are never high together, that every dead time lasts at least four cycles,
 that the test-mode response at 20 and 40 MHz matches the RF path, that the gain is short just
 after LO_EN rises and within 0.5 dB of its value before test mode from LO_RECOVERY_S on, and that
-short, glitching and reset-time TEST pulses do no harm: 0 of 23 checks fail. ctrl_reset holds reset in Icarus with every input unknown or toggling and finds no unknown
+short, glitching and reset-time TEST pulses do no harm, and that the mode lines follow BW[1:0]
+after exactly four CLK edges, never pass an unwanted mode when the two bits change across a CLK
+edge, are never high together and fall at once in reset: 0 of 53 checks fail. ctrl_reset holds reset in Icarus with every input unknown or toggling and finds no unknown
 output after the reset edge. ctrl_flow takes it through the kit's stock OpenROAD flow at the slow
-and fast library corners with a 5% derate: 45 cells on a 136 x 137 um die, setup slack 18.70 ns,
-hold slack 0.149 ns, no routing violation.
+and fast library corners with a 5% derate: 78 cells on a 136 x 137 um die, setup slack 18.65 ns,
+hold slack 0.0995 ns, no routing violation.
 
 Drive the tester pins with a 50 ohm source at a common mode of 0.25 V, equal to VICM, so that no DC
 flows through the test resistors. In test mode the channel's response from the tester EMF is
@@ -834,11 +839,11 @@ rx_core extracted, builds the model with them, and compares its gain at 20, 40 a
 short channel transient (model_agreement at 20 MHz, and the project's rows model_agreement_40m and
 model_agreement_200m). Its two transients and its front end run side by side.
 
-The model's gain lies within 0.09, 0.02, 0.01 and 0.05 dB of the transistors' at 20 MHz, within
-0.25, 0.15, 0.06 and 0.15 dB at 40 MHz and within 0.07, 0.03, 0.09 and 0.07 dB at 200 MHz at tt,
+The model's gain lies within 0.09, 0.03, 0.03 and 0.05 dB of the transistors' at 20 MHz, within
+0.24, 0.15, 0.07 and 0.14 dB at 40 MHz and within 0.07, 0.03, 0.10 and 0.07 dB at 200 MHz at tt,
 ss_cold, ss_hot and ff_cold (model_check in the CI run, rx_core extracted, worse of I and Q). Each
-model_check run takes about 7 minutes on an idle machine, three ngspice runs side by side. The
-parameters below come from those runs.
+model_check run takes about 22 minutes of CPU in three ngspice runs side by side (1299 s at
+ss_hot). The parameters below come from those runs.
 
 .. list-table::
    :header-rows: 1
@@ -868,73 +873,73 @@ parameters below come from those runs.
    * - MIX_GAIN
      -
      - mixer short-circuit baseband current over the tap current, transient with the LO running (2/pi ideal)
-     - 0.509
-     - 0.492
-     - 0.470
-     - 0.518
+     - 0.508
+     - 0.491
+     - 0.469
+     - 0.516
    * - V1DB_V
      - V
      - front end's 1 dB compression amplitude at the pin, transient into the taps
-     - 0.103
-     - 0.086
-     - 0.095
-     - 0.124
+     - 0.105
+     - 0.087
+     - 0.096
+     - 0.126
    * - ZT_OHM
      - ohm
      - TIA passband transimpedance with the mixer as its source, same transient
-     - 1413
-     - 1555
-     - 1558
-     - 1268
+     - 1417
+     - 1564
+     - 1567
+     - 1270
    * - F0_HZ
      - MHz
      - TIA natural frequency, same transient
-     - 48.5
-     - 44.3
-     - 39.0
-     - 61.5
+     - 48.8
+     - 44.8
+     - 39.1
+     - 61.9
    * - Q
      -
      - TIA quality factor, same transient
-     - 0.816
-     - 0.788
-     - 0.783
-     - 0.865
+     - 0.832
+     - 0.798
+     - 0.792
+     - 0.892
    * - FZ1_HZ
      - MHz
      - TIA zero in the left half plane, same transient
-     - 352
-     - 286
-     - 345
-     - 369
+     - 654
+     - 531
+     - 735
+     - 599
    * - FZ2_HZ
      - MHz
      - TIA zero in the right half plane (negative), same transient
-     - -420
-     - -395
-     - -358
-     - -492
+     - -433
+     - -429
+     - -406
+     - -475
    * - TEST_ZT_OHM
      - ohm
      - TIA transimpedance through the test path, .ac fit
      - 1410
      - 1549
      - 1551
-     - 1269
+     - 1270
    * - TEST_F0_HZ
      - MHz
      - TIA natural frequency through the test path
-     - 48.7
-     - 45.0
-     - 38.8
-     - 62.3
+     - 47.4
+     - 43.9
+     - 37.9
+     - 60.4
    * - TEST_Q
      -
      - TIA quality factor through the test path
-     - 0.862
-     - 0.840
-     - 0.843
-     - 0.889
+     - 0.895
+     - 0.873
+     - 0.875
+     - 0.921
    * - RT_OHM
      - ohm
      - test path from tester EMF to TIA input, per side
@@ -948,7 +953,7 @@ parameters below come from those runs.
      - 0.76
      - 0.74
      - 1.13
-     - 0.53
+     - 0.54
    * - LO_RECOVERY_S
      - ns
      - time from LO_EN rising to the gain within 0.5 dB, lo_on at ss_cold, one value for every corner
@@ -1043,58 +1048,58 @@ with the parameters of that corner's model_check run. Their results (model, buil
      - Target
    * - gain at 20 MHz
      - dB
-     - 35.20
-     - 34.28
-     - 31.93
-     - 37.26
+     - 35.24
+     - 34.33
+     - 32.00
+     - 37.27
      - model-gain
    * - droop at 40 MHz
      - dB
-     - 0.69
-     - 1.38
-     - 2.40
-     - -0.26
+     - 0.58
+     - 1.27
+     - 2.35
+     - -0.37
      - model-gain
    * - rejection at 200 MHz
      - dB
-     - 22.9
-     - 23.8
-     - 26.3
-     - 19.0
+     - 23.7
+     - 24.9
+     - 27.5
+     - 19.5
      - model-gain
    * - IIP3, blockers at 160 and 300 MHz
      - dBm
-     - -0.6
-     - -2.2
-     - -1.4
+     - -0.5
+     - -2.1
+     - -1.3
      - 1.0
      - model-iip3
    * - IIP3, blockers at 200 and 380 MHz
      - dBm
-     - -0.6
-     - -2.2
-     - -1.4
+     - -0.5
+     - -2.1
+     - -1.3
      - 1.0
      - model-iip3
    * - 1 dB desensitisation, blocker at 160 MHz
      - dBm
-     - -12.9
+     - -12.7
      - -14.4
-     - -13.6
+     - -13.5
      - -11.2
      - model-iip3
    * - 1 dB desensitisation, blocker at 200 MHz
      - dBm
-     - -12.9
+     - -12.7
      - -14.4
-     - -13.6
+     - -13.5
      - -11.2
      - model-iip3
    * - output noise at 10 MHz (estimate)
      - nV/rtHz
-     - 43.3
-     - 38.0
-     - 44.7
+     - 43.5
+     - 38.2
+     - 45.1
      - 38.4
      - model-noise
    * - the same referred to the pin

@@ -101,9 +101,9 @@ Review of the plan
      - f0 centred near 50 MHz with Q near 0.8. tia_poles.tcl prints f0, Q, droop, rejection and
        the second pole at every corner.
      - passband_40m at ss_hot, rejection_200m at ff_cold
-     - droop 2.30 dB at ss_hot, rejection 18.9 dB at ff_cold (rx_tran, doubled switches).
-       omega_u moves by -24% and +34%, more than the plan assumed, so the two rows share about
-       1.6 dB of margin, split 0.70 dB on droop and 0.90 dB on rejection.
+     - droop 2.23 dB at ss_hot, rejection 19.4 dB at ff_cold (rx_tran, banked TIA in the
+       default mode). omega_u moves by -24% and +34%, more than the plan assumed, so the two rows
+       share about 2.1 dB of margin, split 0.77 dB on droop and 1.36 dB on rejection.
    * - 9
      - With one instance per polarity the kit's per-instance L draw gives about 0.38 dB of I/Q
        gain error in the worst of 20 samples.
@@ -253,10 +253,10 @@ Repairs made before drawing
      - C_in raised by 6% (C3 13.1 pF), dC lowered to 1.58 pF for the extracted R_S, nulling
        resistor 330 to 550 ohm to keep the phase margin.
      - rx_tran, tia_loop and tia_poles at every corner
-     - Margins at the worst locked corner with the doubled switches: rejection 0.90 dB
-       (ff_cold), droop 0.70 dB and gain 5.8 dB (ss_hot), phase margin 7.1 deg (ss_cold), S11
-       9.0 dB (ss_hot). Droop and rejection stay short of the 1 dB aimed at; see the design
-       notes.
+     - Margins at the worst locked corner with the banked TIA in the default mode: rejection
+       1.36 dB (ff_cold), droop 0.77 dB and gain 5.8 dB (ss_hot), phase margin 5.1 deg
+       (ss_cold), S11 9.0 dB (ss_hot). The droop stays short of the 1 dB aimed at; see the
+       design notes.
 
 Crossed corners
 ---------------

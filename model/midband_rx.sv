@@ -15,7 +15,7 @@ module midband_rx #(
     parameter real MIX_GAIN = 0.5082,
     // input 1 dB compression amplitude of the front end, V peak at the pin (model_check front-end
     // transient, tt)
-    parameter real V1DB_V = 0.1034,
+    parameter real V1DB_V = 0.1055,
     // TIA with the switching mixer as its source: passband transimpedance in ohm, natural
     // frequency and quality factor, and the pair of real zeros above the passband where the
     // OTA's loop gain runs out, a negative frequency for a zero in the right half plane

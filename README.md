@@ -48,37 +48,40 @@ parameters, the plots and the test-mode timing. Corners: tt (1.2 V, 27 C), ss_co
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin | Bench |
 |---|---|---|---|---|---|---|---|
 | conversion_gain (function_tt at tt) | ≥ 26 dB | 35.0 | 34.1 | 31.8 | 37.2 | 5.8 dB (ss_hot) | rx_tran |
-| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.67 | 1.32 | 2.30 | -0.19 | 0.70 dB (ss_hot) | rx_tran |
-| rejection_200m | ≥ 18 dB | 22.8 | 23.7 | 26.2 | 18.9 | 0.90 dB (ff_cold) | rx_tran |
-| function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.02 | 0.05 | 0.02 | 0.13 | 2.87 deg (ff_cold) | rx_tran |
-| s11_6g0 | ≤ -7 dB | -22.1 | -19.4 | -16.0 | -37.3 | 9.0 dB (ss_hot) | rx_s11 |
-| s11_5g2 | ≤ -6 dB at tt | -12.2 | -11.6 | -10.2 | -14.7 | 6.2 dB | rx_s11 |
-| s11_6g8 | ≤ -6 dB at tt | -19.0 | -17.4 | -16.8 | -17.1 | 13.0 dB | rx_s11 |
-| core_s11_6g0, drawn core alone | ≤ -7 dB | -23.6 | -23.9 | -43.2 | -18.1 | 11.1 dB (ff_cold) | core_s11 (signoff/rx_core.toml) |
-| tia_pm_dm, worst source state | ≥ 55 deg | 66.5 | 62.1 | 63.4 | 65.3 | 7.1 deg (ss_cold) | tia_loop |
-| tia_pm_cm, worst source state | ≥ 55 deg | 74.7 | 75.7 | 77.4 | 71.6 | 16.6 deg (ff_cold) | tia_loop |
+| passband_40m, droop at 40 MHz | ≤ 3 dB | 0.54 | 1.19 | 2.23 | -0.32 | 0.77 dB (ss_hot) | rx_tran |
+| rejection_200m | ≥ 18 dB | 23.5 | 24.7 | 27.2 | 19.4 | 1.36 dB (ff_cold) | rx_tran |
+| function_iq, I/Q phase error at 20 MHz | ≤ 3 deg | 0.15 | 0.04 | 0.17 | 0.32 | 2.68 deg (ff_cold) | rx_tran |
+| s11_6g0 | ≤ -7 dB | -22.1 | -19.4 | -16.0 | -36.7 | 9.0 dB (ss_hot) | rx_s11 |
+| s11_5g2 | ≤ -6 dB at tt | -12.3 | -11.6 | -10.2 | -14.7 | 6.3 dB | rx_s11 |
+| s11_6g8 | ≤ -6 dB at tt | -19.1 | -17.4 | -16.9 | -17.2 | 13.1 dB | rx_s11 |
+| core_s11_6g0, drawn core alone | ≤ -7 dB | -23.6 | -24.0 | -44.3 | -18.0 | 11.0 dB (ff_cold) | core_s11 (signoff/rx_core.toml) |
+| tia_pm_dm, worst source state | ≥ 55 deg | 64.0 | 60.1 | 62.0 | 62.4 | 5.1 deg (ss_cold) | tia_loop |
+| tia_pm_cm, worst source state | ≥ 55 deg | 72.2 | 72.9 | 75.0 | 69.0 | 14.0 deg (ff_cold) | tia_loop |
 | lnta_pm | ≥ 45 deg | 91.0 | 91.8 | 92.4 | 90.0 | 45.0 deg (ff_cold) | lnta_loop |
 | startup, worse of ramp and forced start | ≤ 5 us | 1.07 | 1.10 | 1.11 | 1.04 | 3.89 us (ss_hot) | startup |
-| testmode_40m | ≤ 1.5 dB | 0.41 | 0.31 | 0.40 | 0.39 | 1.09 dB (tt) | rx_tran |
-| testmode_200m | ≤ 1.5 dB | 0.32 | 0.27 | 0.46 | 0.24 | 1.04 dB (ss_hot) | rx_tran |
-| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.185 | | | | 0.115 dB | iq_match |
+| testmode_40m | ≤ 1.5 dB | 0.43 | 0.36 | 0.46 | 0.43 | 1.04 dB (ss_hot) | rx_tran |
+| testmode_200m | ≤ 1.5 dB | 0.37 | 0.39 | 0.63 | 0.28 | 0.87 dB (ss_hot) | rx_tran |
+| iq_gain_mismatch, worst of 20 samples | ≤ 0.3 dB at tt | 0.177 | | | | 0.123 dB | iq_match |
 | power, LO at 6.0 GHz | ≤ 45 mW at tt | 33.0 | 23.9 | 25.1 | 40.9 | 12.0 mW | rx_tran |
 | oob_iip3 (stretch) | ≥ 0 dBm at tt | -3.7 | | | | unmet by 3.7 dB | rx_iip3 |
-| tia_noise (stretch), estimate | ≤ 6 nV/√Hz | 6.69 | 5.77 | 7.56 | 5.79 | unmet by 1.56 (ss_hot) | tia_noise |
-| model_agreement, 20 MHz | ≤ 0.5 dB | 0.09 | 0.02 | 0.01 | 0.05 | 0.41 dB (tt) | model_check |
-| model_agreement_40m (project row) | ≤ 0.5 dB | 0.25 | 0.15 | 0.06 | 0.15 | 0.25 dB (tt) | model_check |
-| model_agreement_200m (project row) | ≤ 0.5 dB | 0.07 | 0.03 | 0.09 | 0.07 | 0.41 dB (ss_hot) | model_check |
+| tia_noise (stretch), estimate | ≤ 6 nV/√Hz | 6.73 | 5.80 | 7.60 | 5.81 | unmet by 1.60 (ss_hot) | tia_noise |
+| model_agreement, 20 MHz | ≤ 0.5 dB | 0.09 | 0.03 | 0.03 | 0.05 | 0.41 dB (tt) | model_check |
+| model_agreement_40m (project row) | ≤ 0.5 dB | 0.24 | 0.15 | 0.07 | 0.14 | 0.26 dB (tt) | model_check |
+| model_agreement_200m (project row) | ≤ 0.5 dB | 0.07 | 0.03 | 0.10 | 0.07 | 0.40 dB (ss_hot) | model_check |
 | ctrl_bench, failed checks | 0 | 0 | | | | | ctrl_bench |
 | ctrl_reset, unknown outputs | 0 | 0 | | | | | ctrl_reset |
-| ctrl_setup, worst of slow and fast | ≥ 0 ns | 18.70 | | | | 18.70 ns | ctrl_flow |
-| ctrl_hold, worst of slow and fast | ≥ 0 ns | 0.149 | | | | 0.149 ns | ctrl_flow |
+| ctrl_setup, worst of slow and fast | ≥ 0 ns | 18.65 | | | | 18.65 ns | ctrl_flow |
+| ctrl_hold, worst of slow and fast | ≥ 0 ns | 0.0995 | | | | 0.0995 ns | ctrl_flow |
 | ctrl_route, routing violations | 0 | 0 | | | | | ctrl_flow |
 
 Figures outside a row's corners are printed for reading. The untrimmed output offset in iq_match
-is 3.6 to 29.6 mV over the 20 samples, with the LO static. The switch gates swing from 0.33 to
-1.45 V at tt (0.38 to 1.44 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
+is 1.6 to 33.5 mV over the 20 samples, with the LO static. The switch gates swing from 0.34 to
+1.48 V at tt (0.39 to 1.47 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
 locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner). The margin
-column gives the distance to the limit at the worst corner of the row.
+column gives the distance to the limit at the worst corner of the row. Against the TIA without
+mode banks, the 500 ohm Miller branch that every mode shares took the droop at ss_hot
+from 2.30 to 2.23 dB and the rejection at ff_cold from 18.9 to 19.4 dB, for 2 deg of the
+differential margin at ss_cold.
 
 The I/Q gain mismatch is the .ac sum of the specification: each transconductor's current into its
 mixer RF tap port (RFI, RFQ), held at AC ground at its DC level, at 6.02 GHz, plus the test-mode
@@ -172,15 +175,16 @@ core passes the kit's DRC deck with no violation and matches its schematic in LV
 
 ### Planted faults
 
-Four faults are planted by `signoff run` in a copy of the project, each a patch in tests/faults/
+Five faults are planted by `signoff run` in a copy of the project, each a patch in tests/faults/
 whose first lines say it is a deliberate test bug.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault-circuit-cmfb | tia_ota's CM-sense capacitors drawn at 2 um instead of 8 um | tia_pm_cm (39.4 deg at tt, 34.2 deg at ff_cold, tia_loop in the fault run of `signoff run`) |
-| fault-circuit-model | tia_net's C1 drawn at the size of C2, so dC is zero and the TIA's Q rises (the model's test-path Q from 0.86 to 1.33 at tt, model_check on a patched copy) | tia_pm_dm (46.7 deg at tt, 38.9 deg at ss_cold, tia_loop in the fault run of `signoff run`) |
+| fault-circuit-cmfb | tia_ota's CM-sense capacitors drawn at 2 um instead of 8 um | tia_pm_cm (32.6 deg at ff_cold, 37.9 to 44.7 deg at the other corners, tia_loop in the fault run of `signoff run`) |
+| fault-circuit-model | the C1 units of tia_net that the default mode uses drawn at the size of the C2 units, so C1 - C2 is zero in the default mode and BW80 and the TIA's Q rises (the model's test-path Q from 0.90 to 1.40 at tt, model_check's test-path fit on a patched copy) | tia_pm_dm (37.4 deg at ss_cold, up to 44.5 deg at tt, tia_loop in the fault run of `signoff run`) |
+| fault-circuit-mode | tia_ota's default-mode Miller bank switched by the BW20 line instead of the inverted BW80 line, so the default mode runs at BW80's unity-gain frequency | rejection_bw40 of signoff/modes.toml (15.1 dB at ff_cold, mode_ac in the fault run of `signoff run`) |
 | fault-layout | the wire from the Q transconductor stops 0.5 um short of the DQ pin in layout/rx_core.tcl, which passes DRC | LVS of signoff/rx_core.toml |
-| fault-logic | rx_ctrl does not restart its dead-time count when TST_EN falls, so LO_EN rises 25 ns later instead of 100 ns | ctrl_bench (2 failed checks) |
+| fault-logic | rx_ctrl does not restart its dead-time count when TST_EN falls, so LO_EN rises 25 ns later instead of 100 ns | ctrl_bench (3 failed checks) |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 [signoff/pending](signoff/pending) with their worst figure and reason. The design review and its
