@@ -142,7 +142,8 @@ signoff/rx_core.toml), with rx_core extracted from its layout (capacitance only,
 into the device that the schematic writes; core_s11 on Magic's own extraction) and every other
 block as its schematic, with junction areas and estimated wire loads. The shunt inductor is a
 bench model. ``signoff run`` writes the table to build/signoff/midband_rx/spec/table.md. model_agreement compares the model with the transistors,
-and tia_noise is an estimate from .noise.
+and tia_noise is an estimate from .noise. Conversion gain is each differential output voltage over
+the voltage at the RF pin.
 
 .. list-table::
    :header-rows: 1
@@ -537,11 +538,12 @@ BW80's second pole lies 8 to 11 times above the loop crossover, short of the ten
 design aimed at at ff_cold, because the nulling resistor's pole with the first-stage output
 capacitance limits it. Its differential margin is still 57.2 deg at ff_cold (below).
 
-Each mode's rows stand in signoff/modes.toml at the four locked corners. Droop at B and
-rejection at 5 B, both against B/2, come from the test-path .ac of the channel (mode_ac), which
-stands for the RF path because the test resistors equal the mixer's R_S. Both loop margins come
-from tia_loop in the mode, worst of the three source states. The figures come from the ``signoff
-run`` of modes.toml in the CI run, rx_core extracted and merged.
+Each mode's rows stand in signoff/modes.toml at the four locked corners. Droop at B and rejection
+at 5 B, both against B/2, come from the test-path .ac of the channel (mode_ac), taken against the
+voltage across TST_P and TST_N, not the generator's EMF. The test path stands for the RF path
+because the test resistors equal the mixer's R_S. Both loop margins come from tia_loop in the mode,
+worst of the three source states. The figures come from the ``signoff run`` of modes.toml in the CI
+run, rx_core extracted and merged.
 
 .. list-table::
    :header-rows: 1
@@ -715,6 +717,8 @@ after TEST changes, and TST_EN rises exactly four CLK cycles (100 ns) later. Dri
 leave. TST_EN falls first, and LO_EN rises 100 ns later. While both are low, each TIA input is
 parked on VICM through its test resistor, so the TIA always has a source. Hold RST_N low to park
 the channel. After RST_N rises, the mode that TEST asks for is entered through the same dead time.
+Start the LO before LO_EN rises and stop it only after LO_EN falls. An LO that starts while LO_EN
+is high lifts the switch gates above the kit's 1.6 V rating until their bias re-centres them.
 
 .. list-table::
    :header-rows: 1
@@ -753,9 +757,11 @@ the channel. After RST_N rises, the mode that TEST asks for is entered through t
      - registered, one register
      - never high together; both low in reset and for codes 0 and 3
 
-The dead time is the parameter DEAD_CYCLES of rtl/rx_ctrl.sv. After LO_EN falls, VGB is below 50
-mV within 6.7 ns and every switch gate is less than 0.2 V above VICM within 5.4 ns at ss_cold
-(lo_off, rx_core extracted), so four cycles leave a margin of 15.
+The dead time is the parameter DEAD_CYCLES of rtl/rx_ctrl.sv. DEAD_CYCLES must be 3 or more. With 1
+or 2, releasing RST_N while TEST is high raises LO_EN for one or two cycles before test mode is
+entered. After LO_EN falls, VGB is below 50 mV within 6.7 ns and every switch gate is less than 0.2
+V above VICM within 5.4 ns at ss_cold (lo_off, rx_core extracted), so four cycles leave a margin of
+15.
 
 After LO_EN rises, at the end of test mode or reset, the gain takes a short time to return. The
 table gives the time from LO_EN rising to the 20 MHz conversion gain staying within 0.5 dB of its
@@ -803,8 +809,9 @@ hold slack 0.0995 ns, no routing violation.
 
 Drive the tester pins with a 50 ohm source at a common mode of 0.25 V, equal to VICM, so that no DC
 flows through the test resistors. In test mode the channel's response from the tester EMF is
-about 9.1 dB at 20 MHz (model, tt), and its shape matches the RF path within
-0.32 dB at 40 and 200 MHz over the four corners (rx_tran, testmode rows).
+about 9.1 dB at 20 MHz (model, tt). Its shape, taken against the voltage across TST_P and TST_N,
+matches the RF path within 0.63 dB at 40 and 200 MHz over the four corners, the worst at ss_hot
+(rx_tran, testmode rows of the performance table).
 
 Real-number model
 -----------------

@@ -460,3 +460,10 @@ TIA, which is not built yet. Rows R6 to R8 are repairs made with this step.
        lo_off at ss_cold: VGB below 50 mV 6.7 ns and every gate off 5.4 ns after LO_EN falls.
        ctrl_bench with LO_RECOVERY_S = 33.2 ns: 1.05 dB short over the first 50 ns, back within
        0.012 dB after the recovery time, 0 failures.
+   * - R9
+     - Five statements were false or lacked their condition: test-path reference, test-mode
+       match, LO start order, least DEAD_CYCLES, gain reference.
+     - misleads users and test engineers
+     - README and datasheet narrowed.
+     - rx_ctrl in Icarus, DEAD_CYCLES 1 to 8
+     - Documents only.

@@ -43,7 +43,8 @@ junction areas, estimated wire loads, shunt inductor as a bench model). model_ag
 the real-number model with these transistors, and the ctrl rows come from logic simulation and the
 flow. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same figures with the model's
 parameters, the plots and the test-mode timing. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs), ss_hot (ss, 1.08 V,
-85 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs).
+85 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs). Conversion gain is each differential output voltage
+over the voltage at the RF pin.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin | Bench |
 |---|---|---|---|---|---|---|---|
@@ -74,14 +75,16 @@ parameters, the plots and the test-mode timing. Corners: tt (1.2 V, 27 C), ss_co
 | ctrl_hold, worst of slow and fast | ≥ 0 ns | 0.0995 | | | | 0.0995 ns | ctrl_flow |
 | ctrl_route, routing violations | 0 | 0 | | | | | ctrl_flow |
 
-Figures outside a row's corners are printed for reading. The untrimmed output offset in iq_match
-is 1.6 to 33.5 mV over the 20 samples, with the LO static. The switch gates swing from 0.34 to
-1.48 V at tt (0.39 to 1.47 V at ss_cold), and VICM stays at 0.24 to 0.26 V in both modes at the
-locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner). The margin
-column gives the distance to the limit at the worst corner of the row. Against the TIA without
-mode banks, the 500 ohm Miller branch that every mode shares took the droop at ss_hot
-from 2.30 to 2.23 dB and the rejection at ff_cold from 18.9 to 19.4 dB, for 2 deg of the
-differential margin at ss_cold.
+Figures outside a row's corners are printed for reading. The untrimmed output offset in iq_match is
+1.6 to 33.5 mV over the 20 samples, with the LO static. The switch gates swing from 0.34 to 1.48 V
+at tt (0.39 to 1.47 V at ss_cold) in steady operation. Start the LO before LO_EN rises and stop it
+only after LO_EN falls. An LO that starts while LO_EN is high lifts the switch gates above the
+kit's 1.6 V rating until their bias re-centres them. VICM stays at 0.24 to 0.26 V in both modes at
+the locked corners (0.21 to 0.29 V at the crossings, where it follows the rppd corner). The margin
+column gives the distance to the limit at the worst corner of the row. Against the TIA without mode
+banks, the 500 ohm Miller branch that every mode shares took the droop at ss_hot from 2.30 to 2.23
+dB and the rejection at ff_cold from 18.9 to 19.4 dB, for 2 deg of the differential margin at
+ss_cold.
 
 The I/Q gain mismatch is the .ac sum of the specification: each transconductor's current into its
 mixer RF tap port (RFI, RFQ), held at AC ground at its DC level, at 6.02 GHz, plus the test-mode
@@ -106,13 +109,14 @@ swing, duty cycle and overlap).
 | default | 0 or 3 | 40 MHz | 17.6 pF | 1.04 pF | 1.6 pF | 1.3 mA a side |
 | BW80 | 2 | 80 MHz | 8.7 pF | 0.46 pF | 0.8 pF | 2.6 mA a side |
 
-C_in and C1 - C2 are the drawn values of tia_net; the input pair and the switches add about 1 pF
-at each input. signoff/modes.toml holds each mode's rows, with the four locked corners as its own.
+C_in and C1 - C2 are the drawn values of tia_net; the input pair and the switches add about 1 pF at
+each input. signoff/modes.toml holds each mode's rows, with the four locked corners as its own.
 Droop at B and rejection at 5 B, both against B/2, come from the test-path .ac of the channel
-(mode_ac, one deck for all modes), which stands for the RF path at the corners because the test
-resistors equal the mixer's R_S; the default mode's rows there check the same shape through the
-test path. Both TIA loop margins come from tia_loop in each mode. Figures from the `signoff run`
-of modes.toml in the CI run, rx_core extracted and merged.
+(mode_ac, one deck for all modes), taken against the voltage across TST_P and TST_N, not the
+generator's EMF. The test path stands for the RF path at the corners because the test resistors
+equal the mixer's R_S; the default mode's rows there check the same shape through the test path.
+Both TIA loop margins come from tia_loop in each mode. Figures from the `signoff run` in the CI
+run, rx_core extracted and merged.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin |
 |---|---|---|---|---|---|---|
@@ -285,9 +289,10 @@ LO_EN and TST_EN are both low, each TIA input is parked on VICM through its test
 | TST_EN | out | registered | never high together with LO_EN |
 | BW20, BW80 | out | registered, one register | never high together; both low in reset |
 
-Both mode changes break before they make. One output falls, and the other rises exactly
-DEAD_CYCLES CLK edges later (parameter, 4 by default, which is 100 ns). A request that flips during
-the dead time does not shorten it. After LO_EN falls, VGB is below 50 mV within 6.2 ns and every
-switch gate is less than 0.2 V above VICM within 4.3 ns at ss_cold (lo_off, rx_core extracted), so
-the dead time is 16 times as long as the switches need. A change of mode may come at any time,
-in either mode, and leaves LO_EN and TST_EN alone.
+Both mode changes break before they make. One output falls, and the other rises exactly DEAD_CYCLES
+CLK edges later (parameter, 4 by default, which is 100 ns). DEAD_CYCLES must be 3 or more. With 1
+or 2, releasing RST_N while TEST is high raises LO_EN for one or two cycles before test mode is
+entered. A request that flips during the dead time does not shorten it. After LO_EN falls, VGB is
+below 50 mV within 6.2 ns and every switch gate is less than 0.2 V above VICM within 4.3 ns at
+ss_cold (lo_off, rx_core extracted), so the dead time is 16 times as long as the switches need. A
+change of mode may come at any time, in either mode, and leaves LO_EN and TST_EN alone.
