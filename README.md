@@ -115,8 +115,8 @@ Droop at B and rejection at 5 B, both against B/2, come from the test-path .ac o
 (mode_ac, one deck for all modes), taken against the voltage across TST_P and TST_N, not the
 generator's EMF. The test path stands for the RF path at the corners because the test resistors
 equal the mixer's R_S; the default mode's rows there check the same shape through the test path.
-Both TIA loop margins come from tia_loop in each mode. Figures from the `signoff run` in the CI
-run, rx_core extracted and merged.
+Both TIA loop margins come from tia_loop in each mode. Figures from the `signoff run` of modes.toml
+in the CI run, rx_core extracted and merged.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Margin |
 |---|---|---|---|---|---|---|
