@@ -645,3 +645,16 @@ within 0.011 dB of the 1e-4 runs at ss_cold and ff_cold (rx_tran) and the model'
 ngspice's default. rx_iip3 stays at 1e-4, because its IM3 product lies 43 dB below the blockers
 at the pin, and its reading moved by 0.2 dB between two 50 ns windows of one run already.
 
+
+CI over 30 minutes with the modes
+---------------------------------
+
+With modes.toml in CI, a whole .ci/run in a fresh clone beside the project took 33.7 minutes
+(2020 s wall, 254 CPU minutes, commit fdaae83) and 36.4 minutes in an earlier run of the same
+design with an empty HOME (e9457a1), against the 30 minutes aimed at. Cause: the four
+configurations need about 254 CPU minutes, so 8 cores cannot finish them in under about 32
+minutes even when every lane is busy; modes alone spent 1751 s on its spec check. Relative
+tolerance 1e-3, the 50 ns settling and the lower priority of crossed and modes (above) each
+shortened the run, but not enough. No fix is adopted yet: the remaining levers are fewer
+CPU minutes per bench (rx_iip3 and tia_loop's three source states) or fewer runs at the
+crossings, and each needs its figures compared before and after.

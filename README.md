@@ -219,14 +219,15 @@ so far, with cause and fix, in [doc/design_notes.rst](doc/design_notes.rst).
 | `make test` | draws the layout and builds the merged netlist, then runs `signoff run` whole on every configuration in signoff/ with the unit tests beside them, prints signoff/pending, and ends with a plain `N passed, M failed` line |
 
 CI runs `.ci/run`, which installs Tcl, make and gnuplot, checks the tools below, and calls
-`make test`. The three configurations run at once, with the unit tests beside them. signoff starts
+`make test`. The four configurations run at once, with the unit tests beside them. signoff starts
 the benches of a configuration in the order of the locked rows, so midband_rx gets 12 lanes
-(SIGNOFF_JOBS in the Makefile), and every long transient (rx_tran, model_check, rx_iip3) starts
-within the first five minutes. A whole `.ci/run` in a fresh clone of commit 9bf69e1 took 29.3
-minutes (1755 s) on 8 cores and ended with 367 passed, 0 failed and all three configurations at
-SIGNOFF PASS (the two stretch rows are printed as missed notes). The spec check of midband_rx took
-1591 s and its fault runs 152 s. With eight lanes and the unit tests first, the same design took
-40.1 minutes (2406 s).
+(SIGNOFF_JOBS in the Makefile) and every long transient (rx_tran, model_check, rx_iip3) starts
+within the first five minutes; crossed (3 lanes) and modes (2 lanes) run at a lower priority. A
+whole `.ci/run` in a fresh clone of commit fdaae83 beside the project took 33.7 minutes (2020 s
+wall, 254 CPU minutes) on 8 cores, over the 30 minutes aimed at, and ended with 428 passed, 0
+failed and all four configurations at SIGNOFF PASS (the stretch rows are printed as missed
+notes). The spec checks took 1876 s (midband_rx), 2004 s (crossed), 1751 s (modes) and 59 s
+(rx_core).
 
 ## Tools
 
