@@ -654,7 +654,8 @@ With modes.toml in CI, a whole .ci/run in a fresh clone beside the project took 
 design with an empty HOME (e9457a1), against the 30 minutes aimed at. Cause: the four
 configurations need about 254 CPU minutes, so 8 cores cannot finish them in under about 32
 minutes even when every lane is busy; modes alone spent 1751 s on its spec check. Relative
-tolerance 1e-3, the 50 ns settling and the lower priority of crossed and modes (above) each
-shortened the run, but not enough. No fix is adopted yet: the remaining levers are fewer
+tolerance 1e-3 and the 50 ns settling (both above) shorten rx_tran and model_check, and crossed
+and modes run at a lower priority than midband_rx (SIGNOFF_BACKGROUND in the Makefile); the run
+still takes over 30 minutes. No fix is adopted yet: the remaining levers are fewer
 CPU minutes per bench (rx_iip3 and tia_loop's three source states) or fewer runs at the
 crossings, and each needs its figures compared before and after.
